@@ -4,6 +4,8 @@
 // capacitor bank and, on the same edge, the code for the varactor-bias DAC, so the bank and
 // the bias always move together. The code is offset plus slope times band, where slope is a
 // signed trim in eighths of an LSB per band, rounded half up and clamped to the DAC's range.
+// The DAC has no decoder of its own, so the map also registers the code as one-hot row and
+// column selects (code = 8 x row + column) on that edge.
 module alykvco_map (
   input  logic       clk,
   input  logic       rst_n,
@@ -11,7 +13,9 @@ module alykvco_map (
   input  logic [5:0] offset,
   input  logic [5:0] slope,
   output logic [3:0] band_q,
-  output logic [5:0] code
+  output logic [5:0] code,
+  output logic [7:0] row,
+  output logic [7:0] column
 );
 
   localparam int CodeMax = 63;
@@ -35,9 +39,13 @@ module alykvco_map (
     if (!rst_n) begin
       band_q <= '0;
       code   <= '0;
+      row    <= 8'b0000_0001;
+      column <= 8'b0000_0001;
     end else begin
       band_q <= band;
       code   <= code_next;
+      row    <= 8'b0000_0001 << code_next[5:3];
+      column <= 8'b0000_0001 << code_next[2:0];
     end
   end
 

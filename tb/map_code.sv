@@ -12,6 +12,8 @@ module map_code;
   logic [5:0] slope;
   logic [3:0] band_q;
   logic [5:0] code;
+  logic [7:0] row;
+  logic [7:0] column;
 
   int offset_value;
   int slope_value;
@@ -23,7 +25,9 @@ module map_code;
     .offset(offset),
     .slope(slope),
     .band_q(band_q),
-    .code(code)
+    .code(code),
+    .row(row),
+    .column(column)
   );
 
   // The clock is stepped by hand, so the run ends by itself and prints nothing but the table.
@@ -42,7 +46,7 @@ module map_code;
     for (int index = 0; index < Bands; index++) begin
       band = 4'(index);
       #5 clk = 1'b1;
-      #1 $display("band %0d band_q %0d code %0d", index, band_q, code);
+      #1 $display("band %0d band_q %0d code %0d row %b column %b", index, band_q, code, row, column);
       #4 clk = 1'b0;
     end
   end

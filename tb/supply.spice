@@ -56,7 +56,8 @@ rs2 s2s slope2 1k
 rs1 s1s slope1 1k
 rs0 s0s slope0 1k
 xmap vdd 0 clk rst_n band3 band2 band1 band0 offset5 offset4 offset3 offset2 offset1 offset0
-+ slope5 slope4 slope3 slope2 slope1 slope0 b3 b2 b1 b0 d5 d4 d3 d2 d1 d0 alykvco_map_cosim
++ slope5 slope4 slope3 slope2 slope1 slope0 b3 b2 b1 b0
++ r7 r6 r5 r4 r3 r2 r1 r0 c7 c6 c5 c4 c3 c2 c1 c0 alykvco_map_cosim
 
 * enable and trim behind 1 kOhm
 ven en_source 0 {vdd}
@@ -66,7 +67,8 @@ vatrim0 atrim0_source 0 {vdd}
 ratrim0 atrim0_source atrim0 1k
 
 * the macro, its coil and its load on a supply of its own
-xdut vdd 0 lp ln vtune iref vref en atrim1 atrim0 b3 b2 b1 b0 d5 d4 d3 d2 d1 d0 outp outn alykvco
+xdut vdd 0 lp ln vtune iref vref en atrim1 atrim0 b3 b2 b1 b0
++ r7 r6 r5 r4 r3 r2 r1 r0 c7 c6 c5 c4 c3 c2 c1 c0 outp outn alykvco
 xcoil lp ln alykvco_coil
 vload vdd_load 0 {vdd}
 ilatch vdd_load latch_bias 100u

@@ -19,6 +19,9 @@ namespace eval freqrun {
     # sign-off runs two commands at once (make test), so each takes half of the cores. It sets
     # OMP_NUM_THREADS to 1, which plain nproc obeys.
     variable workers [expr {max(1, [exec nproc --all] / 2)}]
+
+    # DAC row and column of each code that the map has given, from freqrun::codes
+    variable selects [dict create]
 }
 
 source [file join $freqrun::root tcl rawfile.tcl]
@@ -76,9 +79,11 @@ proc freqrun::Level {bit} {
 }
 
 # One run: dict with name, band, vtune, code, and optionally atrim (default 1) and control,
-# more .control lines after the transient
+# more .control lines after the transient. The DAC's row and column come from the map's run
+# that gave the code (freqrun::codes), or from the run's own row and column.
 proc freqrun::deck {settings run} {
     variable root
+    variable selects
     variable stop_ns
     variable step_ps
     variable seed_uv
@@ -91,6 +96,17 @@ proc freqrun::deck {settings run} {
     set atrim [expr {[dict exists $run atrim] ? [dict get $run atrim] : 1}]
     if {$band < 0 || $band > 15 || $code < 0 || $code > 63 || $atrim < 0 || $atrim > 3} {
         error "freqrun: run [dict get $run name] is out of range: band $band code $code atrim $atrim"
+    }
+    if {[dict exists $run row] && [dict exists $run column]} {
+        set row [dict get $run row]
+        set column [dict get $run column]
+    } elseif {[dict exists $selects $code]} {
+        lassign [dict get $selects $code] row column
+    } else {
+        error "freqrun: run [dict get $run name]: code $code has not come from the map"
+    }
+    if {8 * $row + $column != $code} {
+        error "freqrun: run [dict get $run name]: row $row and column $column do not select code $code"
     }
 
     # seed: a 20 ps triangle of current between the tank nodes
@@ -116,14 +132,17 @@ proc freqrun::deck {settings run} {
     foreach bit {3 2 1 0} {
         lappend inputs b$bit [expr {$band >> $bit & 1}]
     }
-    foreach bit {5 4 3 2 1 0} {
-        lappend inputs d$bit [expr {$code >> $bit & 1}]
+    foreach line {7 6 5 4 3 2 1 0} {
+        lappend inputs r$line [expr {$line == $row}]
+    }
+    foreach line {7 6 5 4 3 2 1 0} {
+        lappend inputs c$line [expr {$line == $column}]
     }
     foreach {pin bit} $inputs {
         lappend lines "v${pin} ${pin}_source 0 [Level $bit]" "r${pin} ${pin}_source $pin 1k"
     }
     lappend lines "" "* the macro, its coil and its load"
-    lappend lines "xdut vdd 0 lp ln vtune iref vref en atrim1 atrim0 b3 b2 b1 b0 d5 d4 d3 d2 d1 d0 outp outn alykvco"
+    lappend lines "xdut vdd 0 lp ln vtune iref vref en atrim1 atrim0 b3 b2 b1 b0 r7 r6 r5 r4 r3 r2 r1 r0 c7 c6 c5 c4 c3 c2 c1 c0 outp outn alykvco"
     lappend lines "xcoil lp ln alykvco_coil"
     lappend lines "vload vdd_load 0 {vdd}"
     lappend lines "ilatch vdd_load latch_bias 100u"
@@ -222,7 +241,15 @@ proc freqrun::Average {time values from to} {
     expr {$area / ($to - $from)}
 }
 
-# Codes of the map for a trim word, from the RTL in Icarus
+# Codes of the map for a trim word, from the RTL in Icarus. The DAC selects of each code are kept
+# for the decks.
 proc freqrun::codes {settings offset slope} {
-    mapcode::table $offset $slope [file join [dict get $settings dir] map_${offset}_${slope}]
+    variable selects
+    set codes [dict create]
+    dict for {band line} [mapcode::lines $offset $slope [file join [dict get $settings dir] map_${offset}_${slope}]] {
+        lassign $line code row column
+        dict set selects $code [list $row $column]
+        dict set codes $band $code
+    }
+    return $codes
 }

@@ -16,8 +16,10 @@ proc mapcode::CheckRange {name value low high} {
     return $number
 }
 
-# Every line of the run must be a band line, and every band must come back once.
-proc mapcode::table {offset slope rundir {root ""}} {
+# Every line of the run must be a band line, and every band must come back once. Each band
+# gives its code and the DAC's row and column selects, which must be one-hot and agree with the
+# code.
+proc mapcode::lines {offset slope rundir {root ""}} {
     variable bands
     if {$root eq ""} {
         set root $::mapcode::root
@@ -45,11 +47,13 @@ proc mapcode::table {offset slope rundir {root ""}} {
     # parse
     set table [dict create]
     foreach line [split $output \n] {
-        if {![regexp {^band ([0-9]+) band_q ([0-9xXzZ]+) code ([0-9xXzZ]+)$} $line -> band registered code]} {
+        if {![regexp {^band ([0-9]+) band_q ([0-9xXzZ]+) code ([0-9xXzZ]+) row ([01xXzZ]{8}) column ([01xXzZ]{8})$} \
+                  $line -> band registered code row column]} {
             error "mapcode: unparsed line '$line'"
         }
-        if {![string is digit $registered] || ![string is digit $code]} {
-            error "mapcode: band $band gives x or z (band_q $registered, code $code)"
+        if {![string is digit $registered] || ![string is digit $code]
+                || ![regexp {^[01]+$} $row$column]} {
+            error "mapcode: band $band gives x or z (band_q $registered, code $code, row $row, column $column)"
         }
         scan $band %d band
         scan $registered %d registered
@@ -63,12 +67,34 @@ proc mapcode::table {offset slope rundir {root ""}} {
         if {$code > 63} {
             error "mapcode: band $band gives code $code, beyond 6 bits"
         }
-        dict set table $band $code
+        set rowIndex [OneHot $row]
+        set columnIndex [OneHot $column]
+        if {$rowIndex < 0 || $columnIndex < 0 || 8 * $rowIndex + $columnIndex != $code} {
+            error "mapcode: band $band gives code $code with row $row and column $column"
+        }
+        dict set table $band [list $code $rowIndex $columnIndex]
     }
     if {[dict size $table] != $bands} {
         error "mapcode: [dict size $table] of $bands bands came back"
     }
     return $table
+}
+
+# Band to code
+proc mapcode::table {offset slope rundir {root ""}} {
+    set table [dict create]
+    dict for {band line} [lines $offset $slope $rundir $root] {
+        dict set table $band [lindex $line 0]
+    }
+    return $table
+}
+
+# Index of the one set bit of a select written MSB first, or -1
+proc mapcode::OneHot {bits} {
+    if {[regexp -all 1 $bits] != 1} {
+        return -1
+    }
+    expr {[string length $bits] - 1 - [string first 1 $bits]}
 }
 
 proc mapcode::code {band offset slope rundir {root ""}} {

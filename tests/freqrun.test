@@ -55,24 +55,43 @@ test freqrun-2.4 {a missing file fails} -body {
 
 # deck
 
-test freqrun-3.1 {static inputs carry the band and code bits} -body {
-    set deck [freqrun::deck $settings [dict create name x band 6 vtune 0.45 code 37]]
+test freqrun-3.1 {static inputs carry the band bits and the DAC's row and column} -body {
+    set deck [freqrun::deck $settings [dict create name x band 6 vtune 0.45 code 37 row 4 column 5]]
     set levels {}
-    foreach pin {b3 b2 b1 b0 d5 d4 d3 d2 d1 d0 atrim1 atrim0 en} {
+    foreach pin {b3 b2 b1 b0 r7 r6 r5 r4 r3 r2 r1 r0 c7 c6 c5 c4 c3 c2 c1 c0 atrim1 atrim0 en} {
         regexp -line "^v$pin ${pin}_source 0 (\\S+)$" $deck -> level
         lappend levels [expr {$level eq "0" ? 0 : 1}]
     }
     set levels
-} -result {0 1 1 0 1 0 0 1 0 1 0 1 1}
+} -result {0 1 1 0 0 0 0 1 0 0 0 0 0 0 1 0 0 0 0 0 0 1 1}
+
+test freqrun-3.5 {a row and column that miss the code fail} -body {
+    freqrun::deck $settings [dict create name x band 6 vtune 0.45 code 37 row 5 column 4]
+} -returnCodes error -result {freqrun: run x: row 5 and column 4 do not select code 37}
+
+test freqrun-3.6 {a code that the map has not given fails} -body {
+    freqrun::deck $settings [dict create name x band 6 vtune 0.45 code 36]
+} -returnCodes error -result {freqrun: run x: code 36 has not come from the map}
+
+test freqrun-3.7 {selects kept from the map's run} -setup {
+    set saved $freqrun::selects
+    set freqrun::selects [dict create 37 {4 5}]
+} -body {
+    set deck [freqrun::deck $settings [dict create name x band 6 vtune 0.45 code 37]]
+    list [regexp -line {^vr4 r4_source 0 \{vdd\}$} $deck] [regexp -line {^vc5 c5_source 0 \{vdd\}$} $deck] \
+        [regexp -line {^vr5 r5_source 0 0$} $deck]
+} -cleanup {
+    set freqrun::selects $saved
+} -result {1 1 1}
 
 test freqrun-3.2 {the seed is 50 uV on 1 pF as a 20 ps triangle} -body {
-    set deck [freqrun::deck $settings [dict create name x band 0 vtune 0.3 code 0]]
+    set deck [freqrun::deck $settings [dict create name x band 0 vtune 0.3 code 0 row 0 column 0]]
     regexp -line {^iseed lp ln pwl\(0 0 10p (\S+) 20p 0\)$} $deck -> peak
     format %.3g [expr {$peak * 10e-12}]
 } -result 5e-17
 
 test freqrun-3.3 {Vtune is the source behind the loop filter} -body {
-    set deck [freqrun::deck $settings [dict create name x band 0 vtune 0.8 code 0]]
+    set deck [freqrun::deck $settings [dict create name x band 0 vtune 0.8 code 0 row 0 column 0]]
     regexp -line {^vctl ctl 0 dc 0.8 ac 1$} $deck
 } -result 1
 

@@ -50,6 +50,11 @@ test mapcode-1.4 {halves round up, also below zero} -body {
         [mapcode::code 1 32 4 [file join $work known]]
 } -result {32 31 25 33}
 
+test mapcode-1.5 {row and column select the code's tap} -body {
+    set lines [mapcode::lines 20 9 [file join $work known]]
+    list [dict get $lines 0] [dict get $lines 8] [dict get $lines 15]
+} -result {{20 2 4} {29 3 5} {37 4 5}}
+
 # saturation
 test mapcode-2.1 {saturates at 63} -body {
     set table [mapcode::table 60 31 [file join $work saturation]]
@@ -84,12 +89,22 @@ test mapcode-3.3 {band beyond 15} -body {
 test mapcode-4.1 {garbled output} -body {
     set copy [brokenCopy garbled tb/map_code.sv {band_q %0d code} {band_q %0d kode}]
     mapcode::table 20 9 [file join $copy run] $copy
-} -returnCodes error -match glob -result {*unparsed line 'band 0 band_q 0 kode 20'*}
+} -returnCodes error -match glob -result {*unparsed line 'band 0 band_q 0 kode 20 row *'*}
 
 test mapcode-4.2 {code is x} -body {
     set copy [brokenCopy unknown rtl/alykvco_map.sv {code   <= code_next;} {code   <= 'x;}]
     mapcode::table 20 9 [file join $copy run] $copy
 } -returnCodes error -match glob -result {*band 0 gives x or z*}
+
+test mapcode-4.8 {a row select with two bits set} -body {
+    set copy [brokenCopy tworows rtl/alykvco_map.sv {row    <= 8'b0000_0001 <<} {row    <= 8'b0000_0011 <<}]
+    mapcode::table 20 9 [file join $copy run] $copy
+} -returnCodes error -match glob -result {*band 0 gives code 20 with row 00001100 and column 00010000*}
+
+test mapcode-4.9 {a column select that disagrees with the code} -body {
+    set copy [brokenCopy column rtl/alykvco_map.sv {code_next\[2:0\];} {code_next[5:3];}]
+    mapcode::table 20 9 [file join $copy run] $copy
+} -returnCodes error -match glob -result {*band 0 gives code 20 with row 00000100 and column 00000100*}
 
 test mapcode-4.3 {too few bands} -body {
     set copy [brokenCopy short tb/map_code.sv {Bands = 16;} {Bands = 12;}]
