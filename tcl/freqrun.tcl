@@ -162,11 +162,11 @@ proc freqrun::deck {settings run} {
     return [join $lines \n]\n
 }
 
-# Runs every run in its own folder and adds f_hz, amplitude_v, gate_offset_v to each
+# Runs every run in its own folder and adds f_hz, amplitude_v, gate_offset_v, idd_a and cpu_s to
+# each. A line is printed as each run ends, since a sweep takes minutes.
 proc freqrun::measure {settings runs} {
-    variable stop_ns
-    variable window_ns
     variable workers
+    variable measured
 
     set jobs {}
     foreach run $runs {
@@ -178,33 +178,65 @@ proc freqrun::measure {settings runs} {
         file delete -force [file join $dir run.raw]
         lappend jobs [dict create dir $dir deck run.sp]
     }
-    runner::require [runner::run $jobs -workers $workers]
+    set measured [dict create]
+    runner::require [runner::run $jobs -workers $workers \
+                         -progress [list [namespace current]::Progress $runs [llength $runs]]]
+
+    set results {}
+    foreach run $runs index [lsort -integer [dict keys $measured]] {
+        set result [dict get $measured $index]
+        if {[dict exists $result error]} {
+            error "freqrun: run [dict get $run name]: [dict get $result error]"
+        }
+        lappend results $result
+    }
+    return $results
+}
+
+proc freqrun::Progress {runs total index result} {
+    variable measured
+    set run [lindex $runs $index]
+    set done [expr {[dict size $measured] + 1}]
+    if {[dict get $result status] ne "ok"} {
+        dict set measured $index [dict create error [dict get $result reason]]
+        puts "progress: $done of $total, [dict get $run name] failed"
+        flush stdout
+        return
+    }
+    if {[catch {Result $run [dict get $result dir]} measuredRun]} {
+        dict set measured $index [dict create error $measuredRun]
+        puts "progress: $done of $total, [dict get $run name] could not be measured"
+    } else {
+        dict set measured $index $measuredRun
+        puts [format "progress: %d of %d, %s: %.5f GHz, %.3f V, %.0f s" $done $total [dict get $run name] \
+                  [expr {[dict get $measuredRun f_hz] / 1e9}] [dict get $measuredRun amplitude_v] \
+                  [dict get $measuredRun cpu_s]]
+    }
+    flush stdout
+}
+
+# Averaged frequency and the settling figures of one finished run
+proc freqrun::Result {run dir} {
+    variable stop_ns
+    variable window_ns
 
     set from [expr {($stop_ns - $window_ns) * 1e-9}]
-    set measured {}
-    foreach run $runs job $jobs {
-        set raw [rawfile::read [file join [dict get $job dir] run.raw]]
-        set time [rawfile::vector $raw time]
-        if {[catch {freq::measure $time [rawfile::vector $raw v(lp)] [rawfile::vector $raw v(ln)] -from $from} result]} {
-            error "freqrun: run [dict get $run name]: $result"
-        }
-        dict set run f_hz [dict get $result f_hz]
-        dict set run f_first_hz [dict get $result f_first_hz]
-        dict set run f_second_hz [dict get $result f_second_hz]
-        dict set run amplitude_v [dict get $result amplitude_v]
-        dict set run t_first [dict get $result t_first]
-
-        # gate bias against VBIAS, averaged over the first period of the window
-        set period [expr {1.0 / [dict get $result f_hz]}]
-        set start [dict get $result t_first]
-        set gate [Average $time [rawfile::vector $raw v(xdut.xcore.xvaractor.gp)] $start [expr {$start + $period}]]
-        set bias [Average $time [rawfile::vector $raw v(xdut.vbias)] $start [expr {$start + $period}]]
-        dict set run gate_offset_v [expr {$gate - $bias}]
-        dict set run idd_a [expr {-[Average $time [rawfile::vector $raw i(vsupply)] $from [lindex $time end]]}]
-        dict set run cpu_s [CpuSeconds [file join [dict get $job dir] run.log]]
-        lappend measured $run
+    set raw [rawfile::read [file join $dir run.raw]]
+    set time [rawfile::vector $raw time]
+    set result [freq::measure $time [rawfile::vector $raw v(lp)] [rawfile::vector $raw v(ln)] -from $from]
+    foreach key {f_hz f_first_hz f_second_hz amplitude_v t_first} {
+        dict set run $key [dict get $result $key]
     }
-    return $measured
+
+    # gate bias against VBIAS, averaged over the first period of the window
+    set period [expr {1.0 / [dict get $result f_hz]}]
+    set start [dict get $result t_first]
+    set gate [Average $time [rawfile::vector $raw v(xdut.xcore.xvaractor.gp)] $start [expr {$start + $period}]]
+    set bias [Average $time [rawfile::vector $raw v(xdut.vbias)] $start [expr {$start + $period}]]
+    dict set run gate_offset_v [expr {$gate - $bias}]
+    dict set run idd_a [expr {-[Average $time [rawfile::vector $raw i(vsupply)] $from [lindex $time end]]}]
+    dict set run cpu_s [CpuSeconds [file join $dir run.log]]
+    return $run
 }
 
 # Seconds of analysis that ngspice reports for the run. It runs on one thread, so this is

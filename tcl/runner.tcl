@@ -21,6 +21,7 @@ namespace eval runner {
 proc runner::run {jobs args} {
     variable serial
     set workers 4
+    set progress {}
     if {[llength $args] % 2} {
         error "runner::run: options come in pairs, got \"$args\""
     }
@@ -32,6 +33,9 @@ proc runner::run {jobs args} {
                 }
                 set workers $value
             }
+            -progress {
+                set progress $value
+            }
             default {
                 error "runner::run: unknown option \"$option\""
             }
@@ -40,7 +44,7 @@ proc runner::run {jobs args} {
 
     set id [incr serial]
     upvar #0 [namespace current]::run$id state
-    set state [dict create queue {} running 0 workers $workers results {} done 0]
+    set state [dict create queue {} running 0 workers $workers results {} done 0 progress $progress]
 
     # results in job order
     set index 0
@@ -159,11 +163,16 @@ proc runner::Collect {id index dir pipe log} {
     Fill $id
 }
 
+# A progress command gets the job's index and its result as each run ends.
 proc runner::Finish {id index status reason} {
     upvar #0 [namespace current]::run$id state
     dict set state results $index status $status
     dict set state results $index reason $reason
     dict incr state done
+    set progress [dict get $state progress]
+    if {$progress ne ""} {
+        {*}$progress $index [dict get $state results $index]
+    }
 }
 
 # First line of the log that marks a failure, or nothing.

@@ -70,6 +70,17 @@ test runner-1.3 {results come back in job order with their folders} -body {
         [lmap result $results {dict get $result status}]
 } -result {1 {ok failed ok}}
 
+test runner-1.5 {progress hears of every run once, failed ones too} -body {
+    lassign [folders progress_a progress_b] a b
+    set heard {}
+    runner::run [list [job $a stamp.cir] [job $b broken_netlist.cir]] -workers 1 \
+        -progress [list apply {{index result} {
+            upvar #0 heard heard
+            lappend heard [list $index [dict get $result status]]
+        }}]
+    lsort $heard
+} -result {{0 ok} {1 failed}}
+
 test runner-1.4 {run writes its log and a one-thread start-up file} -body {
     lassign [folders files] folder
     runner::run [list [job $folder stamp.cir]]
