@@ -5,21 +5,41 @@ Vdd vdd 0 {vdd}
 Vref ref_source 0 {vref}
 Rref ref_source vref 50
 
-* code, stepped from 0 at 2 ns by the loop below
-V5 d5_source 0 pwl(0 0 2n 0 2.1n 0)
-V4 d4_source 0 pwl(0 0 2n 0 2.1n 0)
-V3 d3_source 0 pwl(0 0 2n 0 2.1n 0)
-V2 d2_source 0 pwl(0 0 2n 0 2.1n 0)
-V1 d1_source 0 pwl(0 0 2n 0 2.1n 0)
-V0 d0_source 0 pwl(0 0 2n 0 2.1n 0)
-Rd5 d5_source d5 1k
-Rd4 d4_source d4 1k
-Rd3 d3_source d3 1k
-Rd2 d2_source d2 1k
-Rd1 d1_source d1 1k
-Rd0 d0_source d0 1k
+* one-hot row and column lines from the map, at code 0 until the loop below steps them at 2 ns
+Vr7 r7_source 0 pwl(0 0 2n 0 2.1n 0)
+Vr6 r6_source 0 pwl(0 0 2n 0 2.1n 0)
+Vr5 r5_source 0 pwl(0 0 2n 0 2.1n 0)
+Vr4 r4_source 0 pwl(0 0 2n 0 2.1n 0)
+Vr3 r3_source 0 pwl(0 0 2n 0 2.1n 0)
+Vr2 r2_source 0 pwl(0 0 2n 0 2.1n 0)
+Vr1 r1_source 0 pwl(0 0 2n 0 2.1n 0)
+Vr0 r0_source 0 pwl(0 {vdd} 2n {vdd} 2.1n {vdd})
+Vc7 c7_source 0 pwl(0 0 2n 0 2.1n 0)
+Vc6 c6_source 0 pwl(0 0 2n 0 2.1n 0)
+Vc5 c5_source 0 pwl(0 0 2n 0 2.1n 0)
+Vc4 c4_source 0 pwl(0 0 2n 0 2.1n 0)
+Vc3 c3_source 0 pwl(0 0 2n 0 2.1n 0)
+Vc2 c2_source 0 pwl(0 0 2n 0 2.1n 0)
+Vc1 c1_source 0 pwl(0 0 2n 0 2.1n 0)
+Vc0 c0_source 0 pwl(0 {vdd} 2n {vdd} 2.1n {vdd})
+Rr7 r7_source r7 1k
+Rr6 r6_source r6 1k
+Rr5 r5_source r5 1k
+Rr4 r4_source r4 1k
+Rr3 r3_source r3 1k
+Rr2 r2_source r2 1k
+Rr1 r1_source r1 1k
+Rr0 r0_source r0 1k
+Rc7 c7_source c7 1k
+Rc6 c6_source c6 1k
+Rc5 c5_source c5 1k
+Rc4 c4_source c4 1k
+Rc3 c3_source c3 1k
+Rc2 c2_source c2 1k
+Rc1 c1_source c1 1k
+Rc0 c0_source c0 1k
 
-xdut vdd 0 vref d5 d4 d3 d2 d1 d0 vbias alykvco_dac
+xdut vdd 0 vref r7 r6 r5 r4 r3 r2 r1 r0 c7 c6 c5 c4 c3 c2 c1 c0 vbias alykvco_dac
 
 * the real varactor load, its tank nodes held at the running common mode
 xvaractor 0 lp ln vtune vbias alykvco_varactor
@@ -37,38 +57,40 @@ let settle = vector(64) * 0 + 1
 
 let code = 0
 while code < 64
-  let level5 = supply * floor(code / 32)
-  let level4 = supply * (floor(code / 16) - 2 * floor(code / 32))
-  let level3 = supply * (floor(code / 8) - 2 * floor(code / 16))
-  let level2 = supply * (floor(code / 4) - 2 * floor(code / 8))
-  let level1 = supply * (floor(code / 2) - 2 * floor(code / 4))
-  let level0 = supply * (code - 2 * floor(code / 2))
-  set level5 = "$&level5"
-  set level4 = "$&level4"
-  set level3 = "$&level3"
-  set level2 = "$&level2"
-  set level1 = "$&level1"
-  set level0 = "$&level0"
+  let row = floor(code / 8)
+  let column = code - 8 * row
   unset settled settle_time
 
   * final value, from the operating point at the code
-  alter @v5[pwl] = [ 0 $level5 1 $level5 ]
-  alter @v4[pwl] = [ 0 $level4 1 $level4 ]
-  alter @v3[pwl] = [ 0 $level3 1 $level3 ]
-  alter @v2[pwl] = [ 0 $level2 1 $level2 ]
-  alter @v1[pwl] = [ 0 $level1 1 $level1 ]
-  alter @v0[pwl] = [ 0 $level0 1 $level0 ]
+  let bit = 0
+  while bit < 8
+    set bit = "$&bit"
+    let level = supply * (bit eq row)
+    set level = "$&level"
+    alter vr$bit pwl = [ 0 $level 1 $level ]
+    let level = supply * (bit eq column)
+    set level = "$&level"
+    alter vc$bit pwl = [ 0 $level 1 $level ]
+    let bit = bit + 1
+  end
   op
   let settled = v(xvaractor.gp)
   set settled = "$&settled"
 
-  * step from code 0
-  alter @v5[pwl] = [ 0 0 2n 0 2.1n $level5 ]
-  alter @v4[pwl] = [ 0 0 2n 0 2.1n $level4 ]
-  alter @v3[pwl] = [ 0 0 2n 0 2.1n $level3 ]
-  alter @v2[pwl] = [ 0 0 2n 0 2.1n $level2 ]
-  alter @v1[pwl] = [ 0 0 2n 0 2.1n $level1 ]
-  alter @v0[pwl] = [ 0 0 2n 0 2.1n $level0 ]
+  * step from code 0, every line with a 100 ps edge
+  let bit = 0
+  while bit < 8
+    set bit = "$&bit"
+    let start = supply * (bit eq 0)
+    set start = "$&start"
+    let level = supply * (bit eq row)
+    set level = "$&level"
+    alter vr$bit pwl = [ 0 $start 2n $start 2.1n $level ]
+    let level = supply * (bit eq column)
+    set level = "$&level"
+    alter vc$bit pwl = [ 0 $start 2n $start 2.1n $level ]
+    let bit = bit + 1
+  end
   tran 0.5n 200n
 
   * Settling ends at the first sample after the last one outside 9.4 mV, so the
