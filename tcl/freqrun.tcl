@@ -19,6 +19,9 @@ namespace eval freqrun {
     # sign-off runs two commands at once (make test), so each takes half of the cores. It sets
     # OMP_NUM_THREADS to 1, which plain nproc obeys.
     variable workers [expr {max(1, [exec nproc --all] / 2)}]
+
+    # DAC row and column of each code that the map has given, from freqrun::codes
+    variable selects [dict create]
 }
 
 source [file join $freqrun::root tcl rawfile.tcl]
@@ -76,9 +79,11 @@ proc freqrun::Level {bit} {
 }
 
 # One run: dict with name, band, vtune, code, and optionally atrim (default 1) and control,
-# more .control lines after the transient
+# more .control lines after the transient. The DAC's row and column come from the map's run
+# that gave the code (freqrun::codes), or from the run's own row and column.
 proc freqrun::deck {settings run} {
     variable root
+    variable selects
     variable stop_ns
     variable step_ps
     variable seed_uv
@@ -91,6 +96,17 @@ proc freqrun::deck {settings run} {
     set atrim [expr {[dict exists $run atrim] ? [dict get $run atrim] : 1}]
     if {$band < 0 || $band > 15 || $code < 0 || $code > 63 || $atrim < 0 || $atrim > 3} {
         error "freqrun: run [dict get $run name] is out of range: band $band code $code atrim $atrim"
+    }
+    if {[dict exists $run row] && [dict exists $run column]} {
+        set row [dict get $run row]
+        set column [dict get $run column]
+    } elseif {[dict exists $selects $code]} {
+        lassign [dict get $selects $code] row column
+    } else {
+        error "freqrun: run [dict get $run name]: code $code has not come from the map"
+    }
+    if {8 * $row + $column != $code} {
+        error "freqrun: run [dict get $run name]: row $row and column $column do not select code $code"
     }
 
     # seed: a 20 ps triangle of current between the tank nodes
@@ -116,14 +132,17 @@ proc freqrun::deck {settings run} {
     foreach bit {3 2 1 0} {
         lappend inputs b$bit [expr {$band >> $bit & 1}]
     }
-    foreach bit {5 4 3 2 1 0} {
-        lappend inputs d$bit [expr {$code >> $bit & 1}]
+    foreach line {7 6 5 4 3 2 1 0} {
+        lappend inputs r$line [expr {$line == $row}]
+    }
+    foreach line {7 6 5 4 3 2 1 0} {
+        lappend inputs c$line [expr {$line == $column}]
     }
     foreach {pin bit} $inputs {
         lappend lines "v${pin} ${pin}_source 0 [Level $bit]" "r${pin} ${pin}_source $pin 1k"
     }
     lappend lines "" "* the macro, its coil and its load"
-    lappend lines "xdut vdd 0 lp ln vtune iref vref en atrim1 atrim0 b3 b2 b1 b0 d5 d4 d3 d2 d1 d0 outp outn alykvco"
+    lappend lines "xdut vdd 0 lp ln vtune iref vref en atrim1 atrim0 b3 b2 b1 b0 r7 r6 r5 r4 r3 r2 r1 r0 c7 c6 c5 c4 c3 c2 c1 c0 outp outn alykvco"
     lappend lines "xcoil lp ln alykvco_coil"
     lappend lines "vload vdd_load 0 {vdd}"
     lappend lines "ilatch vdd_load latch_bias 100u"
@@ -143,11 +162,11 @@ proc freqrun::deck {settings run} {
     return [join $lines \n]\n
 }
 
-# Runs every run in its own folder and adds f_hz, amplitude_v, gate_offset_v to each
+# Runs every run in its own folder and adds f_hz, amplitude_v, gate_offset_v, idd_a and cpu_s to
+# each. A line is printed as each run ends, since a sweep takes minutes.
 proc freqrun::measure {settings runs} {
-    variable stop_ns
-    variable window_ns
     variable workers
+    variable measured
 
     set jobs {}
     foreach run $runs {
@@ -159,33 +178,65 @@ proc freqrun::measure {settings runs} {
         file delete -force [file join $dir run.raw]
         lappend jobs [dict create dir $dir deck run.sp]
     }
-    runner::require [runner::run $jobs -workers $workers]
+    set measured [dict create]
+    runner::require [runner::run $jobs -workers $workers \
+                         -progress [list [namespace current]::Progress $runs [llength $runs]]]
+
+    set results {}
+    foreach run $runs index [lsort -integer [dict keys $measured]] {
+        set result [dict get $measured $index]
+        if {[dict exists $result error]} {
+            error "freqrun: run [dict get $run name]: [dict get $result error]"
+        }
+        lappend results $result
+    }
+    return $results
+}
+
+proc freqrun::Progress {runs total index result} {
+    variable measured
+    set run [lindex $runs $index]
+    set done [expr {[dict size $measured] + 1}]
+    if {[dict get $result status] ne "ok"} {
+        dict set measured $index [dict create error [dict get $result reason]]
+        puts "progress: $done of $total, [dict get $run name] failed"
+        flush stdout
+        return
+    }
+    if {[catch {Result $run [dict get $result dir]} measuredRun]} {
+        dict set measured $index [dict create error $measuredRun]
+        puts "progress: $done of $total, [dict get $run name] could not be measured"
+    } else {
+        dict set measured $index $measuredRun
+        puts [format "progress: %d of %d, %s: %.5f GHz, %.3f V, %.0f s" $done $total [dict get $run name] \
+                  [expr {[dict get $measuredRun f_hz] / 1e9}] [dict get $measuredRun amplitude_v] \
+                  [dict get $measuredRun cpu_s]]
+    }
+    flush stdout
+}
+
+# Averaged frequency and the settling figures of one finished run
+proc freqrun::Result {run dir} {
+    variable stop_ns
+    variable window_ns
 
     set from [expr {($stop_ns - $window_ns) * 1e-9}]
-    set measured {}
-    foreach run $runs job $jobs {
-        set raw [rawfile::read [file join [dict get $job dir] run.raw]]
-        set time [rawfile::vector $raw time]
-        if {[catch {freq::measure $time [rawfile::vector $raw v(lp)] [rawfile::vector $raw v(ln)] -from $from} result]} {
-            error "freqrun: run [dict get $run name]: $result"
-        }
-        dict set run f_hz [dict get $result f_hz]
-        dict set run f_first_hz [dict get $result f_first_hz]
-        dict set run f_second_hz [dict get $result f_second_hz]
-        dict set run amplitude_v [dict get $result amplitude_v]
-        dict set run t_first [dict get $result t_first]
-
-        # gate bias against VBIAS, averaged over the first period of the window
-        set period [expr {1.0 / [dict get $result f_hz]}]
-        set start [dict get $result t_first]
-        set gate [Average $time [rawfile::vector $raw v(xdut.xcore.xvaractor.gp)] $start [expr {$start + $period}]]
-        set bias [Average $time [rawfile::vector $raw v(xdut.vbias)] $start [expr {$start + $period}]]
-        dict set run gate_offset_v [expr {$gate - $bias}]
-        dict set run idd_a [expr {-[Average $time [rawfile::vector $raw i(vsupply)] $from [lindex $time end]]}]
-        dict set run cpu_s [CpuSeconds [file join [dict get $job dir] run.log]]
-        lappend measured $run
+    set raw [rawfile::read [file join $dir run.raw]]
+    set time [rawfile::vector $raw time]
+    set result [freq::measure $time [rawfile::vector $raw v(lp)] [rawfile::vector $raw v(ln)] -from $from]
+    foreach key {f_hz f_first_hz f_second_hz amplitude_v t_first} {
+        dict set run $key [dict get $result $key]
     }
-    return $measured
+
+    # gate bias against VBIAS, averaged over the first period of the window
+    set period [expr {1.0 / [dict get $result f_hz]}]
+    set start [dict get $result t_first]
+    set gate [Average $time [rawfile::vector $raw v(xdut.xcore.xvaractor.gp)] $start [expr {$start + $period}]]
+    set bias [Average $time [rawfile::vector $raw v(xdut.vbias)] $start [expr {$start + $period}]]
+    dict set run gate_offset_v [expr {$gate - $bias}]
+    dict set run idd_a [expr {-[Average $time [rawfile::vector $raw i(vsupply)] $from [lindex $time end]]}]
+    dict set run cpu_s [CpuSeconds [file join $dir run.log]]
+    return $run
 }
 
 # Seconds of analysis that ngspice reports for the run. It runs on one thread, so this is
@@ -222,7 +273,15 @@ proc freqrun::Average {time values from to} {
     expr {$area / ($to - $from)}
 }
 
-# Codes of the map for a trim word, from the RTL in Icarus
+# Codes of the map for a trim word, from the RTL in Icarus. The DAC selects of each code are kept
+# for the decks.
 proc freqrun::codes {settings offset slope} {
-    mapcode::table $offset $slope [file join [dict get $settings dir] map_${offset}_${slope}]
+    variable selects
+    set codes [dict create]
+    dict for {band line} [mapcode::lines $offset $slope [file join [dict get $settings dir] map_${offset}_${slope}]] {
+        lassign $line code row column
+        dict set selects $code [list $row $column]
+        dict set codes $band $code
+    }
+    return $codes
 }
