@@ -94,166 +94,175 @@ C {devices/lab_pin.sym} 1720 -300 0 0 {name=l62 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1680 -330 0 0 {name=l63 sig_type=std_logic lab=BN0}
 C {devices/lab_pin.sym} 1720 -330 0 0 {name=l64 sig_type=std_logic lab=VSS}
 T {units: bit k has 2^k units, each a MIM pair with a floating switch} 0 -130 0 0 0.3 0.3 {}
+T {off-node bias: each bit has a divider from its inverted input, and both switch nodes hang from it} 2000 -130 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CA3[7:0] model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l65 sig_type=std_logic lab=LP}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l66 sig_type=std_logic lab=SA3}
-T {4.5 x 4.5 um, 44 fF a side, so a unit steps the tank by about 16 fF differential and a band by about 25 MHz} 60 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 0 0 0 {name=CB3[7:0] model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 -30 0 0 {name=l67 sig_type=std_logic lab=LN}
 C {devices/lab_pin.sym} 500 30 0 0 {name=l68 sig_type=std_logic lab=SB3}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MS3[7:0] L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MS3A[3:0] L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -30 0 0 {name=l69 sig_type=std_logic lab=SA3}
 C {devices/lab_pin.sym} 1020 30 0 0 {name=l70 sig_type=std_logic lab=SB3}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l71 sig_type=std_logic lab=G3}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l72 sig_type=std_logic lab=VSS}
-T {floating switch, Ron near 60 Ohm keeps the unit Q above 40 at 2.9 GHz} 1060 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=MDA3[7:0] L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 -30 0 0 {name=l73 sig_type=std_logic lab=SA3}
-C {devices/lab_pin.sym} 1520 30 0 0 {name=l74 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=MS3B[3:0] L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 -30 0 0 {name=l73 sig_type=std_logic lab=SB3}
+C {devices/lab_pin.sym} 1520 30 0 0 {name=l74 sig_type=std_logic lab=SA3}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l75 sig_type=std_logic lab=G3}
 C {devices/lab_pin.sym} 1520 0 0 0 {name=l76 sig_type=std_logic lab=VSS}
-T {pull-downs hold the switch nodes at VSS when on} 1560 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 0 0 0 {name=MDB3[7:0] L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1920 -30 0 0 {name=l77 sig_type=std_logic lab=SB3}
-C {devices/lab_pin.sym} 1920 30 0 0 {name=l78 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1880 0 0 0 {name=l79 sig_type=std_logic lab=G3}
-C {devices/lab_pin.sym} 1920 0 0 0 {name=l80 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 0 0 0 {name=MUA3[7:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2320 30 0 0 {name=l81 sig_type=std_logic lab=SA3}
-C {devices/lab_pin.sym} 2320 -30 0 0 {name=l82 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2280 0 0 0 {name=l83 sig_type=std_logic lab=G3}
-C {devices/lab_pin.sym} 2320 0 0 0 {name=l84 sig_type=std_logic lab=VDD}
-T {weak pull-ups reverse-bias the switch junctions when off} 2360 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 0 0 0 {name=MUB3[7:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 30 0 0 {name=l85 sig_type=std_logic lab=SB3}
-C {devices/lab_pin.sym} 2720 -30 0 0 {name=l86 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2680 0 0 0 {name=l87 sig_type=std_logic lab=G3}
-C {devices/lab_pin.sym} 2720 0 0 0 {name=l88 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/res_high_po.sym} 2000 0 0 0 {name=RA3 W=0.35 L=60 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2000 -30 0 0 {name=l77 sig_type=std_logic lab=SA3}
+C {devices/lab_pin.sym} 2000 30 0 0 {name=l78 sig_type=std_logic lab=VM3}
+C {devices/lab_pin.sym} 1980 0 0 0 {name=l79 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2400 0 0 0 {name=RB3 W=0.35 L=60 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2400 -30 0 0 {name=l80 sig_type=std_logic lab=SB3}
+C {devices/lab_pin.sym} 2400 30 0 0 {name=l81 sig_type=std_logic lab=VM3}
+C {devices/lab_pin.sym} 2380 0 0 0 {name=l82 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2800 0 0 0 {name=RU3 W=0.35 L=60 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2800 -30 0 0 {name=l83 sig_type=std_logic lab=BN3}
+C {devices/lab_pin.sym} 2800 30 0 0 {name=l84 sig_type=std_logic lab=VM3}
+C {devices/lab_pin.sym} 2780 0 0 0 {name=l85 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 3200 0 0 0 {name=RL3 W=0.35 L=60 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3200 -30 0 0 {name=l86 sig_type=std_logic lab=VM3}
+C {devices/lab_pin.sym} 3200 30 0 0 {name=l87 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3180 0 0 0 {name=l88 sig_type=std_logic lab=VSS}
+T {4.5 x 4.5 um, 44 fF a side, so a unit steps the tank by about 19 fF differential and a band by about 25 MHz} 60 -20 0 0 0.2 0.2 {}
+T {W 8, nf 2: Ron near 80 Ohm at typical, a unit Q near 30 at 2.87 GHz} 1060 -20 0 0 0.2 0.2 {}
+T {the same switch turned round: half of each bit has its drain on the LN side, so LP and LN carry equal diffusion} 1560 -20 0 0 0.2 0.2 {}
+T {W 0.35, L 60: about 60 kOhm (51 at res low), so the off bits load the tank by under 5%} 2060 -20 0 0 0.2 0.2 {}
+T {equal halves: VDD/2 when off keeps the swing between 0 and 1.8 V, 0 when on for full gate drive} 2860 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 200 0 0 {name=CA2[3:0] model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 170 0 0 {name=l89 sig_type=std_logic lab=LP}
 C {devices/lab_pin.sym} 0 230 0 0 {name=l90 sig_type=std_logic lab=SA2}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 200 0 0 {name=CB2[3:0] model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 170 0 0 {name=l91 sig_type=std_logic lab=LN}
 C {devices/lab_pin.sym} 500 230 0 0 {name=l92 sig_type=std_logic lab=SB2}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=MS2[3:0] L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=MS2A[1:0] L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 170 0 0 {name=l93 sig_type=std_logic lab=SA2}
 C {devices/lab_pin.sym} 1020 230 0 0 {name=l94 sig_type=std_logic lab=SB2}
 C {devices/lab_pin.sym} 980 200 0 0 {name=l95 sig_type=std_logic lab=G2}
 C {devices/lab_pin.sym} 1020 200 0 0 {name=l96 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=MDA2[3:0] L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 170 0 0 {name=l97 sig_type=std_logic lab=SA2}
-C {devices/lab_pin.sym} 1520 230 0 0 {name=l98 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=MS2B[1:0] L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 170 0 0 {name=l97 sig_type=std_logic lab=SB2}
+C {devices/lab_pin.sym} 1520 230 0 0 {name=l98 sig_type=std_logic lab=SA2}
 C {devices/lab_pin.sym} 1480 200 0 0 {name=l99 sig_type=std_logic lab=G2}
 C {devices/lab_pin.sym} 1520 200 0 0 {name=l100 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 200 0 0 {name=MDB2[3:0] L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1920 170 0 0 {name=l101 sig_type=std_logic lab=SB2}
-C {devices/lab_pin.sym} 1920 230 0 0 {name=l102 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1880 200 0 0 {name=l103 sig_type=std_logic lab=G2}
-C {devices/lab_pin.sym} 1920 200 0 0 {name=l104 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 200 0 0 {name=MUA2[3:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2320 230 0 0 {name=l105 sig_type=std_logic lab=SA2}
-C {devices/lab_pin.sym} 2320 170 0 0 {name=l106 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2280 200 0 0 {name=l107 sig_type=std_logic lab=G2}
-C {devices/lab_pin.sym} 2320 200 0 0 {name=l108 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 200 0 0 {name=MUB2[3:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 230 0 0 {name=l109 sig_type=std_logic lab=SB2}
-C {devices/lab_pin.sym} 2720 170 0 0 {name=l110 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2680 200 0 0 {name=l111 sig_type=std_logic lab=G2}
-C {devices/lab_pin.sym} 2720 200 0 0 {name=l112 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/res_high_po.sym} 2000 200 0 0 {name=RA2 W=0.35 L=60 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2000 170 0 0 {name=l101 sig_type=std_logic lab=SA2}
+C {devices/lab_pin.sym} 2000 230 0 0 {name=l102 sig_type=std_logic lab=VM2}
+C {devices/lab_pin.sym} 1980 200 0 0 {name=l103 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2400 200 0 0 {name=RB2 W=0.35 L=60 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2400 170 0 0 {name=l104 sig_type=std_logic lab=SB2}
+C {devices/lab_pin.sym} 2400 230 0 0 {name=l105 sig_type=std_logic lab=VM2}
+C {devices/lab_pin.sym} 2380 200 0 0 {name=l106 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2800 200 0 0 {name=RU2 W=0.35 L=60 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2800 170 0 0 {name=l107 sig_type=std_logic lab=BN2}
+C {devices/lab_pin.sym} 2800 230 0 0 {name=l108 sig_type=std_logic lab=VM2}
+C {devices/lab_pin.sym} 2780 200 0 0 {name=l109 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 3200 200 0 0 {name=RL2 W=0.35 L=60 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3200 170 0 0 {name=l110 sig_type=std_logic lab=VM2}
+C {devices/lab_pin.sym} 3200 230 0 0 {name=l111 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3180 200 0 0 {name=l112 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=CA1[1:0] model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 370 0 0 {name=l113 sig_type=std_logic lab=LP}
 C {devices/lab_pin.sym} 0 430 0 0 {name=l114 sig_type=std_logic lab=SA1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 400 0 0 {name=CB1[1:0] model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 370 0 0 {name=l115 sig_type=std_logic lab=LN}
 C {devices/lab_pin.sym} 500 430 0 0 {name=l116 sig_type=std_logic lab=SB1}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 400 0 0 {name=MS1[1:0] L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 400 0 0 {name=MS1A L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 370 0 0 {name=l117 sig_type=std_logic lab=SA1}
 C {devices/lab_pin.sym} 1020 430 0 0 {name=l118 sig_type=std_logic lab=SB1}
 C {devices/lab_pin.sym} 980 400 0 0 {name=l119 sig_type=std_logic lab=G1}
 C {devices/lab_pin.sym} 1020 400 0 0 {name=l120 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 400 0 0 {name=MDA1[1:0] L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 370 0 0 {name=l121 sig_type=std_logic lab=SA1}
-C {devices/lab_pin.sym} 1520 430 0 0 {name=l122 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 400 0 0 {name=MS1B L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 370 0 0 {name=l121 sig_type=std_logic lab=SB1}
+C {devices/lab_pin.sym} 1520 430 0 0 {name=l122 sig_type=std_logic lab=SA1}
 C {devices/lab_pin.sym} 1480 400 0 0 {name=l123 sig_type=std_logic lab=G1}
 C {devices/lab_pin.sym} 1520 400 0 0 {name=l124 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 400 0 0 {name=MDB1[1:0] L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1920 370 0 0 {name=l125 sig_type=std_logic lab=SB1}
-C {devices/lab_pin.sym} 1920 430 0 0 {name=l126 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1880 400 0 0 {name=l127 sig_type=std_logic lab=G1}
-C {devices/lab_pin.sym} 1920 400 0 0 {name=l128 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 400 0 0 {name=MUA1[1:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2320 430 0 0 {name=l129 sig_type=std_logic lab=SA1}
-C {devices/lab_pin.sym} 2320 370 0 0 {name=l130 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2280 400 0 0 {name=l131 sig_type=std_logic lab=G1}
-C {devices/lab_pin.sym} 2320 400 0 0 {name=l132 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 400 0 0 {name=MUB1[1:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 430 0 0 {name=l133 sig_type=std_logic lab=SB1}
-C {devices/lab_pin.sym} 2720 370 0 0 {name=l134 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2680 400 0 0 {name=l135 sig_type=std_logic lab=G1}
-C {devices/lab_pin.sym} 2720 400 0 0 {name=l136 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/res_high_po.sym} 2000 400 0 0 {name=RA1 W=0.35 L=60 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2000 370 0 0 {name=l125 sig_type=std_logic lab=SA1}
+C {devices/lab_pin.sym} 2000 430 0 0 {name=l126 sig_type=std_logic lab=VM1}
+C {devices/lab_pin.sym} 1980 400 0 0 {name=l127 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2400 400 0 0 {name=RB1 W=0.35 L=60 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2400 370 0 0 {name=l128 sig_type=std_logic lab=SB1}
+C {devices/lab_pin.sym} 2400 430 0 0 {name=l129 sig_type=std_logic lab=VM1}
+C {devices/lab_pin.sym} 2380 400 0 0 {name=l130 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2800 400 0 0 {name=RU1 W=0.35 L=60 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2800 370 0 0 {name=l131 sig_type=std_logic lab=BN1}
+C {devices/lab_pin.sym} 2800 430 0 0 {name=l132 sig_type=std_logic lab=VM1}
+C {devices/lab_pin.sym} 2780 400 0 0 {name=l133 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 3200 400 0 0 {name=RL1 W=0.35 L=60 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3200 370 0 0 {name=l134 sig_type=std_logic lab=VM1}
+C {devices/lab_pin.sym} 3200 430 0 0 {name=l135 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3180 400 0 0 {name=l136 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=CA0 model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 570 0 0 {name=l137 sig_type=std_logic lab=LP}
 C {devices/lab_pin.sym} 0 630 0 0 {name=l138 sig_type=std_logic lab=SA0}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 600 0 0 {name=CB0 model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 570 0 0 {name=l139 sig_type=std_logic lab=LN}
 C {devices/lab_pin.sym} 500 630 0 0 {name=l140 sig_type=std_logic lab=SB0}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 600 0 0 {name=MS0 L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 600 0 0 {name=MS0A L=0.15 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 570 0 0 {name=l141 sig_type=std_logic lab=SA0}
 C {devices/lab_pin.sym} 1020 630 0 0 {name=l142 sig_type=std_logic lab=SB0}
 C {devices/lab_pin.sym} 980 600 0 0 {name=l143 sig_type=std_logic lab=G0}
 C {devices/lab_pin.sym} 1020 600 0 0 {name=l144 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 600 0 0 {name=MDA0 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 570 0 0 {name=l145 sig_type=std_logic lab=SA0}
-C {devices/lab_pin.sym} 1520 630 0 0 {name=l146 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 600 0 0 {name=MS0B L=0.15 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 570 0 0 {name=l145 sig_type=std_logic lab=SB0}
+C {devices/lab_pin.sym} 1520 630 0 0 {name=l146 sig_type=std_logic lab=SA0}
 C {devices/lab_pin.sym} 1480 600 0 0 {name=l147 sig_type=std_logic lab=G0}
 C {devices/lab_pin.sym} 1520 600 0 0 {name=l148 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 600 0 0 {name=MDB0 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1920 570 0 0 {name=l149 sig_type=std_logic lab=SB0}
-C {devices/lab_pin.sym} 1920 630 0 0 {name=l150 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1880 600 0 0 {name=l151 sig_type=std_logic lab=G0}
-C {devices/lab_pin.sym} 1920 600 0 0 {name=l152 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 600 0 0 {name=MUA0 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2320 630 0 0 {name=l153 sig_type=std_logic lab=SA0}
-C {devices/lab_pin.sym} 2320 570 0 0 {name=l154 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2280 600 0 0 {name=l155 sig_type=std_logic lab=G0}
-C {devices/lab_pin.sym} 2320 600 0 0 {name=l156 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 600 0 0 {name=MUB0 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 630 0 0 {name=l157 sig_type=std_logic lab=SB0}
-C {devices/lab_pin.sym} 2720 570 0 0 {name=l158 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2680 600 0 0 {name=l159 sig_type=std_logic lab=G0}
-C {devices/lab_pin.sym} 2720 600 0 0 {name=l160 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/res_high_po.sym} 2000 600 0 0 {name=RA0 W=0.35 L=60 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2000 570 0 0 {name=l149 sig_type=std_logic lab=SA0}
+C {devices/lab_pin.sym} 2000 630 0 0 {name=l150 sig_type=std_logic lab=VM0}
+C {devices/lab_pin.sym} 1980 600 0 0 {name=l151 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2400 600 0 0 {name=RB0 W=0.35 L=60 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2400 570 0 0 {name=l152 sig_type=std_logic lab=SB0}
+C {devices/lab_pin.sym} 2400 630 0 0 {name=l153 sig_type=std_logic lab=VM0}
+C {devices/lab_pin.sym} 2380 600 0 0 {name=l154 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2800 600 0 0 {name=RU0 W=0.35 L=60 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2800 570 0 0 {name=l155 sig_type=std_logic lab=BN0}
+C {devices/lab_pin.sym} 2800 630 0 0 {name=l156 sig_type=std_logic lab=VM0}
+C {devices/lab_pin.sym} 2780 600 0 0 {name=l157 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 3200 600 0 0 {name=RL0 W=0.35 L=60 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3200 570 0 0 {name=l158 sig_type=std_logic lab=VM0}
+C {devices/lab_pin.sym} 3200 630 0 0 {name=l159 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3180 600 0 0 {name=l160 sig_type=std_logic lab=VSS}
+T {one unit: two W 4 halves of opposite orientation, the width and diffusion of one unit switch} 1060 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 800 0 0 {name=CAD model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 770 0 0 {name=l161 sig_type=std_logic lab=LP}
 C {devices/lab_pin.sym} 0 830 0 0 {name=l162 sig_type=std_logic lab=SAD}
-T {dummy unit, always off, completes the 4 x 4 array} 60 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 800 0 0 {name=CBD model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 770 0 0 {name=l163 sig_type=std_logic lab=LN}
 C {devices/lab_pin.sym} 500 830 0 0 {name=l164 sig_type=std_logic lab=SBD}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 800 0 0 {name=MSD L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 800 0 0 {name=MSDA L=0.15 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 770 0 0 {name=l165 sig_type=std_logic lab=SAD}
 C {devices/lab_pin.sym} 1020 830 0 0 {name=l166 sig_type=std_logic lab=SBD}
 C {devices/lab_pin.sym} 980 800 0 0 {name=l167 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1020 800 0 0 {name=l168 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 800 0 0 {name=MDAD L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 770 0 0 {name=l169 sig_type=std_logic lab=SAD}
-C {devices/lab_pin.sym} 1520 830 0 0 {name=l170 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 800 0 0 {name=MSDB L=0.15 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 770 0 0 {name=l169 sig_type=std_logic lab=SBD}
+C {devices/lab_pin.sym} 1520 830 0 0 {name=l170 sig_type=std_logic lab=SAD}
 C {devices/lab_pin.sym} 1480 800 0 0 {name=l171 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1520 800 0 0 {name=l172 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 800 0 0 {name=MDBD L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1920 770 0 0 {name=l173 sig_type=std_logic lab=SBD}
-C {devices/lab_pin.sym} 1920 830 0 0 {name=l174 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1880 800 0 0 {name=l175 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1920 800 0 0 {name=l176 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 800 0 0 {name=MUAD L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2320 830 0 0 {name=l177 sig_type=std_logic lab=SAD}
-C {devices/lab_pin.sym} 2320 770 0 0 {name=l178 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2280 800 0 0 {name=l179 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2320 800 0 0 {name=l180 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 800 0 0 {name=MUBD L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 830 0 0 {name=l181 sig_type=std_logic lab=SBD}
-C {devices/lab_pin.sym} 2720 770 0 0 {name=l182 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2680 800 0 0 {name=l183 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2720 800 0 0 {name=l184 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/res_high_po.sym} 2000 800 0 0 {name=RAD W=0.35 L=60 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2000 770 0 0 {name=l173 sig_type=std_logic lab=SAD}
+C {devices/lab_pin.sym} 2000 830 0 0 {name=l174 sig_type=std_logic lab=VMD}
+C {devices/lab_pin.sym} 1980 800 0 0 {name=l175 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2400 800 0 0 {name=RBD W=0.35 L=60 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2400 770 0 0 {name=l176 sig_type=std_logic lab=SBD}
+C {devices/lab_pin.sym} 2400 830 0 0 {name=l177 sig_type=std_logic lab=VMD}
+C {devices/lab_pin.sym} 2380 800 0 0 {name=l178 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2800 800 0 0 {name=RUD W=0.35 L=60 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2800 770 0 0 {name=l179 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2800 830 0 0 {name=l180 sig_type=std_logic lab=VMD}
+C {devices/lab_pin.sym} 2780 800 0 0 {name=l181 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 3200 800 0 0 {name=RLD W=0.35 L=60 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3200 770 0 0 {name=l182 sig_type=std_logic lab=VMD}
+C {devices/lab_pin.sym} 3200 830 0 0 {name=l183 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3180 800 0 0 {name=l184 sig_type=std_logic lab=VSS}
+T {dummy unit, always off, completes the 4 x 4 array} 60 780 0 0 0.2 0.2 {}
+T {divider from VDD, the dummy stays at the off level} 2860 780 0 0 0.2 0.2 {}
 T {fixed tank capacitance and wiring} 0 1100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1200 0 0 {name=CF1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1170 0 0 {name=l185 sig_type=std_logic lab=LP}
