@@ -101,12 +101,12 @@ C {devices/lab_pin.sym} 0 30 0 0 {name=l66 sig_type=std_logic lab=SA3}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 0 0 0 {name=CB3[7:0] model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 -30 0 0 {name=l67 sig_type=std_logic lab=LN}
 C {devices/lab_pin.sym} 500 30 0 0 {name=l68 sig_type=std_logic lab=SB3}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MS3A[3:0] L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MS3A[3:0] L=0.15 W=20 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -30 0 0 {name=l69 sig_type=std_logic lab=SA3}
 C {devices/lab_pin.sym} 1020 30 0 0 {name=l70 sig_type=std_logic lab=SB3}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l71 sig_type=std_logic lab=G3}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l72 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=MS3B[3:0] L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=MS3B[3:0] L=0.15 W=20 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -30 0 0 {name=l73 sig_type=std_logic lab=SB3}
 C {devices/lab_pin.sym} 1520 30 0 0 {name=l74 sig_type=std_logic lab=SA3}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l75 sig_type=std_logic lab=G3}
@@ -128,7 +128,7 @@ C {devices/lab_pin.sym} 3200 -30 0 0 {name=l86 sig_type=std_logic lab=VM3}
 C {devices/lab_pin.sym} 3200 30 0 0 {name=l87 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3180 0 0 0 {name=l88 sig_type=std_logic lab=VSS}
 T {4.5 x 4.5 um, 44 fF a side, so a unit steps the tank by about 19 fF differential and a band by about 25 MHz} 60 -20 0 0 0.2 0.2 {}
-T {W 8, nf 2: Ron near 80 Ohm at typical, a unit Q near 30 at 2.87 GHz} 1060 -20 0 0 0.2 0.2 {}
+T {W 20, nf 5: Ron near 32 Ohm at typical, so the on units cost the tank under 5% at band 15} 1060 -20 0 0 0.2 0.2 {}
 T {the same switch turned round: half of each bit has its drain on the LN side, so LP and LN carry equal diffusion} 1560 -20 0 0 0.2 0.2 {}
 T {W 0.35, L 60: about 60 kOhm (51 at res low), so the off bits load the tank by under 5%} 2060 -20 0 0 0.2 0.2 {}
 T {equal halves: VDD/2 when off keeps the swing between 0 and 1.8 V, 0 when on for full gate drive} 2860 -20 0 0 0.2 0.2 {}
@@ -138,12 +138,12 @@ C {devices/lab_pin.sym} 0 230 0 0 {name=l90 sig_type=std_logic lab=SA2}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 200 0 0 {name=CB2[3:0] model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 170 0 0 {name=l91 sig_type=std_logic lab=LN}
 C {devices/lab_pin.sym} 500 230 0 0 {name=l92 sig_type=std_logic lab=SB2}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=MS2A[1:0] L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=MS2A[1:0] L=0.15 W=20 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 170 0 0 {name=l93 sig_type=std_logic lab=SA2}
 C {devices/lab_pin.sym} 1020 230 0 0 {name=l94 sig_type=std_logic lab=SB2}
 C {devices/lab_pin.sym} 980 200 0 0 {name=l95 sig_type=std_logic lab=G2}
 C {devices/lab_pin.sym} 1020 200 0 0 {name=l96 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=MS2B[1:0] L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=MS2B[1:0] L=0.15 W=20 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 170 0 0 {name=l97 sig_type=std_logic lab=SB2}
 C {devices/lab_pin.sym} 1520 230 0 0 {name=l98 sig_type=std_logic lab=SA2}
 C {devices/lab_pin.sym} 1480 200 0 0 {name=l99 sig_type=std_logic lab=G2}
@@ -170,12 +170,12 @@ C {devices/lab_pin.sym} 0 430 0 0 {name=l114 sig_type=std_logic lab=SA1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 400 0 0 {name=CB1[1:0] model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 370 0 0 {name=l115 sig_type=std_logic lab=LN}
 C {devices/lab_pin.sym} 500 430 0 0 {name=l116 sig_type=std_logic lab=SB1}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 400 0 0 {name=MS1A L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 400 0 0 {name=MS1A L=0.15 W=20 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 370 0 0 {name=l117 sig_type=std_logic lab=SA1}
 C {devices/lab_pin.sym} 1020 430 0 0 {name=l118 sig_type=std_logic lab=SB1}
 C {devices/lab_pin.sym} 980 400 0 0 {name=l119 sig_type=std_logic lab=G1}
 C {devices/lab_pin.sym} 1020 400 0 0 {name=l120 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 400 0 0 {name=MS1B L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 400 0 0 {name=MS1B L=0.15 W=20 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 370 0 0 {name=l121 sig_type=std_logic lab=SB1}
 C {devices/lab_pin.sym} 1520 430 0 0 {name=l122 sig_type=std_logic lab=SA1}
 C {devices/lab_pin.sym} 1480 400 0 0 {name=l123 sig_type=std_logic lab=G1}
@@ -202,12 +202,12 @@ C {devices/lab_pin.sym} 0 630 0 0 {name=l138 sig_type=std_logic lab=SA0}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 600 0 0 {name=CB0 model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 570 0 0 {name=l139 sig_type=std_logic lab=LN}
 C {devices/lab_pin.sym} 500 630 0 0 {name=l140 sig_type=std_logic lab=SB0}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 600 0 0 {name=MS0A L=0.15 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 600 0 0 {name=MS0A L=0.15 W=10 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 570 0 0 {name=l141 sig_type=std_logic lab=SA0}
 C {devices/lab_pin.sym} 1020 630 0 0 {name=l142 sig_type=std_logic lab=SB0}
 C {devices/lab_pin.sym} 980 600 0 0 {name=l143 sig_type=std_logic lab=G0}
 C {devices/lab_pin.sym} 1020 600 0 0 {name=l144 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 600 0 0 {name=MS0B L=0.15 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 600 0 0 {name=MS0B L=0.15 W=10 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 570 0 0 {name=l145 sig_type=std_logic lab=SB0}
 C {devices/lab_pin.sym} 1520 630 0 0 {name=l146 sig_type=std_logic lab=SA0}
 C {devices/lab_pin.sym} 1480 600 0 0 {name=l147 sig_type=std_logic lab=G0}
@@ -228,19 +228,19 @@ C {sky130_fd_pr/res_high_po.sym} 3200 600 0 0 {name=RL0 W=0.35 L=60 model=res_hi
 C {devices/lab_pin.sym} 3200 570 0 0 {name=l158 sig_type=std_logic lab=VM0}
 C {devices/lab_pin.sym} 3200 630 0 0 {name=l159 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3180 600 0 0 {name=l160 sig_type=std_logic lab=VSS}
-T {one unit: two W 4 halves of opposite orientation, the width and diffusion of one unit switch} 1060 580 0 0 0.2 0.2 {}
+T {one unit: two W 10 halves of opposite orientation, the width and diffusion of one unit switch} 1060 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 800 0 0 {name=CAD model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 770 0 0 {name=l161 sig_type=std_logic lab=LP}
 C {devices/lab_pin.sym} 0 830 0 0 {name=l162 sig_type=std_logic lab=SAD}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 800 0 0 {name=CBD model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 770 0 0 {name=l163 sig_type=std_logic lab=LN}
 C {devices/lab_pin.sym} 500 830 0 0 {name=l164 sig_type=std_logic lab=SBD}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 800 0 0 {name=MSDA L=0.15 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 800 0 0 {name=MSDA L=0.15 W=10 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 770 0 0 {name=l165 sig_type=std_logic lab=SAD}
 C {devices/lab_pin.sym} 1020 830 0 0 {name=l166 sig_type=std_logic lab=SBD}
 C {devices/lab_pin.sym} 980 800 0 0 {name=l167 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1020 800 0 0 {name=l168 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 800 0 0 {name=MSDB L=0.15 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 800 0 0 {name=MSDB L=0.15 W=10 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 770 0 0 {name=l169 sig_type=std_logic lab=SBD}
 C {devices/lab_pin.sym} 1520 830 0 0 {name=l170 sig_type=std_logic lab=SAD}
 C {devices/lab_pin.sym} 1480 800 0 0 {name=l171 sig_type=std_logic lab=VSS}
@@ -264,11 +264,11 @@ C {devices/lab_pin.sym} 3180 800 0 0 {name=l184 sig_type=std_logic lab=VSS}
 T {dummy unit, always off, completes the 4 x 4 array} 60 780 0 0 0.2 0.2 {}
 T {divider from VDD, the dummy stays at the off level} 2860 780 0 0 0.2 0.2 {}
 T {fixed tank capacitance and wiring} 0 1100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1200 0 0 {name=CF1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1200 0 0 {name=CF1 model=cap_mim_m3_1 W=5.8 L=5.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1170 0 0 {name=l185 sig_type=std_logic lab=LP}
 C {devices/lab_pin.sym} 0 1230 0 0 {name=l186 sig_type=std_logic lab=LN}
-T {fixed MIM, two opposed plates so each tank node sees one bottom plate} 60 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 1200 0 0 {name=CF2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+T {fixed MIM, two opposed plates so each tank node sees one bottom plate, 5.8 x 5.8 um to centre the bands on 2.87 GHz} 60 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 1200 0 0 {name=CF2 model=cap_mim_m3_1 W=5.8 L=5.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 1170 0 0 {name=l187 sig_type=std_logic lab=LN}
 C {devices/lab_pin.sym} 500 1230 0 0 {name=l188 sig_type=std_logic lab=LP}
 C {devices/capa.sym} 1000 1200 0 0 {name=CWP m=1 value=100f footprint=1206 device="wire estimate"}
