@@ -78,8 +78,8 @@ proc freqrun::Level {bit} {
     expr {$bit ? "{vdd}" : "0"}
 }
 
-# One run: dict with name, band, vtune, code, and optionally atrim (default 1) and control,
-# more .control lines after the transient. The DAC's row and column come from the map's run
+# One run: dict with name, band, vtune, code, and optionally atrim (default 1), step_ps and
+# control, more .control lines after the transient. The DAC's row and column come from the map's run
 # that gave the code (freqrun::codes), or from the run's own row and column.
 proc freqrun::deck {settings run} {
     variable root
@@ -94,6 +94,9 @@ proc freqrun::deck {settings run} {
     set code [dict get $run code]
     set vtune [dict get $run vtune]
     set atrim [expr {[dict exists $run atrim] ? [dict get $run atrim] : 1}]
+    if {[dict exists $run step_ps]} {
+        set step_ps [dict get $run step_ps]
+    }
     if {$band < 0 || $band > 15 || $code < 0 || $code > 63 || $atrim < 0 || $atrim > 3} {
         error "freqrun: run [dict get $run name] is out of range: band $band code $code atrim $atrim"
     }
