@@ -75,13 +75,15 @@ trim: build
 	set -o pipefail; signoff sim $(CONFIG) trim --out $(BUILD)/signoff/trim-$(CORNER) --corner $(SIM_CORNER) --at temp=$(TEMP) --at vdd=$(VDD) \
 	  | tee results/trim_$(CORNER)_$(TEMP)C_$(VDD)V.txt
 
-# design-review runs at slow, each recorded under results/
+# design-review runs, each recorded under results/
 review-runs: build
 	@mkdir -p results
-	set -o pipefail; signoff sim $(CONFIG) settle --corner slow | tee results/review_settle_slow.txt
-	set -o pipefail; signoff sim $(CONFIG) core_op --corner slow --schematic | tee results/review_core_op_slow.txt
-	set -o pipefail; signoff sim $(CONFIG) dac_settle --corner slow | tee results/review_dac_settle_slow.txt
-	set -o pipefail; signoff sim $(CONFIG) enable --corner slow --at seed_uv=50,500 | tee results/review_enable_seed_slow.txt
+	set -o pipefail; signoff sim $(CONFIG) settle --corner slow --out $(BUILD)/signoff/review-settle | tee results/review_settle_slow.txt
+	set -o pipefail; signoff sim $(CONFIG) core_op --corner slow --schematic --out $(BUILD)/signoff/review-core-op | tee results/review_core_op_slow.txt
+	set -o pipefail; signoff sim $(CONFIG) dac_settle --corner slow --out $(BUILD)/signoff/review-dac | tee results/review_dac_settle_slow.txt
+	set -o pipefail; signoff sim $(CONFIG) enable --corner slow --at seed_uv=0,50,500 --out $(BUILD)/signoff/review-enable | tee results/review_enable_seed_slow.txt
+	set -o pipefail; signoff sim $(CONFIG) bank_rp --corner tt --out $(BUILD)/signoff/review-bank-rp | tee results/review_bank_rp_tt.txt
+	set -o pipefail; signoff sim $(CONFIG) bank_swing --corner fast --out $(BUILD)/signoff/review-bank-swing | tee results/review_bank_swing_fast.txt
 
 core-gds pex model-check:
 	@echo "$@: not built yet (the core layout and the model are pending, see signoff/pending)"; exit 1

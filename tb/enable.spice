@@ -8,7 +8,7 @@
 .include tb/map_cosim.spice
 .include tb/trim_default.spice
 
-.param seed_uv=50 t_en=170n t_seed={t_en+15n} t_stop={t_en+200n}
+.param seed_uv=50 t_en=70n t_seed={t_en+15n} t_stop={t_en+150n}
 * 50 uV on the 1 pF tank, as a 20 ps triangle of current
 .param seed_q={seed_uv*1e-6*1e-12} seed_i={seed_q/10p}
 .csparam seed_uv={seed_uv} t_en={t_en} t_seed={t_seed} t_stop={t_stop}
