@@ -8,7 +8,7 @@
 .include tb/map_cosim.spice
 .include tb/trim_default.spice
 
-.param seed_uv=50 t_en=70n t_seed={t_en+15n} t_stop={t_en+150n}
+.param seed_uv=50 t_en=70n t_seed={t_en+2n} t_stop={t_en+80n}
 * 50 uV on the 1 pF tank, as a 20 ps triangle of current
 .param seed_q={seed_uv*1e-6*1e-12} seed_i={seed_q/10p}
 .csparam seed_uv={seed_uv} t_en={t_en} t_seed={t_seed} t_stop={t_stop}
@@ -76,8 +76,8 @@ ilatch vdd_load latch_bias 100u
 xlatch_diode latch_bias latch_bias 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xload outp outn vdd_load 0 latch_bias alykvco_latch_load
 
-* The seed comes 15 ns after EN, once NBIAS and the tail current have settled. Arriving at the
-* EN edge it rang down in the tank before the tail was up.
+* The seed comes 2 ns after EN, once the precharged reference has brought the tail current up.
+* Arriving at the EN edge it would ring down in the tank before the tail is up.
 iseed lp ln pwl(0 0 {t_seed} 0 {t_seed+10p} {seed_i} {t_seed+20p} 0)
 
 .control
@@ -96,11 +96,13 @@ meas tran vbias_at_en find v(xdut.vbias) at=$&en_at
 meas tran tank_5mv when tank=5m rise=1 from=$&en_at
 meas tran tank_50mv when tank=50m rise=1 from=$&en_at
 let growth_ns = (tank_50mv - tank_5mv) / 2.302585 * 1e9
+let tank_5mv_ns = (tank_5mv - en_at) * 1e9
 let t_300mv_ns = (hit_at - en_at) * 1e9
 let swing_mv = (out_max - out_min) / 2 * 1000
 echo "seed_uv = $&seed_uv"
 echo "vbias_at_en_v = $&vbias_at_en"
 echo "growth_ns = $&growth_ns"
+echo "tank_5mv_ns = $&tank_5mv_ns"
 echo "t_300mv_ns = $&t_300mv_ns"
 echo "swing_mv = $&swing_mv"
 .endc

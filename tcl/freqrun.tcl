@@ -6,8 +6,8 @@ namespace eval freqrun {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
     # run length and averaging window, ns
-    variable stop_ns 130
-    variable window_ns 30
+    variable stop_ns 56
+    variable window_ns 14
     variable step_ps 4
 
     # differential seed charge, as a voltage on the 1 pF tank

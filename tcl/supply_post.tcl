@@ -3,8 +3,9 @@
 
 source [file join [file dirname [file normalize [info script]]] freqrun.tcl]
 
-# the code arrives at 4 ns, and VBIAS and the gate bias settle within about 110 ns
-set from 130e-9
+# The code and band arrive at 4 ns. VBIAS and the gate bias have settled by about 60 ns and f
+# to 0.001% by 70 ns at typical.
+set from 70e-9
 
 if {![info exists ::env(SIGNOFF_DIR)]} {
     error "supply_post: SIGNOFF_DIR is not set; run this through signoff"

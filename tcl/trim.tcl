@@ -6,11 +6,16 @@ source [file join $freqrun::root tcl figures.tcl]
 source [file join $freqrun::root tcl trimfit.tcl]
 
 namespace eval trim {
-    # centre KVCO that the fit aims both end bands at, MHz/V
+    # centre KVCO that the search aims both end bands at, MHz/V, and how near it must come
     variable target 100.0
-    # second code of the fit, LSB above the current one
+    variable tolerance 0.02
+    # first step of a band up the code range, LSB
     variable probe 6
+    variable rounds 6
     variable bands {0 5 10 15}
+
+    # centre KVCO and code of each band measured, by word
+    variable measured [dict create]
 }
 
 proc trim::runs {prefix codes bands vtunes} {
@@ -24,71 +29,121 @@ proc trim::runs {prefix codes bands vtunes} {
     return $runs
 }
 
+# Centre KVCO at several words in one batch of runs: a list of word and bands pairs
+proc trim::measure_words {settings requests} {
+    variable measured
+    set runs {}
+    set codesByWord [dict create]
+    foreach {word bands} $requests {
+        lassign $word offset slope
+        set codes [freqrun::codes $settings $offset $slope]
+        dict set codesByWord $word $codes
+        lappend runs {*}[runs w${offset}_[string map {- m} $slope] $codes $bands {0.45 0.65}]
+    }
+    set results [freqrun::measure $settings $runs]
+    foreach {word bands} $requests {
+        set count [expr {2 * [llength $bands]}]
+        set kvco [trimfit::kvco [lrange $results 0 [expr {$count - 1}]]]
+        set results [lrange $results $count end]
+        foreach band $bands {
+            dict set measured $word $band [list [dict get $codesByWord $word $band] [dict get $kvco $band]]
+        }
+    }
+}
+
+# Largest over smallest KVCO, or the band that keeps it from being formed
+proc trim::ratio {name values} {
+    variable bands
+    foreach band $bands value $values {
+        if {!($value > 0)} {
+            puts [format "trim: %s cannot be formed, band %d has a centre KVCO of %.1f MHz/V" $name $band $value]
+            return
+        }
+    }
+    puts [format "%s = %.4f" $name [figures::ratio $values]]
+}
+
+# The search's measurement: bands 0 and 15 at a word, from what was already run where it can
+proc trim::end_bands {settings offset slope} {
+    variable measured
+    set word [list $offset $slope]
+    if {![dict exists $measured $word 0] || ![dict exists $measured $word 15]} {
+        measure_words $settings [list $word {0 15}]
+    }
+    set result [dict create]
+    foreach band {0 15} {
+        dict set result $band [dict get $measured $word $band]
+    }
+    puts [format "word %2d/%-3d band 0: code %2d, %6.1f MHz/V  band 15: code %2d, %6.1f MHz/V" $offset $slope \
+              {*}[dict get $result 0] {*}[dict get $result 15]]
+    flush stdout
+    return $result
+}
+
 set settings [freqrun::environment]
 set tag [freqrun::tag $settings]
 lassign [freqrun::default_word] offset slope
 puts "trim at [dict get $settings corner] ([dict get $settings vdd] V, [dict get $settings temp] C), $tag"
 puts "default word: offset $offset, slope $slope"
 
-# untrimmed KVCO, and a second code at the end bands for the fit
-set codes [freqrun::codes $settings $offset $slope]
-set probes [dict create]
-foreach band {0 15} {
-    dict set probes $band [trimfit::clamp [expr {[dict get $codes $band] + $trim::probe}] 0 63]
+# untrimmed KVCO of every band, and the first step up for the search, in one batch
+set default [list $offset $slope]
+set step [list [trimfit::clamp [expr {$offset + $trim::probe}] 0 63] $slope]
+set requests [list $default $trim::bands]
+if {$step ne $default} {
+    lappend requests $step {0 15}
 }
-set measured [freqrun::measure $settings [concat \
-    [trim::runs untrimmed $codes $trim::bands {0.45 0.65}] \
-    [trim::runs probe $probes {0 15} {0.45 0.65}]]]
-set untrimmed [trimfit::kvco [lrange $measured 0 7]]
-set probed [trimfit::kvco [lrange $measured 8 end]]
+trim::measure_words $settings $requests
 
-# fit: each end band's code for the target, on the secant through its two codes
-set fitted [dict create]
-foreach band {0 15} {
-    set code [trimfit::code [dict get $codes $band] [dict get $untrimmed $band] \
-                  [dict get $probes $band] [dict get $probed $band] $trim::target]
-    dict set fitted $band $code
-    puts [format "band %2d: code %2d gives %6.1f MHz/V, code %2d gives %6.1f MHz/V, fit %2d" \
-              $band [dict get $codes $band] [dict get $untrimmed $band] \
-              [dict get $probes $band] [dict get $probed $band] $code]
+# search
+set result [trimfit::search [list trim::end_bands $settings] $offset $slope $trim::target \
+                -tolerance $trim::tolerance -rounds $trim::rounds -probe $trim::probe]
+set trimmedWord [list [dict get $result offset] [dict get $result slope]]
+puts "trimmed word: offset [lindex $trimmedWord 0], slope [lindex $trimmedWord 1],\
+    worst end band [format %.1f [expr {100 * [dict get $result worst]}]]% from $trim::target MHz/V"
+if {![dict get $result within]} {
+    puts "trim: no word came within [expr {100 * $trim::tolerance}]% of the target: [dict get $result reason]"
 }
-lassign [trimfit::word [dict get $fitted 0] [dict get $fitted 15]] trimOffset trimSlope
-puts "trimmed word: offset $trimOffset, slope $trimSlope"
 
-# trimmed KVCO, range and overlap
-set untrimmedCodes $codes
-set codes [freqrun::codes $settings $trimOffset $trimSlope]
-set measured [freqrun::measure $settings [concat \
-    [trim::runs trimmed $codes $trim::bands {0.45 0.65}] \
+# trimmed bands 5 and 10, range and overlap
+set codes [freqrun::codes $settings {*}$trimmedWord]
+set results [freqrun::measure $settings [concat \
+    [trim::runs trimmed $codes {5 10} {0.45 0.65}] \
     [trim::runs range $codes {0 15} {0.3 0.8}] \
     [trim::runs overlap $codes {7 8} {0.3 0.8}]]]
-set trimmed [trimfit::kvco [lrange $measured 0 7]]
-foreach run [lrange $measured 8 end] {
+set kvco [trimfit::kvco [lrange $results 0 3]]
+foreach band {5 10} {
+    dict set trim::measured $trimmedWord $band [list [dict get $codes $band] [dict get $kvco $band]]
+}
+foreach run [lrange $results 4 end] {
     dict set f [dict get $run band] [dict get $run vtune] [dict get $run f_hz]
 }
 
 puts "band  code untrimmed  KVCO untrimmed  code trimmed  KVCO trimmed  (MHz/V, $tag)"
+set untrimmed {}
+set trimmed {}
 foreach band $trim::bands {
-    puts [format "%4d  %15d  %14.1f  %12d  %12.1f" $band [dict get $untrimmedCodes $band] \
-              [dict get $untrimmed $band] [dict get $codes $band] [dict get $trimmed $band]]
+    lassign [dict get $trim::measured $default $band] codeBefore before
+    lassign [dict get $trim::measured $trimmedWord $band] codeAfter after
+    lappend untrimmed $before
+    lappend trimmed $after
+    puts [format "%4d  %15d  %14.1f  %12d  %12.1f" $band $codeBefore $before $codeAfter $after]
 }
 set ends [dict create]
 foreach band {0 15} {
     dict set ends "band $band" [list [dict get $f $band 0.3] [dict get $f $band 0.8]]
-    puts [format "band %2d: %.4f to %.4f GHz" $band [expr {[dict get $f $band 0.3] / 1e9}] [expr {[dict get $f $band 0.8] / 1e9}]]
 }
-foreach band {7 8} {
+foreach band {0 15 7 8} {
     puts [format "band %2d: %.4f to %.4f GHz" $band [expr {[dict get $f $band 0.3] / 1e9}] [expr {[dict get $f $band 0.8] / 1e9}]]
 }
 set range [figures::range $ends]
-set both [concat [dict values $untrimmed] [dict values $trimmed]]
 
 # figures
 puts [format "f_low_ghz = %.5f" [expr {[dict get $range low_value] / 1e9}]]
 puts [format "f_high_ghz = %.5f" [expr {[dict get $range high_value] / 1e9}]]
 puts [format "overlap78_pct = %.2f" [figures::overlap_pct \
     [dict get $f 7 0.3] [dict get $f 7 0.8] [dict get $f 8 0.3] [dict get $f 8 0.8]]]
-puts [format "kvco_min_mhz_v = %.2f" [figures::lowest $both]]
-puts [format "kvco_max_mhz_v = %.2f" [figures::highest $both]]
-puts [format "kvco_ratio = %.4f" [figures::ratio [dict values $trimmed]]]
-puts [format "kvco_ratio_untrimmed = %.4f" [figures::ratio [dict values $untrimmed]]]
+puts [format "kvco_min_mhz_v = %.2f" [figures::lowest [concat $untrimmed $trimmed]]]
+puts [format "kvco_max_mhz_v = %.2f" [figures::highest [concat $untrimmed $trimmed]]]
+trim::ratio kvco_ratio $trimmed
+trim::ratio kvco_ratio_untrimmed $untrimmed

@@ -39,3 +39,87 @@ proc trimfit::kvco {measured} {
     }
     return $result
 }
+
+# Secant search for the word that puts the centre KVCO of bands 0 and 15 on the target.
+# measure is a command prefix called with an offset and a slope. It returns, for bands 0 and
+# 15, the code that the map gave and the KVCO measured there, as {0 {code kvco} 15 {code kvco}}.
+# A point whose KVCO is not positive lies on the varactor's depletion branch, where the slope
+# turns over, so it never enters a secant, and the search steps that band up the code range
+# instead. One code moves KVCO by several percent, so the search also ends when the fit comes
+# back to a word it has measured. The result is the best word measured (the least worst error
+# of the two bands), whether it is within the tolerance, the rounds taken, every point, and
+# why the search stopped short when it did.
+proc trimfit::search {measure offset slope target args} {
+    set options [dict create -tolerance 0.02 -rounds 6 -probe 6]
+    foreach {option value} $args {
+        if {![dict exists $options $option]} {
+            error "trimfit: unknown option $option"
+        }
+        dict set options $option $value
+    }
+    set tolerance [dict get $options -tolerance]
+    set rounds [dict get $options -rounds]
+    set probe [dict get $options -probe]
+
+    set points [dict create 0 {} 15 {}]
+    set words [dict create]
+    set round 0
+    set reason ""
+    while 1 {
+        set measured [{*}$measure $offset $slope]
+        set worst 0.0
+        foreach band {0 15} {
+            lassign [dict get $measured $band] code kvco
+            dict lappend points $band [list $code $kvco]
+            set error [expr {$kvco > 0 ? abs($kvco / $target - 1) : Inf}]
+            set worst [expr {max($worst, $error)}]
+        }
+        dict set words [list $offset $slope] [list $worst $measured]
+        if {$worst <= $tolerance} {
+            break
+        }
+        if {$round >= $rounds} {
+            set reason "no word within [expr {100.0 * $tolerance}]% of $target MHz/V after $rounds rounds"
+            break
+        }
+        incr round
+
+        # next code for each end band
+        set next [dict create]
+        foreach band {0 15} {
+            dict set next $band [NextCode [dict get $points $band] $target $probe]
+        }
+        lassign [word [dict get $next 0] [dict get $next 15]] offset slope
+        if {[dict exists $words [list $offset $slope]]} {
+            set reason "the fit came back to word $offset/$slope, so no code nearer the target is on the secant"
+            break
+        }
+    }
+
+    # best word measured
+    set best {}
+    dict for {word entry} $words {
+        if {$best eq "" || [lindex $entry 0] < [lindex [dict get $words $best] 0]} {
+            set best $word
+        }
+    }
+    lassign [dict get $words $best] worst measured
+    lassign $best offset slope
+    dict create offset $offset slope $slope measured $measured worst $worst \
+        within [expr {$worst <= $tolerance}] rounds $round points $points reason $reason
+}
+
+# The next code for one band: a step up from the highest code while fewer than two points have a
+# positive KVCO (or the latest two give no slope), else the secant through the two latest
+# positive points.
+proc trimfit::NextCode {points target probe} {
+    set usable [lmap point $points {expr {[lindex $point 1] > 0 ? $point : [continue]}}]
+    if {[llength $usable] < 2 || [lindex $usable end 0] == [lindex $usable end-1 0]
+            || [lindex $usable end 1] == [lindex $usable end-1 1]} {
+        set highest [tcl::mathfunc::max {*}[lmap point $points {lindex $point 0}]]
+        return [clamp [expr {$highest + $probe}] 0 63]
+    }
+    lassign [lindex $usable end-1] code1 kvco1
+    lassign [lindex $usable end] code2 kvco2
+    code $code1 $kvco1 $code2 $kvco2 $target
+}

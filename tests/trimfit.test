@@ -71,4 +71,57 @@ test trimfit-3.3 {a band without both Vtune points fails} -body {
     trimfit::kvco [list [dict create band 5 vtune 0.45 f_hz 2.9e9]]
 } -returnCodes error -result {trimfit: band 5 has no run at 0.65 V}
 
+# word search on synthetic KVCO-against-code curves, through a map like the RTL's
+
+proc mapCodes {offset slope} {
+    set code15 [expr {min(63, max(0, $offset + (($slope * 15 + 4) >> 3)))}]
+    list $offset $code15
+}
+
+# Each band's KVCO is negative below its turnover code and rises by a fixed step per code above it.
+proc turnover {log turn0 step0 turn15 step15 offset slope} {
+    upvar #0 $log calls
+    lassign [mapCodes $offset $slope] code0 code15
+    lappend calls [list $offset $slope]
+    dict create 0 [list $code0 [expr {$step0 * ($code0 - $turn0)}]] \
+        15 [list $code15 [expr {$step15 * ($code15 - $turn15)}]]
+}
+
+test trimfit-4.1 {started on the rising branch, the search lands on the target} -body {
+    set calls {}
+    set result [trimfit::search {turnover calls 0 3.0 0 2.45} 31 4 100.0]
+    list [dict get $result offset] [dict get $result slope] [dict get $result within] \
+        [format %.1f [lindex [dict get $result measured] 1 1]] [llength $calls]
+} -result {33 4 1 99.0 3}
+
+test trimfit-4.2 {started below the turnover, no point with KVCO at or below zero enters a secant} -body {
+    set calls {}
+    set result [trimfit::search {turnover calls 22 10.0 20 5.0} 10 4 100.0]
+    list [dict get $result offset] [dict get $result slope] [dict get $result within] \
+        [dict get $result reason] [expr {[dict get $result rounds] <= 6}]
+} -result {32 4 1 {} 1}
+
+test trimfit-4.3 {codes too coarse for the tolerance stop with the nearest word and a reason} -body {
+    set calls {}
+    set result [trimfit::search {turnover calls 22 8.0 26 7.0} 10 4 100.0]
+    list [dict get $result offset] [dict get $result slope] [dict get $result within] \
+        [string match {*came back to word*} [dict get $result reason]] \
+        [lmap band {0 15} {lindex [dict get $result measured] [expr {$band == 0 ? 1 : 3}] 1}]
+} -result {34 3 0 1 {96.0 98.0}}
+
+test trimfit-4.4 {a varactor that never tunes the right way stops within its count} -body {
+    set calls {}
+    set result [trimfit::search {turnover calls 80 1.0 80 1.0} 31 4 100.0 -rounds 4]
+    list [dict get $result within] [dict get $result worst] [llength $calls] \
+        [dict get $result reason]
+} -result {0 Inf 5 {no word within 2.0% of 100.0 MHz/V after 4 rounds}}
+
+test trimfit-4.5 {a failed measurement stops the search} -body {
+    trimfit::search {apply {{offset slope} {error "ngspice failed"}}} 31 4 100.0
+} -returnCodes error -result {ngspice failed}
+
+test trimfit-4.6 {an unknown option fails} -body {
+    trimfit::search {turnover calls 0 3.0 0 2.5} 31 4 100.0 -rows 3
+} -returnCodes error -result {trimfit: unknown option -rows}
+
 cleanupTests

@@ -261,6 +261,47 @@ C {sky130_fd_pr/res_high_po.sym} 3200 800 0 0 {name=RLD W=0.35 L=60 model=res_hi
 C {devices/lab_pin.sym} 3200 770 0 0 {name=l182 sig_type=std_logic lab=VMD}
 C {devices/lab_pin.sym} 3200 830 0 0 {name=l183 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3180 800 0 0 {name=l184 sig_type=std_logic lab=VSS}
+T {pull-downs: W 1, about 2 kOhm, take an enabled bit's switch nodes to VSS within a few ns, where the 90 kOhm of the ties alone take about 45 ns} 3600 -130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 0 0 0 {name=MPA3 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3620 -30 0 0 {name=lpd900 sig_type=std_logic lab=SA3}
+C {devices/lab_pin.sym} 3620 30 0 0 {name=lpd901 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3580 0 0 0 {name=lpd902 sig_type=std_logic lab=G3}
+C {devices/lab_pin.sym} 3620 0 0 0 {name=lpd903 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 0 0 0 {name=MPB3 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4020 -30 0 0 {name=lpd904 sig_type=std_logic lab=SB3}
+C {devices/lab_pin.sym} 4020 30 0 0 {name=lpd905 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3980 0 0 0 {name=lpd906 sig_type=std_logic lab=G3}
+C {devices/lab_pin.sym} 4020 0 0 0 {name=lpd907 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 200 0 0 {name=MPA2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3620 170 0 0 {name=lpd908 sig_type=std_logic lab=SA2}
+C {devices/lab_pin.sym} 3620 230 0 0 {name=lpd909 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3580 200 0 0 {name=lpd910 sig_type=std_logic lab=G2}
+C {devices/lab_pin.sym} 3620 200 0 0 {name=lpd911 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 200 0 0 {name=MPB2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4020 170 0 0 {name=lpd912 sig_type=std_logic lab=SB2}
+C {devices/lab_pin.sym} 4020 230 0 0 {name=lpd913 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3980 200 0 0 {name=lpd914 sig_type=std_logic lab=G2}
+C {devices/lab_pin.sym} 4020 200 0 0 {name=lpd915 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 400 0 0 {name=MPA1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3620 370 0 0 {name=lpd916 sig_type=std_logic lab=SA1}
+C {devices/lab_pin.sym} 3620 430 0 0 {name=lpd917 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3580 400 0 0 {name=lpd918 sig_type=std_logic lab=G1}
+C {devices/lab_pin.sym} 3620 400 0 0 {name=lpd919 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 400 0 0 {name=MPB1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4020 370 0 0 {name=lpd920 sig_type=std_logic lab=SB1}
+C {devices/lab_pin.sym} 4020 430 0 0 {name=lpd921 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3980 400 0 0 {name=lpd922 sig_type=std_logic lab=G1}
+C {devices/lab_pin.sym} 4020 400 0 0 {name=lpd923 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 600 0 0 {name=MPA0 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3620 570 0 0 {name=lpd924 sig_type=std_logic lab=SA0}
+C {devices/lab_pin.sym} 3620 630 0 0 {name=lpd925 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3580 600 0 0 {name=lpd926 sig_type=std_logic lab=G0}
+C {devices/lab_pin.sym} 3620 600 0 0 {name=lpd927 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 600 0 0 {name=MPB0 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4020 570 0 0 {name=lpd928 sig_type=std_logic lab=SB0}
+C {devices/lab_pin.sym} 4020 630 0 0 {name=lpd929 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3980 600 0 0 {name=lpd930 sig_type=std_logic lab=G0}
+C {devices/lab_pin.sym} 4020 600 0 0 {name=lpd931 sig_type=std_logic lab=VSS}
 T {dummy unit, always off, completes the 4 x 4 array} 60 780 0 0 0.2 0.2 {}
 T {divider from VDD, the dummy stays at the off level} 2860 780 0 0 0.2 0.2 {}
 T {fixed tank capacitance and wiring} 0 1100 0 0 0.3 0.3 {}

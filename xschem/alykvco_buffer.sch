@@ -57,7 +57,8 @@ C {devices/lab_pin.sym} 270 -70 0 1 {name=p34 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 230 -100 0 0 {name=p35 sig_type=std_logic lab=TAIL_GATE}
 C {devices/lab_pin.sym} 270 -100 0 1 {name=p36 sig_type=std_logic lab=VSS}
 T {Low-Vt transmission gate: NBIAS sits near 0.8 V,
-where regular-Vt pass devices have little overdrive at slow.} -300 400 0 0 0.2 0.2 {}
+where regular-Vt pass devices have little overdrive at slow.
+NMOS W 10, so the tail gate follows NBIAS within 30 ns of start-up.} -300 400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -300 200 0 0 {name=MPEN L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -280 170 0 1 {name=p37 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -280 230 0 1 {name=p38 sig_type=std_logic lab=EN_B}
@@ -68,7 +69,7 @@ C {devices/lab_pin.sym} -280 270 0 1 {name=p41 sig_type=std_logic lab=EN_B}
 C {devices/lab_pin.sym} -280 330 0 1 {name=p42 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -320 300 0 0 {name=p43 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} -280 300 0 1 {name=p44 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 200 0 0 {name=MGN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 200 0 0 {name=MGN L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 170 0 1 {name=p45 sig_type=std_logic lab=TAIL_GATE}
 C {devices/lab_pin.sym} 120 230 0 1 {name=p46 sig_type=std_logic lab=NBIAS}
 C {devices/lab_pin.sym} 80 200 0 0 {name=p47 sig_type=std_logic lab=EN}
