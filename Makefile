@@ -65,15 +65,24 @@ test-tcl:
 signoff: build
 	signoff run -j 2 $(CONFIG)
 
-tune: build
+# signoff sim prints only when the bench ends, so the bench's own log is followed to show each
+# run as it finishes. The record is that log with sign-off's summary after it.
+define sweep
 	@mkdir -p results
-	set -o pipefail; signoff sim $(CONFIG) tune --out $(BUILD)/signoff/tune-$(CORNER) --corner $(SIM_CORNER) --at temp=$(TEMP) --at vdd=$(VDD) \
-	  | tee results/tune_$(CORNER)_$(TEMP)C_$(VDD)V.txt
+	@out=$(BUILD)/signoff/$(1)-$(CORNER); record=results/$(1)_$(CORNER)_$(TEMP)C_$(VDD)V.txt; rm -rf $$out; \
+	signoff sim $(CONFIG) $(1) --out $$out --corner $(SIM_CORNER) --at temp=$(TEMP) --at vdd=$(VDD) \
+	  > $$out.summary 2>&1 & sim=$$!; \
+	until ls $$out/spec/$(1)/*/command.log > /dev/null 2>&1 || ! kill -0 $$sim 2> /dev/null; do sleep 2; done; \
+	tail --pid=$$sim -n +1 -f $$out/spec/$(1)/*/command.log 2> /dev/null; \
+	wait $$sim; status=$$?; cat $$out.summary; \
+	cat $$out/spec/$(1)/*/command.log $$out.summary > $$record; exit $$status
+endef
+
+tune: build
+	$(call sweep,tune)
 
 trim: build
-	@mkdir -p results
-	set -o pipefail; signoff sim $(CONFIG) trim --out $(BUILD)/signoff/trim-$(CORNER) --corner $(SIM_CORNER) --at temp=$(TEMP) --at vdd=$(VDD) \
-	  | tee results/trim_$(CORNER)_$(TEMP)C_$(VDD)V.txt
+	$(call sweep,trim)
 
 # design-review runs, each recorded under results/
 review-runs: build

@@ -1,114 +1,222 @@
 Design notes
 ============
 
-Each entry is a design failure met while building the first circuit, with its cause and
-the fix that is now in the schematics or benches. Figures are from schematic runs at the
-corner named.
+Each entry is a design failure met while building the circuit, with its cause and the fix that
+is now in the schematics or benches. Figures are from schematic runs at the corner named. Where
+a later change replaced a fix, the entry says so, so the notes read as the history of each
+block.
+
+Core and tail
+-------------
 
 Tail in triode at slow
-----------------------
-The first pair (pfet_01v8_lvt W 160, nfet_01v8_lvt W 60) left the tail node at 67 mV
-in a DC operating point at slow (ss, -20 C, 1.71 V), so the 25-unit tail sat in triode and
-the core drew 1.8 mA instead of 2.5 mA. The PMOS needed 0.85 V of Vsg and the NMOS
-0.79 V. The fix widened the pair to W 240 (PMOS) and W 120 (NMOS, body on its source),
-and made the mirror unit W 24, L 0.5 so that its Vdsat at slow is 0.11 V. The tail now
-keeps at least 78 mV above Vdsat for every ATRIM code at slow (run ``core_op``).
+~~~~~~~~~~~~~~~~~~~~~~
+The first pair (pfet_01v8_lvt W 160, nfet_01v8_lvt W 60) left the tail node at 67 mV in a DC
+operating point at slow (ss, -20 C, 1.71 V), so the 25-unit tail sat in triode and the core
+drew 1.8 mA instead of 2.5 mA. The PMOS needed 0.85 V of Vsg and the NMOS 0.79 V. We widened
+the pair to W 240 (PMOS) and W 120 (NMOS, body on its source) and made the mirror unit W 24,
+L 0.5 so that its Vdsat at slow is 0.11 V. The tail keeps 87 to 181 mV above Vdsat for ATRIM 3
+to 0 at slow (``make review-runs``, core_op).
 
-Mirror ratio off by 12 %
-------------------------
-A plain diode reference sits at about 0.8 V of Vds while the tail sits at 0.2 to 0.9 V,
-and with L = 0.5 the tail then carried 10 to 26 % more than its ratio. The reference is now
-a stack: the mirror unit under a wide low-Vt device whose gate is the diode node, so the
-unit works at the tail's own Vds. A W 256 stack device gives +1.3 to +5.5 % at slow.
+Mirror ratio off with the tail's drain voltage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+A plain diode reference sits at about 0.8 V of Vds while the tail sits at 0.2 to 0.9 V, and with
+L = 0.5 the tail carried 10 to 26 % more than its ratio. The first cut stacked the mirror unit
+under a wide low-Vt device whose gate was the diode node, which left +1.3 to +5.5 % at slow and,
+in a later operating-point check, +8 to +10 % at typical and +10 to +12 % at fast, because the
+unit's drain (RMID) stayed at 0.17 to 0.27 V while the DC level of TAIL moves from about 0.2 V
+at slow to 0.9 V at fast. The stacked device is now a copy of the NMOS pair, and its gate sits
+on a copy of one PMOS finger (MPR into a 36 kOhm poly load), so RMID follows TAIL: 0.25, 0.49
+and 0.66 V at slow, typical and fast. The tail current is within -2.4 to +3.0 % of its set value
+for every ATRIM code at all three corners.
 
-Bank pull-ups on the wrong polarity
------------------------------------
-In a scratch core the weak pull-ups of the switched units were driven by the inverted bit,
-so an enabled unit had its pull-up and pull-down on together and the supply rose by
-2.3 mA at band 15. The pull-ups now share the bit with the pull-downs.
+Replica that locked up
+~~~~~~~~~~~~~~~~~~~~~~
+The first replica took its current from a mirror unit driven by IREF. The operating point then
+settled with IREF at 6.7 V: the sink pulled the replica node low, MR1 turned off and the
+reference had no path. A poly resistor load makes the replica independent of IREF.
 
-Bank switch node named like a port
-----------------------------------
-The first bank schematic named the right-hand switch node of bit 3 "B3", which is also the
-bit input, so xschem merged them. It showed in the netlist's device list and was renamed
-SA/SB before any run.
+NBIAS slow to recover after start-up
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+As the tank grows, the mean of TAIL rises (0.24 to 0.44 V at slow) and kicks the tail gates
+through Cgd. The first cut had a 20 pF MOS capacitor on the reference, which held IREF within
+0.5 mV, but the tail gates came back through the regular-Vt enable pass gate of several kOhm
+with a time constant near 40 ns, taking the tail current, the swing and f with them. A low-Vt
+NMOS switch of about 150 Ohm now ties the tail gates to the reference diode, and the 20 pF
+capacitor is gone. NBIAS is within 0.1 mV of its final value 30 ns after the seed at slow and
+fast, bands 0 and 15.
 
-Frequency too low after the pair grew
--------------------------------------
-With the wider pair and the 100 fF wire estimates, band 0 ran at 2.78 GHz at typical
-against a plan of more than 3.10 GHz. The fixed tank MIM went from two 10 x 10 um plates
-to two 7 x 7 um plates, which put band 0 at 3.05 GHz at Vtune 0.55 V.
+Enable without the reference capacitor
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Without a reservoir, 100 uA would take about 40 ns to charge the 5 pF of tail gates after EN. A
+1.5 pF MIM capacitor is charged to VDD while EN is low and shared onto the tail gates at EN. At
+1.25 pF it undershot by 20 to 35 mV, and at 1.8 pF it overshot by 56 mV at slow and drove the
+base leg to 2.7 times its value at fast. With 1.5 pF the base leg is within 5 % of its final
+value about 20 ns after EN, and the enable bench reaches 300 mV at the buffer 5.0 ns after EN at
+slow, against 33.5 ns in the first cut.
 
-Band step too large for the overlap
------------------------------------
-With 5 x 5 um units the step between bands 0 and 1 was 33 MHz against a span of about
-42 MHz at 85 MHz/V, so the overlap came to about 21 %. The corner spread of frequency turned
-out to be about 1.5 % rather than the 5 % of the plan, so the unit went down to
-4.5 x 4.5 um. The step is now 29 MHz at band 0 and 25 MHz at band 7.
-
-Frequency read while the gate bias was still moving
----------------------------------------------------
-Early scratch runs started from ``uic`` with the varactor gates at 0 V, and measured 60
-periods from 19 ns. The gate bias was still settling with a 10 ns time constant, and band
-15 read 75 MHz/V instead of about 140 MHz/V. Every frequency run now starts from its DC
-operating point with the bias in place, prints the gate's offset from VBIAS at the start of
-the window, and the extractor refuses a run whose half windows disagree.
-
-Whole-circuit runs too slow with a one-level DAC
-------------------------------------------------
-The first DAC decoded every tap on its own (472 transistors). With it a whole-circuit
-transient took 12.7 ms of CPU a time point, about seven times the core alone, and the
-supply bench had not finished 125 ns after 15 minutes. The DAC is now an 8 x 8 row and
-column selector (251 transistors): a column switch from each tap onto one of eight group
-buses, and a group switch from each bus onto VBIAS. The first version was checked for
-150 mV of overdrive code by code at slow (197 mV at worst). For the 8 x 8 version the
-overdrive of about 0.2 V is a hand estimate from the thresholds at slow, and no run has
-checked it code by code yet.
-
-PMOS-only upper switches stalled from code 0
---------------------------------------------
-In the 8 x 8 DAC the upper groups first used low-Vt PMOS alone. Stepping from code 0, the
-group bus sagged toward VBIAS, the PMOS lost its Vsg and code 40 reached only 0.43 V after
-200 ns at slow. The upper groups now use transmission gates. The NMOS half carries the
-first part of the step, and the PMOS half, whose n-well is the group bus, keeps 0.2 V of
-overdrive at the final value.
+Buffer tail gate behind a narrow pass gate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Once NBIAS settled fast, the buffer's enable transmission gate (NMOS W 1) became the slowest pole
+on the bias: 30 ns after the seed the buffer's tail gate trailed NBIAS by 0.36 mV and the supply
+current was 0.37 % off its final value at slow. The NMOS half is now W 10 (0.06 %).
 
 Buffer tail gate off at slow
-----------------------------
-The buffer's first enable switch between NBIAS and its tail gate used regular-Vt devices,
-and at slow both were off at the NBIAS level. The tail gate floated and the buffer drew
-1.0 mA with 411 mV of swing. The switch is now a low-Vt transmission gate.
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The buffer's first enable switch between NBIAS and its tail gate used regular-Vt devices, and at
+slow both were off at the NBIAS level. The tail gate floated and the buffer drew 1.0 mA with
+411 mV of swing. The switch is a low-Vt transmission gate.
 
 Buffer tail in triode at slow
------------------------------
-The buffer's tail sat at 0.24 V and carried 1.73 mA at slow. A wider low-Vt pair and a
-higher gate bias now leave the tail 0.4 V.
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The buffer's tail sat at 0.24 V and carried 1.73 mA at slow. A wider low-Vt pair and a higher
+gate bias now leave the tail 0.4 V.
 
-Latch load outside the model's range at fast
---------------------------------------------
-At ff and 85 C the latch load's input devices (nfet_01v8, W 6 in two 3 um fingers, L 0.15)
-fall in a model bin whose mobility goes negative, and ngspice stops at the parameter check.
-Every fast-corner frequency run failed on it. The input devices are now one 6 um finger, and
-every geometry of the six cells and the latch was checked in an operating point at slow and
-at fast.
+Bank
+----
+
+Bank pull-ups on the wrong polarity
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+In a scratch core the pull-ups of the switched units were driven by the inverted bit, so an
+enabled unit had its pull-up and pull-down on together and the supply rose by 2.3 mA at band 15.
+They were then driven by the bit itself. The per-unit pull-ups were later removed altogether
+(next entry).
+
+Off units loading the tank
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+Every off unit held its switch nodes at VDD through a fully-on pfet_01v8 W 0.42. The bank's
+differential parallel resistance at 2.87 GHz was 1.72 kOhm at band 0, which took the tank from
+433 to about 323 Ohm, and in a running core the switch nodes swung 1.27 to 2.26 V, forward-biasing
+the pull-up's drain and putting 2.26 V on the off switch's gate oxide. Each bit now holds its
+switch nodes through 60 kOhm res_high_po ties from a divider on the inverted bit, at VDD/2 when
+off and VSS when on. At fast, band 0, the off nodes now swing 0.47 to 1.36 V.
+
+Bank loss at the high bands was the switches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the ties in, band 0 rose to 29.7 kOhm at typical, but bands 8 and 15 stayed at 6.1 and 3.8
+kOhm. A W 8 switch measured about 79 Ohm, a unit Q near 32 (the first cut's "60 Ohm, Q above
+40" was not right). The switches are now W 20 in five fingers: 35.7, 13.2 and 9.3 kOhm at bands
+0, 8 and 15 at typical, so the bank costs the tank at most 4.6 %. Their off capacitance added
+about 35 fF at band 0, and the fixed MIM went from 7 x 7 to 5.8 x 5.8 um to give that back.
+
+A higher swing lowers band 0
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Removing the pull-up loss raised the band 0 swing from 1.13 to 1.23 V and lowered its frequency
+by 56 MHz at typical, although the bank's capacitance fell by 2 fF, because the varactors'
+large-signal capacitance follows the swing. The frequency plan has to be measured again after
+any change of loss.
+
+Switch diffusion on one side
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Every switch had its drain on the LP side, so C(LP) - C(LN) was -15.0 fF at band 0 and the
+common-mode step at EN kicked the tank differentially. Half of each bit's switches are turned
+round, and with five fingers every switch also has equal drain and source area. The imbalance
+is now below 0.01 fF at every band.
+
+Band change settling through the ties
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the ties alone, a bit that turns on pulls its switch nodes down through about 90 kOhm with
+a time constant near 45 ns, so in the supply bench, where the band arrives at 4 ns, f was still
+falling 0.04 % between 74 and 148 ns. A W 1 pull-down on each switch node, gated like the
+switches, brings f within 0.001 % of its final value by 70 ns.
+
+Frequency too low after the pair grew
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the wider pair and the 100 fF wire estimates, band 0 ran at 2.78 GHz at typical against a
+plan of more than 3.10 GHz. The fixed tank MIM went from two 10 x 10 um plates to two 7 x 7 um
+plates, and later to 5.8 x 5.8 um (see above).
+
+Band step too large for the overlap
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With 5 x 5 um units the step between bands 0 and 1 was 33 MHz against a span of about 42 MHz at
+85 MHz/V, so the overlap came to about 21 %. The corner spread of frequency turned out to be
+about 1.5 % rather than the 5 % of the plan, so the unit went down to 4.5 x 4.5 um.
+
+Bank switch node named like a port
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first bank schematic named the right-hand switch node of bit 3 "B3", which is also the bit
+input, so xschem merged them. It showed in the netlist's device list and was renamed SA/SB
+before any run.
+
+DAC
+---
+
+Whole-circuit runs too slow with the DAC's decoder
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first DAC decoded every tap on its own (472 transistors), and a whole-circuit transient took
+12.7 ms of CPU a time point. An 8 x 8 row and column selector with its own decoder brought that
+to 251 transistors, which still took three quarters of every run: a 40 ns run at slow cost 84 s
+against 19 s with the DAC replaced by a DC source (a measurement only). The map now registers
+one-hot row and column selects beside the code, and the DAC keeps only its tap and group
+switches and ten inverters for PMOS gates, 92 MOS in all. The same 40 ns run costs 26 to 33 s.
+
+PMOS-only upper switches stalled from code 0
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+In the 8 x 8 DAC the upper groups first used low-Vt PMOS alone. Stepping from code 0, the group
+bus sagged toward VBIAS, the PMOS lost its Vsg and code 40 reached only 0.43 V after 200 ns at
+slow. That DAC then used transmission gates. The present DAC has PMOS switches only in rows 6
+and 7 (taps from 0.84 V at slow), each with its n-well on its own group bus and a resistance
+near 250 Ohm, and every code settles from code 0 within 46 ns at slow.
 
 VBIAS recovering slowly after start-up
---------------------------------------
-At slow, band 15 and Vtune 0.45 V, the two half windows of a run from 60 to 85 ns differed by
-0.084 %. Saving more nodes showed VBIAS 18 mV low after start-up and creeping back with a time
-constant near 40 ns, while VTUNE and the tail bias stood still. The varactor gates' average
-moves when the swing grows, and the charge had to return through Rbias and about 3.5 kOhm of
-DAC output. The DAC's switches are now three times wider (about 400 Ohm for a column
-switch). That alone left 0.072 % between the halves of a 70 to 100 ns window, because NBIAS
-also sagged by about 4 mV after start-up (the tail's Cgd kick) and came back with the
-reference's slow time constant, about 30 ns, taking the tail current and the tank's common
-mode with it. The reference node now carries a 20 pF MOS capacitor (nfet_01v8, 240 x 10 um),
-which cuts the kick by four, and the frequency runs last 130 ns with the window from 100 ns.
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+At slow the varactor gates' average moves when the swing grows, and the charge returns through
+Rbias and the DAC's output resistance. With about 4.5 kOhm of DAC output the first cut crept back
+with a time constant near 30 ns, so its frequency runs lasted 130 ns. The string is now
+64 units of about 10 Ohm and every switch is sized for about 250 Ohm, so the output resistance is
+at most 259 Ohm at slow and VBIAS is within 1 mV of its final value 27 ns after the seed. The
+string draws 1.55 to 1.94 mA from VREF, and the 50 Ohm of the bench reference takes 6.5 to 8 %
+of full scale (code 63 gives 1.105 V at slow).
+
+Row 5 leaking into VBIAS at fast
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Row 5's group switch first shared the isolated p-well of its tap switches, tied to the row bus.
+Whenever VBIAS sat below row 5 that well forward-biased into the group switch's VBIAS terminal:
+at fast, code 0 read 24.6 mV with 141 uA flowing, and codes 7 and 8 went non-monotonic. The group
+switch now sits in its own p-well tied to VBIAS.
+
+No single device type for row 5
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Row 5 spans 0.70 to 0.82 V at slow. An NMOS with its well at VSS keeps only 130 mV of overdrive
+at tap 47, and a PMOS with its well on the bus has 144 mV at tap 40. NMOS in isolated p-wells
+tied to the row bus have no body effect and keep 217 mV.
+
+Benches and measurement
+-----------------------
+
+Frequency read while the gate bias was still moving
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Early scratch runs started from ``uic`` with the varactor gates at 0 V, and measured 60 periods
+from 19 ns. The gate bias was still settling with a 10 ns time constant, and band 15 read 75
+MHz/V instead of about 140 MHz/V. Every frequency run now starts from its DC operating point with
+the bias in place, prints the gate's offset from VBIAS at the start of the window, and the
+extractor refuses a run whose half windows disagree.
+
+Tank started before the seed
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the precharged tail, the core starts within about 1 ns of EN. A seed placed 15 ns after EN
+came too late: the tank had grown from the small asymmetry at the EN edge and reached 300 mV at
+the buffer 7.6 ns after EN, so the seed moved nothing. The enable bench now applies the seed 2 ns
+after EN, once the tail current is up, and the run without a seed starts 2.2 ns later than the
+one with 50 uV.
 
 Noise bench saved nothing
--------------------------
-The first CI run stopped the noise bench with "no data saved for Noise analysis": the
-transient before it saves only a few vectors, and that restriction carried over to .noise.
-The noise command now asks for ``save all`` before its two .noise analyses. A second
-scratch try then found that ngspice names the second .noise plot noise2, not noise3, with one
-summary point a plot, and the gate's print is now taken from noise2.
+~~~~~~~~~~~~~~~~~~~~~~~~~
+The first CI run stopped the noise bench with "no data saved for Noise analysis": the transient
+before it saves only a few vectors, and that restriction carried over to .noise. The noise
+command now asks for ``save all`` before its two .noise analyses. ngspice names the second
+.noise plot noise2, not noise3, with one summary point a plot, and the gate's print is taken
+from noise2.
+
+Latch load outside the model's range at fast
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+At ff and 85 C the latch load's input devices (nfet_01v8, W 6 in two 3 um fingers, L 0.15) fall
+in a model bin whose mobility goes negative, and ngspice stops at the parameter check. The input
+devices are now one 6 um finger, and every geometry of the six cells and the latch was checked
+in an operating point at slow and at fast.
+
+Trim word quantised coarser than its tolerance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+At band 0 one DAC code moves the centre KVCO by about 7 % near 100 MHz/V (97.2 MHz/V at code 34
+and 104.3 at 35, typical), so no word puts band 0 within 2 % of the target. The trim search
+stops when its fit comes back to a word it has measured, keeps the nearest word, and says so.

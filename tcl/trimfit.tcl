@@ -109,17 +109,45 @@ proc trimfit::search {measure offset slope target args} {
         within [expr {$worst <= $tolerance}] rounds $round points $points reason $reason
 }
 
-# The next code for one band: a step up from the highest code while fewer than two points have a
-# positive KVCO (or the latest two give no slope), else the secant through the two latest
-# positive points.
+# The next code for one band. While fewer than two codes have a positive KVCO, a step up from the
+# highest code measured. Else the secant through the two codes that bracket the target most
+# closely, or through the two nearest the target when none bracket it. A code measured twice
+# counts once, with its latest KVCO.
 proc trimfit::NextCode {points target probe} {
-    set usable [lmap point $points {expr {[lindex $point 1] > 0 ? $point : [continue]}}]
-    if {[llength $usable] < 2 || [lindex $usable end 0] == [lindex $usable end-1 0]
-            || [lindex $usable end 1] == [lindex $usable end-1 1]} {
-        set highest [tcl::mathfunc::max {*}[lmap point $points {lindex $point 0}]]
+    set byCode [dict create]
+    foreach point $points {
+        dict set byCode {*}$point
+    }
+    set usable [dict filter $byCode script {code kvco} {expr {$kvco > 0}}]
+    if {[dict size $usable] < 2} {
+        set highest [tcl::mathfunc::max {*}[dict keys $byCode]]
         return [clamp [expr {$highest + $probe}] 0 63]
     }
-    lassign [lindex $usable end-1] code1 kvco1
-    lassign [lindex $usable end] code2 kvco2
+
+    set below {}
+    set above {}
+    dict for {code kvco} $usable {
+        if {$kvco < $target && ($below eq "" || $kvco > [lindex $below 1])} {
+            set below [list $code $kvco]
+        }
+        if {$kvco >= $target && ($above eq "" || $kvco < [lindex $above 1])} {
+            set above [list $code $kvco]
+        }
+    }
+    if {$below ne "" && $above ne ""} {
+        set pair [list $below $above]
+    } else {
+        set nearest [lsort -real -index 1 [lmap {code kvco} $usable {
+            list $code $kvco [expr {abs($kvco - $target)}]
+        }]]
+        set pair [lrange [lsort -real -index 2 $nearest] 0 1]
+    }
+    lassign $pair first second
+    lassign $first code1 kvco1
+    lassign $second code2 kvco2
+    if {$kvco1 == $kvco2} {
+        set highest [tcl::mathfunc::max {*}[dict keys $byCode]]
+        return [clamp [expr {$highest + $probe}] 0 63]
+    }
     code $code1 $kvco1 $code2 $kvco2 $target
 }

@@ -116,6 +116,31 @@ test trimfit-4.4 {a varactor that never tunes the right way stops within its cou
         [dict get $result reason]
 } -result {0 Inf 5 {no word within 2.0% of 100.0 MHz/V after 4 rounds}}
 
+# KVCO against code interpolated in a table, as measured at slow
+proc tabled {log table0 table15 offset slope} {
+    upvar #0 $log calls
+    lassign [mapCodes $offset $slope] code0 code15
+    lappend calls [list $offset $slope]
+    dict create 0 [list $code0 [interpolate $table0 $code0]] 15 [list $code15 [interpolate $table15 $code15]]
+}
+
+proc interpolate {table code} {
+    foreach {code1 kvco1} [lrange $table 0 end-2] {code2 kvco2} [lrange $table 2 end] {
+        if {$code >= $code1 && $code <= $code2} {
+            return [expr {$kvco1 + ($kvco2 - $kvco1) * ($code - $code1) / double($code2 - $code1)}]
+        }
+    }
+    error "code $code is off the table"
+}
+
+test trimfit-4.7 {a code measured at two words does not send the search up the range} -body {
+    set calls {}
+    set result [trimfit::search {tabled calls {33 81.5 35 96.8 36 103.7 39 121.1 63 200.0} \
+                                  {33 40.0 39 73.9 45 97.8 46 100.6 47 103.3 52 112.5 63 130.0}} 33 3 100.0]
+    list [dict get $result offset] [dict get $result slope] \
+        [expr {[lsearch -exact $calls {45 1}] < 0}] [llength $calls]
+} -result {36 5 1 3}
+
 test trimfit-4.5 {a failed measurement stops the search} -body {
     trimfit::search {apply {{offset slope} {error "ngspice failed"}}} 31 4 100.0
 } -returnCodes error -result {ngspice failed}
