@@ -88,6 +88,7 @@ trim: build
 review-runs: build
 	@mkdir -p results
 	set -o pipefail; signoff sim $(CONFIG) settle --corner slow --out $(BUILD)/signoff/review-settle | tee results/review_settle_slow.txt
+	cat $(BUILD)/signoff/review-settle/spec/settle/*/command.log >> results/review_settle_slow.txt
 	set -o pipefail; signoff sim $(CONFIG) core_op --corner slow --schematic --out $(BUILD)/signoff/review-core-op | tee results/review_core_op_slow.txt
 	set -o pipefail; signoff sim $(CONFIG) dac_settle --corner slow --out $(BUILD)/signoff/review-dac | tee results/review_dac_settle_slow.txt
 	set -o pipefail; signoff sim $(CONFIG) enable --corner slow --at seed_uv=0,50,500 --out $(BUILD)/signoff/review-enable | tee results/review_enable_seed_slow.txt

@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and
-the plan, and a second set of cases came later from a reading of the same two documents.
-The table keeps every case that held for the plan, what was done about it, and the test or
-run that covers it. Figures are from schematic runs; the run that made each one is named,
-and its output is kept under ``results/``.
+The plan was reviewed before design work by reviewers who had only the specification and the
+plan (DR1 to DR8). The first cut was reviewed once it was built, with short simulations of its
+own (DR9 to DR14). The table keeps every case that held, what was done about it, and the test or
+run that covers it. Figures are from schematic runs; the run that made each one is named, and
+its output is kept under ``results/``.
 
 .. list-table::
    :header-rows: 1
@@ -20,86 +20,140 @@ and its output is kept under ``results/``.
      - serious
      - With a default trim word set for 105 MHz/V at typical, the fast corner at 85 C pushes
        the untrimmed centre KVCO of bands 0 and 5 past 120 MHz/V.
-     - The default word (offset 31, slope 4, in ``tb/trim_default.spice``) is chosen for
-       about 85 MHz/V at typical, apart from the 100 MHz/V trim target. Band 0 sits on the
-       rising side of the varactor's large-signal slope, band 15 about 0.15 V above it.
-     - Rows kvco_min and kvco_max judge the untrimmed KVCO at every corner in the trim
-       bench. In the CI run below the untrimmed centre KVCO of bands 0, 5, 10 and 15 came to 73.9 to 78.2 MHz/V at slow and 82.9 to 89.2 MHz/V at typical and 88.2 to 96.1 MHz/V at fast, inside 40 to 120 MHz/V at every corner. ``make tune`` at slow and fast has not been recorded yet; it needs about five CPU-hours.
+     - The default word (offset 33, slope 3, in ``tb/trim_default.spice``) is chosen for
+       about 85 MHz/V at typical, apart from the 100 MHz/V trim target.
+     - Rows kvco_min and kvco_max judge the untrimmed KVCO at every corner in the trim bench.
+       ``make trim`` at each corner gave an untrimmed centre KVCO of bands 0, 5, 10 and 15 of
+       86.5 to 89.8 MHz/V at typical, 73.9 to 81.5 at slow and 91.4 to 93.1 at fast
+       (``results/trim_*``). ``make tune`` with the default word is recorded at all three
+       corners (``results/tune_*``).
    * - DR2
      - serious
-     - A frequency run that raises EN after a quiet hold drags the varactor gates through
-       the tank's common-mode step, and a window 30 ns after EN reads 10 to 55 MHz off.
-     - Frequency runs start oscillating from their DC operating point with EN high. The
-       gate bias network is 3 kOhm against about 2.5 pF (tau near 7.5 ns), and averaging
-       starts at 100 ns, after VBIAS and NBIAS have recovered from the start-up kick (see the
-       design notes). The extractor refuses a run whose half windows differ by more than
-       0.05 % or whose amplitude moved by more than 2 % across the window.
-     - ``signoff sim signoff/alykvco.toml settle --corner slow`` (band 15, Vtune 0.45 V)
-       prints the gate's offset from VBIAS at the window start and both half-window
-       frequencies. The tcltest suite has a chirped sine that must fail. With 130 ns runs and the window from 100 ns: the gate sat 1.27 mV above VBIAS at the window start and the halves gave 2.6535 and 2.6544 GHz, 0.034 % apart (``results/review_settle_slow.txt``). A 115 ns run with the window from 85 ns gave 1.86 mV and halves 0.049 % apart, just inside the limit, which is why the runs are now longer.
+     - A frequency run that raises EN after a quiet hold drags the varactor gates through the
+       tank's common-mode step, and a window 30 ns after EN reads 10 to 55 MHz off.
+     - Frequency runs start oscillating from their DC operating point with EN high, last 56 ns,
+       and average from 42 ns (at least 32 periods). The extractor refuses a run whose half
+       windows differ by more than 0.05 % or whose amplitude moved by more than 2 % across the
+       window.
+     - The settle run (``make review-runs``) at slow, band 15, Vtune 0.45 V: the gate sat 1.53 mV
+       above VBIAS at the window start and the halves were 0.0031 % apart
+       (``results/review_settle_slow.txt``). The tcltest suite has a chirped sine that must fail.
    * - DR3
      - serious
      - One ngspice time step for the whole transient makes a quiet hold as costly as
        oscillation, and 117 runs of 340 ns would take over four hours on two cores.
-     - No quiet holds in frequency runs. Band and code are static inputs at the DC
-       operating point, the code taken from the map RTL in Icarus. Runs are 130 ns with a
-       4 ps step. The enable and supply benches run the map in d_cosim. The DAC was
-       redrawn as an 8 x 8 selector because the first one made every run seven times
-       slower.
-     - The settle run prints its own analysis time, and the whole CI run is timed in
-       the README. A 115 ns frequency run at slow took 175 s of ngspice analysis with a core to itself; the 130 ns settle run took 902 s while sharing the machine with the CI run. The whole CI run took 86 minutes on 8 cores (539 CPU-minutes), over the 30 minutes that CI aims at. This stays open.
+     - No quiet holds in frequency runs. Band and DAC selects are static inputs at the DC
+       operating point, taken from the map RTL in Icarus. The enable and supply benches run the
+       map in d_cosim.
+     - The settle run prints its CPU time: 37 s for a 56 ns run at slow. The README's run-time
+       table gives every bench and the whole CI run (see DR10).
    * - DR4
      - serious
-     - The coil's series loss pulls resonance 0.7 to 1.0 % below 1/(2 pi sqrt(LC)), beyond
-       the model's 0.5 % limit.
-     - The coil netlist is fixed (3 nH with 6.76 Ohm in series, ``tb/coil.spice``). The
-       model and every hand figure must use the lossy-tank form.
-     - Not built yet: the model and its test against a hand-solved series RLC are on the
-       pending list.
+     - The coil's series loss pulls resonance 0.7 to 1.0 % below 1/(2 pi sqrt(LC)), beyond the
+       model's 0.5 % limit.
+     - The coil netlist is fixed (3 nH with 6.76 Ohm in series, ``tb/coil.spice``). The model and
+       every hand figure must use the lossy-tank form.
+     - Open: the model and its test against a hand-solved series RLC are not built yet and stand
+       in ``signoff/pending``.
    * - DR5
      - serious
-     - A doubled tail leg takes the supply to about 7 mA, under 9 mA, so the planted fault
-       would pass its row.
-     - The planted fault is the tail mirror's base multiplier typed ten times too large.
-     - Not built yet: the faults are on the pending list.
+     - A doubled tail leg takes the supply to about 7 mA, under 9 mA, so the planted fault would
+       pass its row.
+     - The planted fault is the tail mirror's base multiplier typed ten times too large. The base
+       leg stays one instance with mult 20 so that the slip has one place to happen.
+     - Open: the faults are not built yet and stand in ``signoff/pending``.
    * - DR6
      - serious
-     - At slow, codes 44 to 56 have neither an NMOS nor a PMOS pass gate on in a plain CMOS
-       tree, and six subthreshold switches in series take microseconds.
-     - Every tap reaches VBIAS through two switches. Codes 0 to 39 use low-Vt NMOS (taps up
-       to 0.73 V), codes 40 to 63 transmission gates whose low-Vt PMOS has its n-well on its
-       group bus, so the PMOS keeps about 0.2 V of overdrive at its own taps at slow (a hand
-       estimate, not yet checked code by code in a run).
-     - ``signoff sim signoff/alykvco.toml dac_settle --corner slow`` steps every code from
-       0 into the varactor cell and reports the worst time to stay within 9.4 mV at a
-       varactor gate. The enable bench holds EN low for 160 ns after the code is clocked.
-       Worst 95 ns (code 51), within the 160 ns hold (``results/review_dac_settle_slow.txt``).
+     - At slow, codes 44 to 56 have neither an NMOS nor a PMOS pass gate on in a plain CMOS tree,
+       and six subthreshold switches in series take microseconds.
+     - Every tap reaches VBIAS through two switches: low-Vt NMOS for rows 0 to 4, low-Vt NMOS in
+       isolated p-wells on their row bus for row 5, and low-Vt PMOS with their n-well on their row
+       bus for rows 6 and 7. The least overdrive at slow is 217 mV (row 5, code 47).
+     - ``make review-runs`` runs the dac_settle bench at slow: every code stepped from code 0 into
+       the varactor cell stays within 9.4 mV of its final value after at most 46.1 ns (code 57),
+       inside the enable bench's 60 ns between the code and EN
+       (``results/review_dac_settle_slow.txt``). At fast the worst is 30.6 ns.
    * - DR7
      - serious
-     - At slow, regular-Vt pair devices leave 30 to 80 mV for both overdrives and the tail,
-       and the tail falls into triode.
-     - Low-Vt pair (PMOS W 240, NMOS W 120 with its body on its source), mirror units of
-       W 24 L 0.5, and a reference that works at the tail's own Vds.
-     - ``signoff sim signoff/alykvco.toml core_op --corner slow --schematic`` prints
-       V(TAIL) against Vdsat and the tail current against its set value for ATRIM 0 to 3.
-       The enable bench runs at slow. V(TAIL) stays 78 to 173 mV above Vdsat for ATRIM 0 to 3, and the tail current is 1.3 to 5.5 % above its set value, so ATRIM 0 misses the 5 % aim by 0.5 % (``results/review_core_op_slow.txt``). This stays open.
+     - At slow, regular-Vt pair devices leave 30 to 80 mV for both overdrives and the tail, and the
+       tail falls into triode.
+     - Low-Vt pair (PMOS W 240, NMOS W 120 with its body on its source) and mirror units of W 24
+       L 0.5. The reference unit works at the tail's own Vds through a replica of the pair.
+     - The core_op run at slow (``make review-runs``): V(TAIL) is 87.5 to 181.2 mV above Vdsat for
+       ATRIM 3 to 0, and the tail current is +1.31, +0.17, -1.04 and -2.38 % from its set value
+       for ATRIM 0 to 3 (``results/review_core_op_slow.txt``). The same bench gave +1.70 to
+       +0.02 % at typical and +2.95 to +1.54 % at fast.
    * - DR8
      - moderate
-     - A symmetric noiseless core starts from rounding error, so the time to 300 mV
-       measures the solver.
-     - Every run is seeded with a 20 ps pulse of current between LP and LN carrying 50 uV
-       on 1 pF, which each bench prints. A trace that never reaches 300 mV voids the
-       enable run, and the extractor fails a trace with too few crossings.
-     - The enable bench at slow with the seed at 50 and 500 uV; the tcltest suite has a flat
-       trace that must fail. Open. At slow the enable bench reached 300 mV in 33.48 ns with the 50 uV seed (CI run) and 33.11 ns with 500 uV (``results/review_enable_seed500_slow.txt``). The seed moves start-up by 0.37 ns, well under the 2 to 3 ns that tau ln 10 predicts, so a larger differential disturbance at the EN edge starts the core. The latch load, which regenerates while the buffer is off and kicks back through the buffer when EN rises, is the likely source, and no run has isolated it yet.
-   * - Extracted core
+     - A symmetric noiseless core starts from rounding error, so the time to 300 mV measures the
+       solver.
+     - Every run is seeded with a 20 ps pulse of current between LP and LN carrying 50 uV on
+       1 pF, which each bench prints. In the enable bench the seed comes 2 ns after EN, once the
+       tail current is up (DR11). A trace that never reaches 300 mV voids the enable run, and the
+       extractor fails a trace with too few crossings.
+     - The enable bench at slow with no seed, 50 uV and 500 uV (``make review-runs``,
+       ``results/review_enable_seed_slow.txt``): the tank passed 5 mV 6.44, 3.55 and 3.12 ns after
+       EN and the buffer reached 300 mV after 7.25, 5.02 and 4.62 ns. Ten times the seed moved the
+       tank's 5 mV point by 0.43 ns, which is tau ln 10 for the 0.19 ns growth constant that the
+       500 uV run's envelope shows between 5 and 50 mV; the 50 uV run's envelope grows with
+       0.31 ns a little later, because the tail current still rings after the precharge. Without
+       a seed the tank starts from a disturbance about four decades below 50 uV. The first cut's
+       text expected tau ln 10 of 2 to 3 ns and named the latch load as the source of an early
+       start. Neither held: the growth constant was 0.41 ns in the review's run, and the early
+       start came from the bank switches' diffusion imbalance (DR11).
+   * - DR9
      - serious
-     - No bench runs the extracted core, so range, KVCO, KVCO ratio and buffer start-up
-       could pass on schematics while drawn wiring adds capacitance (100 fF instead of 50 fF
-       would move band 0 at slow by about 2.5 %).
-     - A configuration of kind analog for alykvco_core, whose extracted netlist the trim
-       and enable benches must simulate inside the full macro, with every figure tagged
-       extracted. The trim and tune commands already tag each figure schematic or
-       extracted from the netlist they were given.
-     - Not built yet: the layout, the analog configuration and the extracted benches are on
-       the pending list. Every figure today is tagged schematic.
+     - The bank's off units at band 0, typical: pull-ups fully on took the tank from 433 to about
+       323 Ohm (21 % of its Q), forward-biased their drain junctions, and put 2.26 V on the off
+       switch's gate oxide.
+     - Each bit holds its switch nodes through 60 kOhm res_high_po ties from a divider on the
+       inverted bit (VDD/2 off, VSS on), with a W 1 pull-down on each node. The switches are W 20
+       in five fingers.
+     - ``make review-runs``: the bank's differential parallel resistance at 2.87 GHz is 35.7, 13.2
+       and 9.3 kOhm at bands 0, 8 and 15 at typical, so it costs the tank at most 4.6 %
+       (``results/review_bank_rp_tt.txt``). In a running core at fast, band 0, the off nodes
+       stay between 0.47 and 1.36 V (``results/review_bank_swing_fast.txt``).
+   * - DR10
+     - serious
+     - CI took 539 CPU-minutes. The DAC's 251 static transistors took three quarters of each run,
+       and 100 of each 130 ns run waited for VBIAS and NBIAS.
+     - The map decodes the DAC's rows and columns, so the DAC has 92 MOS. The DAC's output
+       resistance is at most 259 Ohm at slow, the tail gates reach the reference through a
+       150 Ohm switch, and frequency runs last 56 ns with a 4 ps step.
+     - A 40 ns run at slow costs 26 to 33 s against 84 s. VBIAS is within 1 mV of its final value
+       27 ns after the seed, NBIAS within 0.1 mV 30 ns after it. The settle run at slow gave f at
+       4 ps and at 2 ps within 0.030 % (band 15, 0.45 V) and 0.037 % (band 0, 0.8 V). The whole
+       CI run is timed in the README.
+   * - DR11
+     - moderate
+     - Start-up from a seed: the seed arrived at the EN edge and rang down before the tail was up,
+       and the bank switches' diffusion imbalance kicked the tank at EN.
+     - Half of each bit's switches are turned round and every switch has five fingers, so C(LP)
+       and C(LN) agree within 0.01 fF at every band. The enable bench seeds 2 ns after EN.
+     - The enable bench at slow with no seed, 50 and 500 uV, as under DR8.
+   * - DR12
+     - moderate
+     - The phase-noise estimate's noise factor is a small-signal figure at the DC balance point,
+       and it leaves out the tail's noise at 2f0.
+     - Not done yet: the noise bench still prints one noise factor without its breakdown by
+       device.
+     - Open. The noise row is a stretch row and gates nothing.
+   * - DR13
+     - serious
+     - The drawn core needs two isolated p-wells in two deep n-well tubs whose capacitance lands
+       on TAIL and VTUNE.
+     - Not done yet: the core is not drawn.
+     - Open, with the layout in ``signoff/pending``.
+   * - DR14
+     - serious
+     - The trim from a word far from the default fitted its secant on the varactor's depletion
+       branch, where KVCO is negative, and then stopped with a traceback.
+     - The trim search refuses a point whose KVCO is not positive and steps that band up the
+       code range, takes the secant through the codes that bracket the target, repeats until
+       both end bands are within 2 % or the fit returns to a measured word, at most six rounds,
+       and keeps the nearest word. A ratio that cannot be formed is printed with the band that
+       caused it.
+     - tcltests drive the search on synthetic KVCO curves that turn over, started below the
+       turnover (``tests/trimfit.test``). The trim bench ran at all three corners. The legal
+       word range that keeps every band above the turnover at every corner has not been measured
+       yet, so this case stays open.

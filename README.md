@@ -8,10 +8,9 @@ small SystemVerilog map and a 6-bit string DAC, so the bank and the varactor bia
 steered together. Every frequency in this project is an average over many settled periods,
 read by the project's own Tcl extractor, and never one pair of zero crossings.
 
-This is the first cut. All six leaf cells are transistor schematics, and nothing is drawn
-yet, so every figure below comes from the schematic. The real-number model, the core's
-layout, the map's own bench and flow, and the planted faults are not built yet, and each stands in
-`signoff/pending`.
+All six leaf cells are transistor schematics and nothing is drawn yet, so every figure below
+comes from the schematic. The real-number model, the core's layout, the map's own bench and
+flow, and the planted faults are not built yet, and each stands in `signoff/pending`.
 
 ## Block diagram
 
@@ -25,58 +24,66 @@ layout, the map's own bench and flow, and the planted faults are not built yet, 
                     alykvco_buffer ◄────────┼──────────────┘
                           │ OUTP, OUTN      │
                           ▼           alykvco_dac ◄── VREF 1.2 V
-                    CML latch (load)        ▲ D5..D0 (code)
+                    CML latch (load)        ▲ R7..R0, C7..C0 (row, column)
                                             │
             clk, rst_n, band, offset, slope ─► alykvco_map (SV) ──► band_q
 ```
 
 alykvco_core (SPICE) holds the pair, the tail, the bank and the varactors, the part that will
 be drawn. alykvco (SPICE) adds the DAC and the buffer. The map, the coil, the loop-filter end
-of VTUNE, the reference sources and the latch are outside the SPICE top level.
+of VTUNE, the reference sources and the latch are outside the SPICE top level. The map
+registers the DAC code as one-hot row and column selects on the same clock edge as the band,
+so the DAC carries no decoder of its own.
 
 ## Results
 
-Every figure is from the schematic netlists, made by `make test` on a clean clone on
-2026-12-20 (the CI run, `signoff run -j 2 signoff/alykvco.toml`), at typical (tt, 1.8 V,
-27 C), slow (ss, 1.71 V, -20 C, high R and C) and fast (ff, 1.89 V, 85 C, low R and C). The
-trim bench fits the word at each corner and then measures, so the range, overlap and trimmed
-KVCO rows are after trim; the untrimmed KVCO uses the default word.
+Every figure is from the schematic netlists at typical (tt, 1.8 V, 27 C), slow (ss, 1.71 V,
+-20 C, high R and C) and fast (ff, 1.89 V, 85 C, low R and C). The trim bench searches the
+word at each corner and then measures, so the range, overlap and trimmed KVCO rows are after
+trim, and the untrimmed KVCO uses the default word. The runs that made each row are named
+under the table, and their logs are in `results/`.
 
 | Row (specification) | Limit | tt | slow | fast | Unit |
 |---|---|---|---|---|---|
-| Lowest f of bands 0 and 15, Vtune 0.3 to 0.8 V, after trim | at most 2.82 | 2.644 | 2.625 | 2.644 | GHz |
-| Highest f of bands 0 and 15, Vtune 0.3 to 0.8 V, after trim | at least 2.92 | 3.076 | 3.101 | 3.027 | GHz |
-| Overlap of bands 7 and 8, after trim | at least 20 | 42.6 | 36.4 | 55.0 | % |
-| Overlap of bands 7 and 8, default word, 5 mismatch samples | at least 20 | 35.1 to 37.3 | | | % |
-| Least centre KVCO, bands 0, 5, 10, 15, untrimmed and trimmed | at least 40 | 82.9 | 73.9 | 88.2 | MHz/V |
-| Greatest centre KVCO, same points | at most 120 | 102.0 | 103.7 | 107.1 | MHz/V |
-| KVCO largest over smallest, after trim | at most 1.3 | 1.027 | 1.050 | 1.040 | |
-| KVCO largest over smallest, default word (printed) | none | 1.075 | 1.057 | 1.090 | |
-| EN to 300 mV peak differential at the buffer, band 15 | at most 200 | 21.1 | 33.5 | 17.3 | ns |
-| Settled buffer swing into the latch, band 15 | at least 300 | 782 | 910 | 635 | mV |
-| Supply current, band 8, 0.55 V, default word | at most 9 | 5.14 | | | mA |
-| Frequency at the buffer, band 8, 0.55 V, default word | 2.77 to 2.97 | 2.8415 | | | GHz |
-| Phase noise at 1 MHz, Leeson estimate (stretch) | at most -110 | -116.6 (estimate) | | | dBc/Hz |
+| Lowest f of bands 0 and 15, Vtune 0.3 to 0.8 V, after trim | at most 2.82 | 2.718 | 2.694 | 2.713 | GHz |
+| Highest f of bands 0 and 15, Vtune 0.3 to 0.8 V, after trim | at least 2.92 | 3.088 | 3.117 | 3.035 | GHz |
+| Overlap of bands 7 and 8, after trim | at least 20 | 49.2 | 38.9 | 59.7 | % |
+| Overlap of bands 7 and 8, default word, 5 mismatch samples | at least 20 | 42.3 to 42.9 | | | % |
+| Least centre KVCO, bands 0, 5, 10, 15, untrimmed and trimmed | at least 40 | 86.5 | 73.9 | 91.4 | MHz/V |
+| Greatest centre KVCO, same points | at most 120 | 100.3 | 103.5 | 104.0 | MHz/V |
+| KVCO largest over smallest, after trim | at most 1.3 | 1.031 | 1.069 | 1.027 | |
+| KVCO largest over smallest, default word (printed) | none | 1.038 | 1.103 | 1.019 | |
+| EN to 300 mV peak differential at the buffer, band 15 | at most 200 | 4.63 | 5.02 | 4.59 | ns |
+| Settled buffer swing into the latch, band 15 | at least 300 | 750 | 902 | 604 | mV |
+| Supply current, band 8, 0.55 V, default word | at most 9 | 4.88 | | | mA |
+| Frequency at the buffer, band 8, 0.55 V, default word | 2.77 to 2.97 | 2.8912 | | | GHz |
+| Phase noise at 1 MHz, Leeson estimate (stretch) | at most -110 | -116.9 (estimate) | | | dBc/Hz |
 | Model against transistors, bands 0, 7, 15 | at most 0.5 | not built yet | | | % |
 | Least overlap of all band pairs, model with mismatch | at least 20 | not built yet | | | % |
 | Map bench, reset test, slack and routing | 0, 0, at least 0, 0 | not built yet | | | |
 
-The phase-noise row failed to run in the CI run (the noise bench saved no .noise data). After
-the fix, `signoff sim signoff/alykvco.toml noise --corner tt` gave a Leeson estimate of
--116.6 dBc/Hz at 1 MHz, from a noise factor of 11.9 out of .noise, the coil's Q of 8 and the
-simulated swing. The FM that the 3 kOhm poly bias resistors put on the varactor gates
-(7.1 nV/rtHz each at 1 MHz) comes to -127.9 dBc/Hz, 11 dB under it (`results/noise_tt.txt`).
-These are estimates, since ngspice has no periodic noise analysis.
+The trim rows come from `make trim` at each corner (`results/trim_*.txt`), the mismatch
+overlap from `signoff sim signoff/alykvco.toml step78 --corner tt --samples 5`
+(`results/step78_tt.txt`), start-up and swing from `signoff sim ... enable` at each corner
+(the slow run is the 50 uV case of `make review-runs`), and supply current, frequency and
+phase noise from `signoff sim ... supply` and `... noise` at typical. The phase-noise figure is a
+Leeson estimate from a noise factor of 11.2 out of .noise, the coil's Q of 8 and the simulated
+swing, since ngspice has no periodic noise analysis. The FM that the 3 kOhm poly bias resistors
+put on the varactor gates comes to -129.9 dBc/Hz, 13 dB under it. The same rows run in CI
+through `make test`.
 
-The trim bench fitted offset 33 and slope 5 at typical, 34 and 6 at slow, and 33 and 4 at
-fast, against a target of 100 MHz/V for bands 0 and 15.
+The trim searched offset 34 and slope 4 at typical, 35 and 6 at slow, and 35 and 3 at fast.
+One DAC code moves band 0's centre KVCO by about 7 % near the 100 MHz/V target, so no word
+brought both end bands within 2 %, and the search kept the nearest one (2.8, 3.2 and 4.0 %
+from the target at the worst end band).
 
-The corner spread of frequency is small. With the trimmed word, band 0 at 0.8 V reads 3.076,
-3.101 and 3.027 GHz at typical, slow and fast, and band 15 at 0.3 V reads 2.644, 2.625 and
-2.644 GHz, so bands 0 and 15 cover 2.82 to 2.92 GHz at slow and at fast with more than 100 MHz
-to spare at each end (`results/trim_*_ci.txt`). The plan allowed 5 % and the schematic shows
-about 1.6 %, so the band step was cut to about 25 MHz. This still has to be shown on the
-extracted core, and `make tune` with the default word has not been recorded yet.
+With the default word, `make tune` puts band 0 at Vtune 0.8 V at 3.088, 3.115 and 3.035 GHz at
+typical, slow and fast, and band 15 at 0.3 V at 2.724, 2.709 and 2.718 GHz. The corner spread
+of frequency is therefore -1.7 to +0.9 % at band 0 and within 0.6 % at band 15, and bands 0
+and 15 cover 2.82 to 2.92 GHz at slow and at fast with more than 100 MHz to spare at each end.
+Within a band, KVCO is about 100 to 130 MHz/V between 0.3 and 0.55 V and 16 to 55 MHz/V between
+0.55 and 0.8 V, because the varactors reach their depletion floor as VBIAS - VTUNE falls. The
+band step is 16 to 30 MHz, largest between bands 1 and 2 at slow.
 
 ## Sign-off
 
@@ -95,9 +102,9 @@ make test            # build from source, signoff run, pending list, tcltest sui
 
 `make tune CORNER=ss TEMP=-20 VDD=1.71` (or `CORNER=ff TEMP=85 VDD=1.89`) runs the band sweep
 at another corner, and `make trim CORNER=ff` runs the trim search there. Both go through
-`signoff sim`, print frequency and KVCO tagged schematic or extracted, and write their output
-under `results/`. `make review-runs` repeats the design-review runs at slow. `make core-gds`,
-`make pex` and `make model-check` stop with "not built yet".
+`signoff sim`, print each run as it finishes, print frequency and KVCO tagged schematic or
+extracted, and keep their log under `results/`. `make review-runs` repeats the design-review
+runs. `make core-gds`, `make pex` and `make model-check` stop with "not built yet".
 
 The machine needs ngspice 45 with XSPICE d_cosim, Icarus Verilog, xschem, tclsh 8.6 and the
 SKY130 kit under `PDK_ROOT`. `.ci/run` installs tclsh and make where they are missing and stops
@@ -112,16 +119,18 @@ ngspice lowercases the path to the map's compiled RTL.
 | LP, LN | analog | tank nodes, to the off-macro coil |
 | VTUNE | analog | tuning voltage, 0.3 to 0.8 V, from the loop filter |
 | IREF | analog in | 100 uA bias current into the tail's reference |
-| VREF | analog in | 1.2 V reference of the DAC string (about 190 uA) |
+| VREF | analog in | 1.2 V reference of the DAC string (1.55 to 1.94 mA) |
 | EN | digital in | enables the core tail and the buffer |
 | ATRIM1, ATRIM0 | digital in | core tail 2.0, 2.5, 3.0 or 3.5 mA for codes 0 to 3 (1 by default) |
 | B3..B0 | digital in | band, from the map's band_q |
-| D5..D0 | digital in | DAC code, from the map's code |
+| R7..R0 | digital in | DAC row select, one-hot, from the map's row |
+| C7..C0 | digital in | DAC column select, one-hot, from the map's column |
 | OUTP, OUTN | analog out | CML output into a CML latch input |
 
-The map has clk, rst_n, band[3:0], offset[5:0] and slope[5:0] in, and band_q[3:0] and
-code[5:0] out, with code = clamp(offset + round(slope x band / 8), 0, 63). The default
-word, offset 31 and slope 4, is kept in `tb/trim_default.spice`.
+The map has clk, rst_n, band[3:0], offset[5:0] and slope[5:0] in, and band_q[3:0], code[5:0],
+row[7:0] and column[7:0] out, with code = clamp(offset + round(slope x band / 8), 0, 63) and
+code = 8 x row + column. The default word, offset 33 and slope 3, is kept in
+`tb/trim_default.spice`. It gives a centre KVCO of 86 to 90 MHz/V at typical.
 
 ## Layout of the repository
 
@@ -139,10 +148,21 @@ word, offset 31 and slope 4, is kept in `tb/trim_default.spice`.
 
 ## Run time
 
-The whole CI run (`bash .ci/run` on a clean clone, with an empty HOME) took 86 minutes on
-this 8-core machine, 539 CPU-minutes in all, and ended with `SIGNOFF OPEN` and
-`142 passed, 0 failed`. Other design runs shared the machine for part of that time. A
-frequency run lasts 130 ns of simulated time with a 4 ps step and costs about 3 minutes of one
-core (5 when the cores are shared), and the DAC's 251 transistors are about half of that. The run is over the
-30 minutes that CI aims at, and on a 2-core machine it would not fit in CI's two hours, so
-shortening the frequency runs is the next piece of work on the benches.
+A frequency run lasts 56 ns of simulated time at a 4 ps step and averages from 42 ns, once the
+varactor gates have settled. The settle run of `make review-runs` timed one at slow at 37.0 s of
+ngspice analysis (72.4 s at 2 ps). ngspice reports elapsed analysis time, which equals its CPU
+time only while it has a core to itself, so figures taken on a busy machine read high.
+
+| Bench | Runs | tt | slow | fast | How it was timed |
+|---|---|---|---|---|---|
+| trim | 32 frequency runs a corner | 1297 s | 1302 s | 1100 s | sum of ngspice analysis times in `make trim`, up to eight runs sharing the 8 cores |
+| tune (make target, not in CI) | 48 frequency runs a corner | 1880 s | 2090 s | 1962 s | the same, in `make tune` |
+| step78 | 4 frequency runs a sample, 5 samples at tt | 1052 s | | | user and system CPU of `signoff sim` |
+| enable | one 150 ns run with the map in d_cosim | 73 s | 67 s a run (three seeds in 200 s) | 71 s | user and system CPU of `signoff sim` |
+| supply | one 90 ns run with the map in d_cosim | 89 s | | | user and system CPU of `signoff sim` |
+| noise | 3 frequency runs and two .noise analyses | 132 s | | | user and system CPU of `signoff sim` |
+
+The budgets are 60 CPU-seconds for a frequency run at slow and 4 CPU-minutes for an enable run,
+and both are met. From the table, with the noise bench at all three corners, the benches that
+CI runs add up to about 90 CPU-minutes.
+The whole CI run is timed in the closing record of each landing.

@@ -1,16 +1,22 @@
 # Recorded runs
 
-All figures here are from the schematic netlists, on 2026-12-20.
+Every figure here is from the schematic netlists, on 2026-12-20, with the circuit of the commit
+that added the file.
 
 | File | Run |
 |---|---|
-| trim_tt_ci.txt, trim_slow_ci.txt, trim_fast_ci.txt | the trim bench's own log at each corner, from `make test` on a clean clone (the same Tcl as `make trim`) |
-| step78_tt_ci.txt | the step78 bench, five mismatch samples at typical, from the same run |
-| noise_tt.txt | `signoff sim signoff/alykvco.toml noise --corner tt`, after the CI run |
-| review_settle_slow.txt | `signoff sim signoff/alykvco.toml settle --corner slow` |
-| review_core_op_slow.txt | `signoff sim signoff/alykvco.toml core_op --corner slow --schematic` |
-| review_dac_settle_slow.txt | `signoff sim signoff/alykvco.toml dac_settle --corner slow` |
-| review_enable_seed500_slow.txt | `signoff sim signoff/alykvco.toml enable --corner slow --at seed_uv=500` (the 50 uV case is the CI run's) |
+| tune_tt_27C_1.8V.txt, tune_ss_-20C_1.71V.txt, tune_ff_85C_1.89V.txt | `make tune` at typical, `make tune CORNER=ss TEMP=-20 VDD=1.71`, `make tune CORNER=ff TEMP=85 VDD=1.89`: every band at Vtune 0.3, 0.55 and 0.8 V with the default word |
+| trim_tt_27C_1.8V.txt, trim_ss_-20C_1.71V.txt, trim_ff_85C_1.89V.txt | `make trim` at the same three corners: the trim search and the trim bench's rows |
+| step78_tt.txt | `signoff sim signoff/alykvco.toml step78 --corner tt --samples 5`, the bench's log for each mismatch sample and sign-off's summary |
+| enable_tt.txt, enable_fast.txt | `signoff sim signoff/alykvco.toml enable --corner tt` (and `--corner fast`) |
+| supply_tt.txt | `signoff sim signoff/alykvco.toml supply --corner tt` |
+| noise_tt.txt | `signoff sim signoff/alykvco.toml noise --corner tt` |
+| review_settle_slow.txt | `make review-runs`: gate bias against VBIAS at the window start, both half windows, and each point at the 4 ps step and at 2 ps |
+| review_core_op_slow.txt | `make review-runs`: V(TAIL) against Vdsat and the tail current for ATRIM 0 to 3 at slow |
+| review_dac_settle_slow.txt | `make review-runs`: every DAC code stepped from code 0 into the varactor cell at slow |
+| review_enable_seed_slow.txt | `make review-runs`: the enable bench at slow with no seed, 50 uV and 500 uV |
+| review_bank_rp_tt.txt | `make review-runs`: the bank's differential parallel resistance and capacitance at 2.87 GHz, bands 0, 8 and 15, typical |
+| review_bank_swing_fast.txt | `make review-runs`: the off switch nodes in a running core at fast, band 0 |
 
-`make tune` has not been recorded at any corner yet. `make review-runs` repeats the four review
-runs, with the enable bench at slow taking both seeds in one call.
+The sweep records are the bench's own log, with each run's frequency, swing and CPU seconds as it
+finished, followed by sign-off's summary.
