@@ -135,9 +135,15 @@ its output is kept under ``results/``.
      - moderate
      - The phase-noise estimate's noise factor is a small-signal figure at the DC balance point,
        and it leaves out the tail's noise at 2f0.
-     - Not done yet: the noise bench still prints one noise factor without its breakdown by
-       device.
-     - Open. The noise row is a stretch row and gates nothing.
+     - The noise bench prints its .noise factor by device group and says that it is small-signal
+       at the DC balance point, and adds (4/9) gamma gm R for the tail at 2f0, with gamma 2/3 and
+       the tail legs' gm from the operating point. The result is still printed as an estimate.
+       Balancing gmn and gmp is left as it is.
+     - ``signoff sim signoff/alykvco.toml noise --corner tt`` (``results/noise_tt.txt``): noise
+       factor 11.2 (NMOS pair 8.44, PMOS pair 1.64, coil 1, bank 0.03, bias resistors 0.06, the
+       rest under 0.02), tail at 2f0 4.44 (gm 34.3 mS, Rp 436 Ohm), Leeson estimate
+       -115.4 dBc/Hz at 1 MHz. tcltests check the breakdown, the MOS totals and the tail term
+       with known answers (``tests/leeson.test``).
    * - DR13
      - serious
      - The drawn core needs two isolated p-wells in two deep n-well tubs whose capacitance lands

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Leeson estimate of phase noise at 1 MHz, from tank Q, simulated amplitude and a noise factor from .noise
+# Leeson estimate of phase noise at 1 MHz, from tank Q, simulated amplitude, a noise factor from .noise and the tail at 2f0
 
 source [file join [file dirname [file normalize [info script]]] freqrun.tcl]
 source [file join $freqrun::root tcl leeson.tcl]
@@ -21,8 +21,14 @@ set code [dict get $codes $noise::band]
 # point. The tank's .noise is taken at a nominal 2.87 GHz, near f0 of band 8. The transient
 # saves only a few vectors, and .noise then finds nothing to save unless told to save all.
 set f0_nominal 2.87e9
+set tailGm {}
+foreach leg {xmt xmt0 xmt1} {
+    lappend tailGm "@m.xdut.xcore.xtail.$leg.msky130_fd_pr__nfet_01v8\[gm\]"
+}
 set control [list \
     "save all" \
+    "op" \
+    "print [join $tailGm { }] > tail_op.txt" \
     "noise v(lp,ln) vctl lin 1 $f0_nominal $f0_nominal 1" \
     "setplot noise1" \
     "print all > tank_noise.txt" \
@@ -41,17 +47,46 @@ set dir [file join [dict get $settings dir] noise_v0.55]
 set tank [leeson::read_print [file join $dir tank_noise.txt]]
 set gate [leeson::read_print [file join $dir gate_noise.txt]]
 
-# noise factor: everything across the tank over the coil's own loss
+# noise factor: everything across the tank over the coil's own loss, and each group's share
 set total [expr {[dict get $tank onoise_spectrum] ** 2}]
 set coil [leeson::power $tank {^onoise_r\.xcoil\.r1$}]
 set factor [expr {$total / $coil}]
+set parts [leeson::breakdown $tank {^onoise_r\.xcoil\.r1$} {
+    "coil" {\.xcoil\.}
+    "NMOS pair" {\.xcore\.xpair\.xmn}
+    "PMOS pair" {\.xcore\.xpair\.xmp}
+    "tail" {\.xcore\.xtail\.}
+    "bank" {\.xcore\.xbank\.}
+    "varactors" {\.xcore\.xvaractor\.xmv}
+    "varactor bias resistors" {\.xcore\.xvaractor\.xr}
+    "DAC" {\.xdut\.xdac\.}
+    "buffer" {\.xdut\.xbuffer\.}
+}]
+
+# tail noise at 2f0, from the tail legs' gm at the operating point
+set channel [open [file join $dir tail_op.txt]]
+set gmText [read $channel]
+close $channel
+set gm 0.0
+set legs 0
+foreach {line value} [regexp -all -inline -line {\[gm\]\s*=\s*(\S+)\s*$} $gmText] {
+    if {![string is double -strict $value]} {
+        error "noise: tail gm '$value' is not a number"
+    }
+    set gm [expr {$gm + $value}]
+    incr legs
+}
+if {$legs != 3} {
+    error "noise: [file join $dir tail_op.txt] gives $legs of 3 tail legs"
+}
 
 # Leeson, with the coil's Q as the loaded Q; capacitor and switch losses are left out
 set kelvin [expr {[dict get $settings temp] + 273.15}]
 set omega [expr {2 * acos(-1) * $f0}]
 set parallel [expr {$noise::coil_q * $omega * $noise::inductance}]
+set tailFactor [leeson::tail_factor $gm $parallel]
 set power [expr {$amplitude ** 2 / (2 * $parallel)}]
-set leeson [leeson::leeson_dbc $factor $kelvin $power $f0 $noise::coil_q $noise::offset_hz]
+set leeson [leeson::leeson_dbc [expr {$factor + $tailFactor}] $kelvin $power $f0 $noise::coil_q $noise::offset_hz]
 
 # FM from the gate bias network: each gate moves f by half of KVCO, and the two are uncorrelated
 set gateDensity [dict get $gate onoise_spectrum]
@@ -60,12 +95,18 @@ set fm [leeson::fm_dbc [expr {$kvco * 1e6}] $gateDensity $noise::offset_hz]
 
 puts [format "noise: band %d, code %d, f0 %.5f GHz, amplitude %.3f V peak differential, KVCO %.1f MHz/V" \
           $noise::band $code [expr {$f0 / 1e9}] $amplitude $kvco]
-puts [format "noise: Rp %.0f Ohm (coil Q %.0f), Ps %.3f mW, noise factor %.2f from .noise" \
-          $parallel $noise::coil_q [expr {$power * 1e3}] $factor]
+puts [format "noise: Rp %.0f Ohm (coil Q %.0f), Ps %.3f mW" $parallel $noise::coil_q [expr {$power * 1e3}]]
+puts [format "noise: noise factor %.2f from .noise, small-signal at the DC balance point, by device:" $factor]
+dict for {label share} $parts {
+    puts [format "noise:   %-24s %6.2f" $label $share]
+}
+puts [format "noise: the tail is common-mode at the balance point; at 2f0 it adds %.2f\
+    ((4/9) gamma gm R with gamma 2/3, gm %.1f mS)" $tailFactor [expr {$gm * 1e3}]]
 puts [format "noise: gate density %.3g V/rtHz at 1 MHz, of which the bias resistor gives %.3g V/rtHz" \
           $gateDensity [expr {sqrt($poly)}]]
 puts "noise: these are estimates (Leeson, and FM from .noise), not a periodic noise analysis"
 puts [format "noise_factor = %.3f" $factor]
+puts [format "tail_2f0_factor = %.3f" $tailFactor]
 puts [format "pn_fm_1mhz_dbc = %.2f" $fm]
 puts [format "rbias_noise_nv = %.3f" [expr {sqrt($poly) * 1e9}]]
 puts [format "pn_1mhz_dbc = %.2f" $leeson]

@@ -24,6 +24,20 @@ onoise_m.xdut.xm1 = 4.000000e-09
 onoise_spectrum = 5.000000e-09
 "
 
+# A MOS total with its parts after the model name, as ngspice 45 lists them
+set devices "frequency = 2.870000e+09
+onoise_r.xcoil.r1 = 2.000000e-09
+onoise_r.xcoil.r1_thermal = 2.000000e-09
+onoise.m.xdut.xcore.xpair.xmn1.msky130_fd_pr__nfet_01v8_lvt = 3.000000e-09
+onoise.m.xdut.xcore.xpair.xmn1.msky130_fd_pr__nfet_01v8_lvt.id = 2.900000e-09
+onoise.m.xdut.xcore.xpair.xmn1.msky130_fd_pr__nfet_01v8_lvt.1overf = 5.000000e-10
+onoise.m.xdut.xcore.xpair.xmp1.msky130_fd_pr__pfet_01v8_lvt = 1.000000e-09
+onoise_r.xdut.xcore.xvaractor.xrbp.rbody = 1.000000e-09
+onoise_r.xdut.xcore.xvaractor.xrbp.rbody_thermal = 1.000000e-09
+onoise_rb3 = 1.000000e-09
+onoise_spectrum = 4.000000e-09
+"
+
 # Leeson
 
 test leeson-1.1 {known answer: F 4, 300 K, 1.5 mW, 2.87 GHz, Q 6, 1 MHz} -body {
@@ -68,6 +82,25 @@ test leeson-3.2 {power sums squares of the matching totals only} -body {
     list [format %.3g [leeson::power $values {^onoise_r\.xcoil\.r1$}]] \
         [format %.3g [leeson::power $values {^onoise_(r|m)\.}]]
 } -result {9e-18 2.5e-17}
+
+test leeson-3.8 {a MOS counts once, without the parts listed after its model} -body {
+    format %.3g [leeson::power [leeson::read_print [write_case devices.txt $devices]] {xpair\.xmn1}]
+} -result 9e-18
+
+test leeson-3.9 {breakdown in units of the coil's noise, the rest as other} -body {
+    set values [leeson::read_print [write_case devices.txt $devices]]
+    set parts [leeson::breakdown $values {^onoise_r\.xcoil\.r1$} \
+                   {coil {xcoil\.} nmos {xpair\.xmn} pmos {xpair\.xmp} bias {xvaractor\.xrb}}]
+    lmap {label value} $parts {format "%s %.2f" $label $value}
+} -result {{coil 1.00} {nmos 2.25} {pmos 0.25} {bias 0.25} {other 0.25}}
+
+test leeson-4.1 {tail factor, known answer} -body {
+    format %.3f [leeson::tail_factor 0.03 450.0 0.6667]
+} -result 4.000
+
+test leeson-4.2 {tail factor refuses a zero gm} -body {
+    leeson::tail_factor 0 450.0
+} -returnCodes error -match glob -result {leeson: gm must be a positive number*}
 
 test leeson-3.3 {no matching contribution fails} -body {
     leeson::power [leeson::read_print [write_case good.txt $print]] {^onoise_r\.xvaractor}

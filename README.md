@@ -57,7 +57,7 @@ under the table, and their logs are in `results/`.
 | Settled buffer swing into the latch, band 15 | at least 300 | 750 | 902 | 604 | mV |
 | Supply current, band 8, 0.55 V, default word | at most 9 | 4.88 | | | mA |
 | Frequency at the buffer, band 8, 0.55 V, default word | 2.77 to 2.97 | 2.8912 | | | GHz |
-| Phase noise at 1 MHz, Leeson estimate (stretch) | at most -110 | -116.9 (estimate) | | | dBc/Hz |
+| Phase noise at 1 MHz, Leeson estimate (stretch) | at most -110 | -115.4 (estimate) | | | dBc/Hz |
 | Model against transistors, bands 0, 7, 15 | at most 0.5 | not built yet | | | % |
 | Least overlap of all band pairs, model with mismatch | at least 20 | not built yet | | | % |
 | Map bench, reset test, slack and routing | 0, 0, at least 0, 0 | not built yet | | | |
@@ -67,9 +67,13 @@ overlap from `signoff sim signoff/alykvco.toml step78 --corner tt --samples 5`
 (`results/step78_tt.txt`), start-up and swing from `signoff sim ... enable` at each corner
 (the slow run is the 50 uV case of `make review-runs`), and supply current, frequency and
 phase noise from `signoff sim ... supply` and `... noise` at typical. The phase-noise figure is a
-Leeson estimate from a noise factor of 11.2 out of .noise, the coil's Q of 8 and the simulated
-swing, since ngspice has no periodic noise analysis. The FM that the 3 kOhm poly bias resistors
-put on the varactor gates comes to -129.9 dBc/Hz, 13 dB under it. The same rows run in CI
+Leeson estimate, since ngspice has no periodic noise analysis. It takes the coil's Q of 8, the
+simulated swing, the noise factor of 11.2 that .noise gives at the DC balance point (the NMOS
+pair 8.4 and the PMOS pair 1.6 times the coil's own noise, everything else under 0.1), and 4.4
+more for the tail's noise at 2f0, which only the oscillation converts and which the bench
+estimates as (4/9) gamma gm R. The small-signal factor counts the pair at full gain all the
+time, so the estimate errs high. The FM that the 3 kOhm poly bias resistors put on the varactor
+gates comes to -129.9 dBc/Hz, 14 dB under it. The same rows run in CI
 through `make test`.
 
 The trim searched offset 34 and slope 4 at typical, 35 and 6 at slow, and 35 and 3 at fast.
