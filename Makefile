@@ -94,6 +94,11 @@ review-runs: build
 	set -o pipefail; signoff sim $(CONFIG) enable --corner slow --at seed_uv=0,50,500 --out $(BUILD)/signoff/review-enable | tee results/review_enable_seed_slow.txt
 	set -o pipefail; signoff sim $(CONFIG) bank_rp --corner tt --out $(BUILD)/signoff/review-bank-rp | tee results/review_bank_rp_tt.txt
 	set -o pipefail; signoff sim $(CONFIG) bank_swing --corner fast --out $(BUILD)/signoff/review-bank-swing | tee results/review_bank_swing_fast.txt
+	for corner in slow fast; do \
+	  signoff sim $(CONFIG) turnover --corner $$corner --out $(BUILD)/signoff/review-turnover-$$corner > $(BUILD)/signoff/turnover-$$corner.txt || exit 1; \
+	  cat $(BUILD)/signoff/review-turnover-$$corner/spec/turnover/*/command.log $(BUILD)/signoff/turnover-$$corner.txt \
+	    | grep -v '^progress' | tee results/review_turnover_$$corner.txt; \
+	done
 
 core-gds pex model-check:
 	@echo "$@: not built yet (the core layout and the model are pending, see signoff/pending)"; exit 1

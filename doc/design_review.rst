@@ -160,6 +160,7 @@ its output is kept under ``results/``.
        and keeps the nearest word. A ratio that cannot be formed is printed with the band that
        caused it.
      - tcltests drive the search on synthetic KVCO curves that turn over, started below the
-       turnover (``tests/trimfit.test``). The trim bench ran at all three corners. The legal
-       word range that keeps every band above the turnover at every corner has not been measured
-       yet, so this case stays open.
+       turnover (``tests/trimfit.test``). The trim bench ran at all three corners. The turnover
+       runs of ``make review-runs`` put band 15's turnover between codes 24 and 28 at slow and
+       below 24 at fast, so the README gives the legal word range as every band's code at 28
+       or more (``results/review_turnover_*.txt``).
