@@ -92,7 +92,10 @@ review-runs: build
 	set -o pipefail; signoff sim $(CONFIG) core_op --corner slow --schematic --out $(BUILD)/signoff/review-core-op | tee results/review_core_op_slow.txt
 	set -o pipefail; signoff sim $(CONFIG) dac_settle --corner slow --out $(BUILD)/signoff/review-dac | tee results/review_dac_settle_slow.txt
 	set -o pipefail; signoff sim $(CONFIG) enable --corner slow --at seed_uv=0,50,500 --out $(BUILD)/signoff/review-enable | tee results/review_enable_seed_slow.txt
-	set -o pipefail; signoff sim $(CONFIG) bank_rp --corner tt --out $(BUILD)/signoff/review-bank-rp | tee results/review_bank_rp_tt.txt
+	for corner in tt slow fast; do \
+	  signoff sim $(CONFIG) bank_rp --corner $$corner --out $(BUILD)/signoff/review-bank-rp-$$corner \
+	    | tee results/review_bank_rp_$$corner.txt || exit 1; \
+	done
 	set -o pipefail; signoff sim $(CONFIG) bank_swing --corner fast --out $(BUILD)/signoff/review-bank-swing | tee results/review_bank_swing_fast.txt
 	for corner in slow fast; do \
 	  signoff sim $(CONFIG) turnover --corner $$corner --out $(BUILD)/signoff/review-turnover-$$corner > $(BUILD)/signoff/turnover-$$corner.txt || exit 1; \

@@ -96,7 +96,8 @@ Bank loss at the high bands was the switches
 With the ties in, band 0 rose to 29.7 kOhm at typical, but bands 8 and 15 stayed at 6.1 and 3.8
 kOhm. A W 8 switch measured about 79 Ohm, a unit Q near 32 (the first cut's "60 Ohm, Q above
 40" was not right). The switches are now W 20 in five fingers: 35.7, 13.2 and 9.3 kOhm at bands
-0, 8 and 15 at typical, so the bank costs the tank at most 4.6 %. Their off capacitance added
+0, 8 and 15 at typical, so the bank costs the tank at most 4.6 % there. With the MIM at its high
+corner, band 15 still falls to 7.0 kOhm at slow, which is left open in the design review. Their off capacitance added
 about 35 fF at band 0, and the fixed MIM went from 7 x 7 to 5.8 x 5.8 um to give that back.
 
 A higher swing lowers band 0

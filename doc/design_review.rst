@@ -112,7 +112,12 @@ its output is kept under ``results/``.
      - ``make review-runs``: the bank's differential parallel resistance at 2.87 GHz is 35.7, 13.2
        and 9.3 kOhm at bands 0, 8 and 15 at typical, so it costs the tank at most 4.6 %
        (``results/review_bank_rp_tt.txt``). In a running core at fast, band 0, the off nodes
-       stay between 0.47 and 1.36 V (``results/review_bank_swing_fast.txt``).
+       stay between 0.47 and 1.36 V (``results/review_bank_swing_fast.txt``). Open at band 15
+       with the MIM high: 7.0 kOhm at slow (6.2 % of the tank) and down to 5.5 kOhm (7.9 %) at the
+       crossed corner ss, 85 C, 1.71 V (``results/review_bank_rp_slow.txt``,
+       ``results/crossings.md``). There every unit is in and the loss goes as 1/(w^2 C^2 Rs), so
+       the switches' series resistance would have to fall by about 40 %, which costs off
+       capacitance at band 0. No row of the specification misses there.
    * - DR10
      - serious
      - CI took 539 CPU-minutes. The DAC's 251 static transistors took three quarters of each run,

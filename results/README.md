@@ -15,9 +15,11 @@ that added the file.
 | review_core_op_slow.txt | `make review-runs`: V(TAIL) against Vdsat and the tail current for ATRIM 0 to 3 at slow |
 | review_dac_settle_slow.txt | `make review-runs`: every DAC code stepped from code 0 into the varactor cell at slow |
 | review_enable_seed_slow.txt | `make review-runs`: the enable bench at slow with no seed, 50 uV and 500 uV |
-| review_bank_rp_tt.txt | `make review-runs`: the bank's differential parallel resistance and capacitance at 2.87 GHz, bands 0, 8 and 15, typical |
+| review_bank_rp_tt.txt, review_bank_rp_slow.txt, review_bank_rp_fast.txt | `make review-runs`: the bank's differential parallel resistance and capacitance at 2.87 GHz, bands 0, 8 and 15, at each corner |
 | review_bank_swing_fast.txt | `make review-runs`: the off switch nodes in a running core at fast, band 0 |
 | review_turnover_slow.txt, review_turnover_fast.txt | `make review-runs`: centre KVCO of bands 0 and 15 at codes 16 to 32, where the varactors' slope turns over |
+
+| crossings.md, crossings_*.txt | each block's shortest bench at six crossed corners, `signoff sim review/crossings.toml BENCH --corner NAME`, with the table of what passed |
 
 The sweep records are the bench's own log, with each run's frequency, swing and CPU seconds as it
 finished, followed by sign-off's summary.
