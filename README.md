@@ -10,7 +10,9 @@ read by the project's own Tcl extractor, and never one pair of zero crossings.
 
 All six leaf cells are transistor schematics and nothing is drawn yet, so every figure below
 comes from the schematic. The real-number model, the core's layout, the map's own bench and
-flow, and the planted faults are not built yet, and each stands in `signoff/pending`.
+flow, and three of the four planted faults are not built yet, and each stands in
+`signoff/pending`. The fourth, the tail mirror's base leg typed as 200 units for 20, runs in CI
+and fails the supply current row as it must.
 
 ## Block diagram
 
@@ -76,7 +78,7 @@ time, so the estimate errs high. The FM that the 3 kOhm poly bias resistors put 
 gates comes to -129.9 dBc/Hz, 14 dB under it. The same rows run in CI
 through `make test`.
 
-The trim searched offset 34 and slope 4 at typical, 35 and 6 at slow, and 35 and 3 at fast.
+The trim search chose offset 34 and slope 4 at typical, 35 and 6 at slow, and 35 and 3 at fast.
 One DAC code moves band 0's centre KVCO by about 7 % near the 100 MHz/V target, so no word
 brought both end bands within 2 %, and the search kept the nearest one (2.8, 3.2 and 4.0 %
 from the target at the worst end band).
