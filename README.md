@@ -11,8 +11,8 @@ read by the project's own Tcl extractor, and never one pair of zero crossings.
 All six leaf cells are transistor schematics and nothing is drawn yet, so every figure below
 comes from the schematic. The real-number model, the core's layout, the map's own bench and
 flow, and three of the four planted faults are not built yet, and each stands in
-`signoff/pending`. The fourth, the tail mirror's base leg typed as 200 units for 20, runs in CI
-and fails the supply current row as it must.
+`signoff/pending`. The fourth, the tail mirror's base leg typed as 200 units for 20, is planted by
+`signoff run` in CI; on a patched copy the supply bench read 10.6 mA against the 9 mA limit.
 
 ## Block diagram
 
