@@ -95,8 +95,34 @@ review-runs: build
 	set -o pipefail; signoff sim $(CONFIG) bank_rp --corner tt --out $(BUILD)/signoff/review-bank-rp | tee results/review_bank_rp_tt.txt
 	set -o pipefail; signoff sim $(CONFIG) bank_swing --corner fast --out $(BUILD)/signoff/review-bank-swing | tee results/review_bank_swing_fast.txt
 
-core-gds pex model-check:
-	@echo "$@: not built yet (the core layout and the model are pending, see signoff/pending)"; exit 1
+# The drawn core. Extraction is capacitance only.
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORE_LEAVES := alykvco_pair alykvco_tail alykvco_bank alykvco_varactor
+
+core-gds: $(BUILD)/gds/alykvco_core.gds $(BUILD)/lvs/alykvco_core.spice
+
+$(BUILD)/gds/alykvco_core.gds: layout/core.tcl
+	@mkdir -p $(BUILD)
+	BUILD=$(BUILD) $(MAGIC) $< > $(BUILD)/core-gds.log 2>&1 || { tail -20 $(BUILD)/core-gds.log; exit 1; }
+
+pex: $(BUILD)/pex/alykvco_core.spice
+
+$(BUILD)/pex/alykvco_core.spice: $(BUILD)/gds/alykvco_core.gds
+	@mkdir -p $(@D)
+	cd $(BUILD)/mag && $(MAGIC) <<< 'load alykvco_core; extract no resistance; extract all; ext2spice format ngspice; ext2spice subcircuit top on; ext2spice cthresh 0; ext2spice -o $(abspath $@); quit -noprompt' > ../pex.log 2>&1
+	@grep -q '^.subckt alykvco_core' $@ || { echo "extraction of alykvco_core failed, see $(BUILD)/pex.log"; exit 1; }
+
+# Schematic view for LVS: the core and its leaves, without the wire-load estimates (the
+# plain capacitors), which the layout replaces. Magic extracts res_high_po under the kit's
+# name for its width, so the view uses that name too.
+$(BUILD)/lvs/alykvco_core.spice: spice/alykvco_core.spice $(CORE_LEAVES:%=$(BUILD)/xschem/%.spice)
+	@mkdir -p $(@D)
+	{ echo '* alykvco_core for LVS'; \
+	  for leaf in $(filter-out $<,$^); do grep -v -E '^C' $$leaf; done; \
+	  grep -v '^\*' $<; } | sed -E 's/sky130_fd_pr__res_high_po W=0\.(35|69) /sky130_fd_pr__res_high_po_0p\1 /' > $@
+
+model-check:
+	@echo "$@: not built yet (the model is pending, see signoff/pending)"; exit 1
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,687 @@
+# Magic drawing of alykvco_core, run in batch from the project root
+
+set build [expr {[info exists env(BUILD)] ? $env(BUILD) : "build"}]
+file mkdir $build/mag $build/gds
+cd $build/mag
+snap internal
+drc off
+
+# Geometry is written in microns and painted on the 5 nm internal grid.
+proc u {value} { expr {int(round($value * 200.0))} }
+
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    box values [u $x1] [u $y1] [u $x2] [u $y2]
+    paint $layer
+}
+
+proc ceil2 {value} { expr {ceil($value * 100.0 - 1e-6) / 100.0} }
+
+# Contacts
+proc cut {type x y w h} {
+    rect $type [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
+}
+
+proc pad {layer x y w h} { cut $layer $x $y $w $h }
+
+proc via1 {x y {w 0.26} {h 0.26}} {
+    cut via1 $x $y $w $h
+    pad m1 $x $y [expr {$w + 0.12}] [expr {$h + 0.12}]
+    pad m2 $x $y [expr {$w + 0.12}] [expr {$h + 0.12}]
+}
+
+proc via2 {x y} {
+    cut via2 $x $y 0.28 0.28
+    pad m2 $x $y 0.40 0.40
+    pad m3 $x $y 0.40 0.40
+}
+
+proc via3 {x y} {
+    cut via3 $x $y 0.32 0.32
+    pad m3 $x $y 0.5 0.5
+    pad m4 $x $y 0.44 0.44
+}
+
+proc via4 {x y {size 1.18}} {
+    cut via4 $x $y $size $size
+    pad m4 $x $y [expr {$size + 0.12}] [expr {$size + 0.12}]
+    pad m5 $x $y [expr {max($size + 0.24, 1.6)}] [expr {max($size + 0.24, 1.6)}]
+}
+
+# An m4 tab that carries a MIM plate clear of its capm, since via4 may not land on the
+# MIM contact.
+proc tab {x y1 y2} { rect m4 [expr {$x - 0.65}] $y1 [expr {$x + 0.65}] $y2 }
+
+proc mcon {x y} {
+    cut mcon $x $y 0.17 0.17
+    pad m1 $x $y 0.29 0.29
+}
+
+# Stack from m2 up to a top layer
+proc stack {x y top} {
+    via2 $x $y
+    if {$top eq "m3"} { pad m3 $x $y 0.5 0.5 }
+    if {$top in {m4 m5}} { via3 $x $y }
+    if {$top eq "m5"} { via4 $x $y }
+}
+
+proc portlabel {name layer x y w h index} {
+    pad $layer $x $y $w $h
+    box values [u $x] [u $y] [u $x] [u $y]
+    label $name FreeSans [u 0.5] 0 0 0 c $layer
+    port make $index
+}
+
+# Device cells
+
+# Each kit device size is drawn once by the kit's generator and placed as a subcell.
+proc device_cell {device params {wires {}}} {
+    set name [string map {. p} "[string map {sky130_fd_pr__ {}} $device]_[join $params _]"]
+    if {[lsearch [cellname list allcells] $name] < 0} {
+        set here [cellname list self]
+        load $name -silent
+        box values 0 0 0 0
+        sky130::${device}_draw [dict merge [sky130::${device}_defaults] $params]
+        foreach wire $wires { rect {*}$wire }
+        property FIXED_BBOX {}
+        save $name
+        load $here -silent
+    }
+    return $name
+}
+
+proc place {cell x y {orient ""}} {
+    box values [u $x] [u $y] [u $x] [u $y]
+    if {$orient eq ""} {
+        getcell $cell child 0 0 parent [u $x] [u $y]
+    } else {
+        getcell $cell $orient child 0 0 parent [u $x] [u $y]
+    }
+}
+
+# MOS geometry of the kit generator: strip pitch, gate pad height and width.
+proc mos_geometry {device w l nf} {
+    set min_length [expr {$nf == 1 ? $l : max($l, 0.185)}]
+    set pitch [ceil2 [expr {$min_length + 0.29}]]
+    set pfet [string match *pfet* $device]
+    dict create pitch $pitch \
+        gap [expr {$pfet ? 0.205 : 0.16}] \
+        padw [expr {max(0.29, $l - 0.04)}] \
+        alternate [expr {$nf > 1 && $l < 0.26}] \
+        half [expr {$w / 2.0}]
+}
+
+# A transistor at (cx, cy) with its own gate strap and source and drain bands. Even
+# strips are the source, odd strips the drain. Returns pins for the channel above and
+# the device's extent.
+proc mos {device w l nf cx cy drain gate source} {
+    set geometry [mos_geometry $device $w $l $nf]
+    dict with geometry {}
+    # Gate straps are drawn inside the device cell, so that the cell meets the m1
+    # minimum area on its own.
+    set first [expr {-$nf / 2.0 * $pitch}]
+    set gates {}
+    for {set j 0} {$j < $nf} {incr j} { lappend gates [expr {($j - ($nf - 1) / 2.0) * $pitch}] }
+    set top0 [expr {$half + $gap}]
+    set top1 [expr {$top0 + 0.23}]
+    set bottom1 [expr {-$half - $gap}]
+    set bottom0 [expr {$bottom1 - 0.23}]
+    if {$alternate} {
+        set odd {}
+        set even {}
+        foreach x $gates j [lsearch -all $gates *] { if {$j % 2} { lappend odd $x } else { lappend even $x } }
+        set bar0 [expr {$first - 0.515}]
+        set bar1 [expr {$first - 0.285}]
+        set wires [list \
+            [list m1 $bar0 $top0 [expr {[lindex $odd end] + $padw / 2.0}] $top1] \
+            [list m1 $bar0 $bottom0 [expr {[lindex $even end] + $padw / 2.0}] $bottom1] \
+            [list m1 $bar0 $bottom0 $bar1 $top1]]
+        set gate_x [expr {$cx + [lindex $odd [expr {[llength $odd] / 2}]]}]
+        set left [expr {$cx + $bar0}]
+    } else {
+        set reach [expr {max($padw / 2.0, 0.2)}]
+        set x0 [expr {[lindex $gates 0] - $reach}]
+        set x1 [expr {[lindex $gates end] + $reach}]
+        set wires [list [list m1 $x0 $top0 $x1 $top1] [list m1 $x0 $bottom0 $x1 $bottom1]]
+        set gate_x [expr {$cx + [lindex $gates [expr {$nf / 2}]]}]
+        set left [expr {$cx + $first}]
+    }
+    place [device_cell $device [list w $w l $l nf $nf guard 0] $wires] $cx $cy
+    set top1 [expr {$cy + $top1}]
+
+    set strips {}
+    for {set i 0} {$i <= $nf} {incr i} { lappend strips [expr {$cx + ($i - $nf / 2.0) * $pitch}] }
+    set gates {}
+    for {set j 0} {$j < $nf} {incr j} { lappend gates [expr {$cx + ($j - ($nf - 1) / 2.0) * $pitch}] }
+    set first [lindex $strips 0]
+    set last [lindex $strips end]
+
+    # source and drain bands
+    if {$nf == 1} {
+        set source_x [expr {$first - 0.5}]
+        set drain_x [expr {$last + 0.5}]
+        foreach x [list $first $last] {
+            cut via1 $x $cy 0.26 0.26
+            rect m1 [expr {$x - 0.13}] [expr {$cy - 0.19}] [expr {$x + 0.13}] [expr {$cy + 0.19}]
+        }
+        rect m2 [expr {$source_x - 0.2}] [expr {$cy - 0.2}] [expr {$first + 0.13}] [expr {$cy + 0.2}]
+        rect m2 [expr {$last - 0.13}] [expr {$cy - 0.2}] [expr {$drain_x + 0.2}] [expr {$cy + 0.2}]
+        set source_y $cy
+        set drain_y $cy
+    } else {
+        set band [expr {min(1.0, ($w - 0.6) / 2.0)}]
+        set source_y [expr {$cy - 0.15 - $band / 2.0}]
+        set drain_y [expr {$cy + 0.15 + $band / 2.0}]
+        set source_x [expr {$first - 0.6}]
+        set drain_x [expr {[lindex $strips [expr {$nf % 2 ? $nf : $nf - 1}]] + $pitch}]
+        foreach x $strips i [lsearch -all $strips *] {
+            set y [expr {$i % 2 ? $drain_y : $source_y}]
+            cut via1 $x $y 0.26 [expr {$band - 0.12}]
+            rect m1 [expr {$x - 0.13}] [expr {$y - $band / 2.0}] [expr {$x + 0.13}] [expr {$y + $band / 2.0}]
+        }
+        rect m2 [expr {$source_x - 0.2}] [expr {$source_y - $band / 2.0}] [expr {$last + 0.19}] [expr {$source_y + $band / 2.0}]
+        rect m2 [expr {[lindex $strips 1] - 0.19}] [expr {$drain_y - $band / 2.0}] [expr {$drain_x + 0.2}] [expr {$drain_y + $band / 2.0}]
+    }
+    via2 $source_x $source_y
+    via2 $drain_x $drain_y
+
+    set right [expr {max($drain_x + 0.2, $last + 0.145, [lindex $gates end] + $padw / 2.0)}]
+    set left [expr {min($left, $source_x - 0.2, $first - 0.145, [lindex $gates 0] - $padw / 2.0)}]
+    set pins [list [list $gate m1 $gate_x $top1] [list $source m3 $source_x $source_y] [list $drain m3 $drain_x $drain_y]]
+    dict create pins $pins left $left right $right \
+        top [expr {$cy + $half + $gap + 0.28}] bottom [expr {$cy - $half - $gap - 0.28}]
+}
+
+# Left and right reach of a transistor from its centre, as drawn by mos
+proc mos_reach {device w l nf} {
+    set geometry [mos_geometry $device $w $l $nf]
+    set pitch [dict get $geometry pitch]
+    set padw [dict get $geometry padw]
+    set last [expr {$nf / 2.0 * $pitch}]
+    if {$nf == 1} { return [list [expr {-$last - 0.7}] [expr {$last + 0.7}]] }
+    set drain_x [expr {$nf % 2 ? $last + $pitch : $last}]
+    set gate [expr {$last - $pitch / 2.0 + $padw / 2.0}]
+    list [expr {-$last - 0.8}] [expr {max($drain_x + 0.2, $last + 0.145, $gate)}]
+}
+
+# Devices left to right from x0, each entry {device w l nf drain gate source}
+proc mos_row {x0 cy devices {gap 0.5}} {
+    set pins {}
+    set x $x0
+    set top -1e9
+    set bottom 1e9
+    foreach entry $devices {
+        lassign $entry device w l nf drain gate source
+        lassign [mos_reach $device $w $l $nf] reach_left reach_right
+        set cx [expr {$x - $reach_left}]
+        set drawn [mos $device $w $l $nf $cx $cy $drain $gate $source]
+        lappend pins {*}[dict get $drawn pins]
+        set top [expr {max($top, [dict get $drawn top])}]
+        set bottom [expr {min($bottom, [dict get $drawn bottom])}]
+        set x [expr {$cx + $reach_right + $gap}]
+    }
+    dict create pins $pins left $x0 right [expr {$x - $gap}] top $top bottom $bottom
+}
+
+# Tap rings. A tie is an m1 pin on the ring's top side for the channel above.
+proc tie {x y} {
+    cut mcon $x $y 0.17 0.17
+    pad m1 $x $y 0.29 0.35
+}
+
+proc ptap_ring {x1 y1 x2 y2 net} {
+    box values [u $x1] [u $y1] [u $x2] [u $y2]
+    sky130::subconn_guard_draw
+    set x [expr {$x1 + 0.8}]
+    tie $x $y2
+    list [list $net m1 $x [expr {$y2 + 0.17}]]
+}
+
+proc nwell_ring {x1 y1 x2 y2 net} {
+    box values [u $x1] [u $y1] [u $x2] [u $y2]
+    sky130::nwell_draw
+    set x [expr {$x1 + 0.8}]
+    tie $x $y2
+    list [list $net m1 $x [expr {$y2 + 0.17}]]
+}
+
+# An isolated p-well: the p-tap ring on the box, the deep n-well and its n-well ring
+# 2.4 um outside it.
+proc tub_ring {x1 y1 x2 y2 body ring_net} {
+    set pins [ptap_ring $x1 $y1 $x2 $y2 $body]
+    set d 2.4
+    box values [u [expr {$x1 - $d}]] [u [expr {$y1 - $d}]] [u [expr {$x2 + $d}]] [u [expr {$y2 + $d}]]
+    sky130::deep_nwell_draw
+    set x [expr {$x1 + 1.6}]
+    set y [expr {$y2 + $d + 0.03}]
+    tie $x $y
+    lappend pins [list $ring_net m1 $x [expr {$y + 0.17}]]
+}
+
+# Routing channel: one m2 track a net, reached by m1 stubs from gates and ties and by
+# m3 stubs from source and drain bands. Exits are stacks at track ends, to m4 trunks
+# or the m5 tank lines.
+set track_pitch 0.8
+array set trunk_x {}
+array set trunk_y {}
+array set trunk_layer {}
+
+proc trunk {net x {layer m4}} {
+    global trunk_x trunk_layer
+    lappend trunk_x($net) $x
+    set trunk_layer($net,$x) $layer
+}
+
+proc channel {pins y0 nets} {
+    global track_pitch trunk_x trunk_y trunk_layer
+    set k 0
+    foreach net $nets {
+        set y [expr {$y0 + 0.35 + $k * $track_pitch}]
+        set track($net) $y
+        set span($net) {}
+        incr k
+    }
+    foreach pin $pins {
+        lassign $pin net layer x ypin
+        if {![info exists track($net)]} { error "net $net has no track" }
+        set y $track($net)
+        set reach [expr {$y > $ypin ? 0.2 : -0.2}]
+        if {$layer eq "m1"} {
+            rect m1 [expr {$x - 0.15}] $ypin [expr {$x + 0.15}] [expr {$y + $reach}]
+            via1 $x $y
+        } else {
+            rect m3 [expr {$x - 0.2}] $ypin [expr {$x + 0.2}] [expr {$y + $reach}]
+            via2 $x $y
+        }
+        lappend span($net) $x
+    }
+    foreach net $nets {
+        if {![info exists trunk_x($net)] || [llength $span($net)] == 0} continue
+        set y $track($net)
+        foreach x $trunk_x($net) {
+            stack $x $y $trunk_layer($net,$x)
+            lappend trunk_y($net,$x) $y
+            lappend span($net) $x
+        }
+    }
+    foreach net $nets {
+        if {[llength $span($net)] == 0} continue
+        set xs [lsort -real $span($net)]
+        set y $track($net)
+        rect m2 [expr {[lindex $xs 0] - 0.2}] [expr {$y - 0.2}] [expr {[lindex $xs end] + 0.2}] [expr {$y + 0.2}]
+    }
+    set top [expr {$y0 + 0.35 + ([llength $nets] - 1) * $track_pitch + 0.35}]
+    return [list $top [array get track]]
+}
+
+proc draw_trunks {} {
+    global trunk_x trunk_y trunk_layer
+    foreach key [array names trunk_y] {
+        lassign [split $key ,] net x
+        set ys [lsort -real $trunk_y($key)]
+        if {$trunk_layer($key) eq "m3"} continue
+        if {$trunk_layer($key) eq "m5"} {
+            rect m5 [expr {$x - 1.5}] [expr {[lindex $ys 0] - 0.8}] [expr {$x + 1.5}] [expr {[lindex $ys end] + 0.8}]
+        } else {
+            rect m4 [expr {$x - 0.3}] [expr {[lindex $ys 0] - 0.22}] [expr {$x + 0.3}] [expr {[lindex $ys end] + 0.22}]
+        }
+    }
+}
+
+# Attach a point that is already on m4 or m5 to a net's trunk
+proc attach {net x y} {
+    global trunk_y
+    lappend trunk_y($net,$x) $y
+}
+
+# Resistors stand upright. Their end pads are m1 pins for a channel above and below.
+proc resistor {device w l cx cy top_net bottom_net} {
+    place [device_cell $device [list w $w l $l guard 0]] $cx $cy
+    set end [expr {$l / 2.0 + 2.05}]
+    list [list $top_net m1 $cx [expr {$cy + $end}]] [list $bottom_net m1 $cx [expr {$cy - $end}]]
+}
+
+# MIM geometry of the kit generator, relative to the cell origin
+proc mim {w l cx cy {orient ""}} {
+    place [device_cell sky130_fd_pr__cap_mim_m3_1 [list w $w l $l]] $cx $cy $orient
+    set sign [expr {$orient eq "h" ? -1 : 1}]
+    set hw [expr {$w / 2.0}]
+    set hl [expr {$l / 2.0}]
+    dict create \
+        top [list [expr {$cx + $sign * (-$hw - 0.535)}] [expr {$cy - $hl + 0.195}] [expr {$cx + $sign * ($hw - 0.925)}] [expr {$cy + $hl - 0.195}]] \
+        top_x [expr {$cx + $sign * (-0.73)}] \
+        bottom [list [expr {$cx - $hw - 0.93}] [expr {$cy - $hl - 0.2}] [expr {$cx + $hw + 0.93}] [expr {$cy + $hl + 0.2}]] \
+        strip_x [expr {$cx + $sign * ($hw + 0.67)}]
+}
+
+# A row of transistors in its ring with its channel above. kind is ptap, nwell or tub.
+# Returns the channel's top and the ring box.
+proc device_row {x0 ybase devices kind body nets {gap 0.5}} {
+    set reach 0
+    foreach entry $devices { set reach [expr {max($reach, [lindex $entry 1] / 2.0 + 0.7)}] }
+    set margin [expr {$kind eq "tub" ? 3.0 : 0.6}]
+    set cy [expr {$ybase + $margin + 0.6 + $reach}]
+    set row [mos_row $x0 $cy $devices $gap]
+    set x1 [expr {[dict get $row left] - 1.2}]
+    set x2 [expr {[dict get $row right] + 1.2}]
+    set y1 [expr {[dict get $row bottom] - 0.6}]
+    set y2 [expr {[dict get $row top] + 0.6}]
+    set pins [dict get $row pins]
+    switch $kind {
+        ptap { lappend pins {*}[ptap_ring $x1 $y1 $x2 $y2 $body] ; set y0 [expr {$y2 + 0.6}] }
+        nwell { lappend pins {*}[nwell_ring $x1 $y1 $x2 $y2 $body] ; set y0 [expr {$y2 + 0.8}] }
+        tub { lappend pins {*}[tub_ring $x1 $y1 $x2 $y2 $body VDD] ; set y0 [expr {$y2 + 3.6}] }
+    }
+    lassign [channel $pins $y0 $nets] top tracks
+    list $top [list $x1 $y1 $x2 $y2] $tracks
+}
+
+# Upright resistors at the given centres, each {device w l x top_net bottom_net}, in a
+# p-tap ring, with a channel below and a channel above.
+proc resistor_row {ybase resistors bottom_nets top_nets} {
+    set lmax 0
+    foreach entry $resistors { set lmax [expr {max($lmax, [lindex $entry 2])}] }
+    set y0 $ybase
+    set below [expr {[llength $bottom_nets] * $::track_pitch + 0.35}]
+    set ring_y1 [expr {$y0 + $below + 1.0}]
+    set cy [expr {$ring_y1 + 0.8 + $lmax / 2.0 + 2.3}]
+    set top_pins {}
+    set bottom_pins {}
+    set x1 1e9
+    set x2 -1e9
+    foreach entry $resistors {
+        lassign $entry device w l x top_net bottom_net
+        lassign [resistor $device $w $l $x $cy $top_net $bottom_net] top_pin bottom_pin
+        lappend top_pins $top_pin
+        lappend bottom_pins $bottom_pin
+        set x1 [expr {min($x1, $x - 1.6)}]
+        set x2 [expr {max($x2, $x + 1.6)}]
+    }
+    set ring_y2 [expr {$cy + $lmax / 2.0 + 2.3 + 0.8}]
+    lappend top_pins {*}[ptap_ring $x1 $ring_y1 $x2 $ring_y2 VSS]
+    channel $bottom_pins $y0 $bottom_nets
+    if {"VSS" ni $top_nets} { set top_nets [concat VSS $top_nets] }
+    lassign [channel $top_pins [expr {$ring_y2 + 0.6}] $top_nets] top tracks
+    list $top [list $x1 $ring_y1 $x2 $ring_y2] $tracks
+}
+
+# Start
+load alykvco_core_drawn -silent
+box values 0 0 0 0
+
+# Trunks: m4 columns beside the core, m5 tank lines over it
+set column 0
+foreach net {VSS VDD TAIL IREF NBIAS NG0 NG1 RMID EN ENB CHARGE ATRIM0 A0B ATRIM1 A1B REPLICA SA3 SA2 SA1 SA0 SAD G3 G2 G1 G0 B3 B2 B1 B0} {
+    trunk $net [expr {-62.0 - 1.4 * $column}]
+    incr column
+}
+set column 0
+foreach net {CHARGE VSS VDD SB3 SB2 SB1 SB0 SBD BN3 BN2 BN1 BN0 VTUNE VBIAS} {
+    trunk $net [expr {62.0 + 1.4 * $column}]
+    incr column
+}
+set tank_x 37.73
+trunk LP -$tank_x m5
+trunk LN $tank_x m5
+
+# Tail: precharge MIM
+set n01 sky130_fd_pr__nfet_01v8
+set nlvt sky130_fd_pr__nfet_01v8_lvt
+set p01 sky130_fd_pr__pfet_01v8
+set plvt sky130_fd_pr__pfet_01v8_lvt
+set hpo35 sky130_fd_pr__res_high_po_0p35
+set hpo69 sky130_fd_pr__res_high_po_0p69
+
+set y 0.0
+set precharge [mim 27 27 30 [expr {$y + 14.0}] h]
+lassign [dict get $precharge top] x1 y1 x2 y2
+rect m4 [expr {max($x1, $x2) - 0.3}] [expr {$y + 13.0}] [lindex [set trunk_x(CHARGE)] 1] [expr {$y + 15.0}]
+attach CHARGE [lindex $trunk_x(CHARGE) 1] [expr {$y + 14.0}]
+lassign [dict get $precharge bottom] x1 y1 x2 y2
+rect m3 $x2 [expr {$y + 1.0}] [expr {[lindex $trunk_x(VSS) 1] + 0.25}] [expr {$y + 3.0}]
+via3 [lindex $trunk_x(VSS) 1] [expr {$y + 2.0}]
+attach VSS [lindex $trunk_x(VSS) 1] [expr {$y + 2.0}]
+set y [expr {$y + 31.0}]
+
+# Tail: enable, trim and reference transistors
+set devices [list \
+    [list $nlvt 5 0.15 4 IREF REPLICA RMID] \
+    [list $n01 0.5 0.15 1 ENB EN VSS] \
+    [list $nlvt 5 0.15 2 NBIAS EN CHARGE] \
+    [list $nlvt 5 0.15 4 NBIAS EN IREF] \
+    [list $n01 1 0.15 1 NBIAS ENB VSS] \
+    [list $n01 0.5 0.15 1 A0B ATRIM0 VSS] \
+    [list $nlvt 5 0.15 1 NG0 ATRIM0 NBIAS] \
+    [list $n01 1 0.15 1 NG0 A0B VSS] \
+    [list $n01 0.5 0.15 1 A1B ATRIM1 VSS] \
+    [list $nlvt 5 0.15 1 NG1 ATRIM1 NBIAS] \
+    [list $n01 1 0.15 1 NG1 A1B VSS]]
+lassign [device_row -30 $y $devices ptap VSS {VSS IREF REPLICA RMID ENB EN NBIAS CHARGE A0B ATRIM0 NG0 A1B ATRIM1 NG1}] top
+set devices [list \
+    [list $plvt 5 0.35 1 REPLICA REPLICA VDD] \
+    [list $p01 1 0.15 1 ENB EN VDD] \
+    [list $p01 2 0.15 1 CHARGE EN VDD] \
+    [list $p01 1 0.15 1 A0B ATRIM0 VDD] \
+    [list $p01 1 0.15 1 A1B ATRIM1 VDD]]
+lassign [device_row -30 [expr {$top + 1.0}] $devices nwell VDD {VDD REPLICA ENB EN CHARGE A0B ATRIM0 A1B ATRIM1}] top_p
+lassign [resistor_row $y [list [list $hpo35 0.35 34 30 REPLICA VSS]] {VSS} {REPLICA}] top_r
+set y [expr {max($top_p, $top_r) + 1.5}]
+
+# Tail mirror: 72 units of two 6 um fingers in common centroid, the reference in the middle
+proc mirror_row {t1 t0 r} {
+    set row {}
+    for {set c 0} {$c < 18} {incr c} {
+        if {$c in $t1} { lappend row T1 } elseif {$c in $t0} { lappend row T0 } elseif {$c in $r} { lappend row R } else { lappend row T }
+    }
+    return $row
+}
+set row0 [mirror_row {0 4 7 9 15} {2 13} {}]
+set row1 [mirror_row {1 5 7 11 15} {3 9 13} {8}]
+set rows [list $row0 $row1 [lreverse $row1] [lreverse $row0]]
+array set unit_nets {T {TAIL NBIAS VSS} T0 {TAIL NG0 VSS} T1 {TAIL NG1 VSS} R {RMID IREF VSS} D {VSS VSS VSS}}
+
+foreach units $rows {
+    set devices {}
+    foreach unit [concat D $units D] { lappend devices [concat [list $n01 6 0.5 2] $unit_nets($unit)] }
+    lassign [device_row -31 $y $devices ptap VSS {VSS TAIL NBIAS NG0 NG1 IREF RMID}] y
+    set y [expr {$y + 0.6}]
+}
+set tail_top $y
+
+# Bank: bit inverters
+set y [expr {$tail_top + 1.5}]
+set bits {3 2 1 0}
+set devices {}
+foreach k $bits {
+    lappend devices [list $p01 2 0.15 1 BN$k B$k VDD] [list $p01 2 0.15 1 G$k BN$k VDD]
+}
+lassign [device_row -12 $y $devices nwell VDD {VDD B3 B2 B1 B0 BN3 BN2 BN1 BN0 G3 G2 G1 G0}] y
+set devices {}
+foreach k $bits {
+    lappend devices [list $n01 1 0.15 1 BN$k B$k VSS] [list $n01 1 0.15 1 G$k BN$k VSS]
+    lappend devices [list $n01 1 0.15 1 SA$k G$k VSS] [list $n01 1 0.15 1 SB$k G$k VSS]
+}
+lassign [device_row -20 [expr {$y + 1.0}] $devices ptap VSS {VSS B3 B2 B1 B0 BN3 BN2 BN1 BN0 G3 G2 G1 G0 SA3 SA2 SA1 SA0 SB3 SB2 SB1 SB0}] y
+
+# Bank: switches, A and B of a bit in turn so that each node sees both orientations
+set order {3 3 2 2 3 3 1 1 0 0 D D 2 2 3 3 3 3}
+set devices {}
+set side A
+foreach k $order {
+    set w [expr {$k in {0 D} ? 2 : 4}]
+    set gate [expr {$k eq "D" ? "VSS" : "G$k"}]
+    if {$side eq "A"} {
+        lappend devices [list $n01 $w 0.15 5 SA$k $gate SB$k]
+        set side B
+    } else {
+        lappend devices [list $n01 $w 0.15 5 SB$k $gate SA$k]
+        set side A
+    }
+}
+lassign [device_row -39.4 [expr {$y + 1.0}] $devices ptap VSS {VSS G3 G2 G1 G0 SA3 SA2 SA1 SA0 SAD SB3 SB2 SB1 SB0 SBD}] y
+
+# Bank: poly dividers that bias the off switch nodes
+set resistors {}
+set x -19.0
+foreach k {3 2 1 0 D} {
+    set upper [expr {$k eq "D" ? "VDD" : "BN$k"}]
+    foreach top [list SA$k $upper VSS SB$k] {
+        lappend resistors [list $hpo35 0.35 60 $x $top VM$k]
+        set x [expr {$x + 2.0}]
+    }
+}
+lassign [resistor_row [expr {$y + 1.0}] $resistors {VM3 VM2 VM1 VM0 VMD} \
+    {VSS VDD SA3 SA2 SA1 SA0 SAD SB3 SB2 SB1 SB0 SBD BN3 BN2 BN1 BN0}] y
+
+# Bank: 4 x 4 common-centroid arrays of unit MIMs, LP on the left and LN mirrored on the right.
+# Bottom plates reach m2 columns through an m3 tab beside the MIM, since via2 may not sit
+# under capm. The columns end on m3 buses below the array.
+set grid {
+    {3 2 3 0}
+    {2 3 1 3}
+    {3 1 3 2}
+    {D 3 2 3}
+}
+set pitch_x 10.0
+set pitch_y 6.4
+set bus_y0 [expr {$y + 1.5}]
+set array_y0 [expr {$bus_y0 + 5 * 0.9 + 4.0}]
+foreach {sign prefix tank} {1 SA LP -1 SB LN} {
+    set orient [expr {$sign > 0 ? "" : "h"}]
+    foreach k {3 2 1 0 D} { set bus($k) {} }
+    set stripes {}
+    for {set c 0} {$c < 4} {incr c} {
+        set cx [expr {$sign * (-47.0 + $pitch_x * $c)}]
+        set slots {}
+        for {set r 0} {$r < 4} {incr r} {
+            set k [lindex $grid $r $c]
+            if {$k ni $slots} { lappend slots $k }
+        }
+        set reach {}
+        for {set r 0} {$r < 4} {incr r} {
+            set k [lindex $grid $r $c]
+            set cy [expr {$array_y0 + $pitch_y * $r}]
+            set unit [mim 4.5 4.5 $cx $cy $orient]
+            set slot_x [expr {$cx + $sign * (3.58 + 0.8 * [lsearch $slots $k])}]
+            rect m3 [expr {$cx + $sign * 3.0}] [expr {$cy - 2.45}] [expr {$cx + $sign * 5.5}] [expr {$cy + 2.45}]
+            via2 $slot_x $cy
+            dict set reach $k $cy
+            set top_x [dict get $unit top_x]
+            tab $top_x [expr {$cy + 2.0}] [expr {$cy + 3.85}]
+            via4 $top_x [expr {$cy + 3.2}]
+        }
+        lappend stripes $top_x
+        rect m5 [expr {$top_x - 1.0}] [expr {$array_y0 - 1.5}] [expr {$top_x + 1.0}] [expr {$array_y0 + 3 * $pitch_y + 3.8}]
+        foreach k $slots {
+            set slot_x [expr {$cx + $sign * (3.58 + 0.8 * [lsearch $slots $k])}]
+            set by [expr {$bus_y0 + 0.9 * [lsearch {3 2 1 0 D} $k]}]
+            rect m2 [expr {$slot_x - 0.2}] [expr {$by - 0.2}] [expr {$slot_x + 0.2}] [expr {[dict get $reach $k] + 0.2}]
+            via2 $slot_x $by
+            lappend bus($k) $slot_x
+        }
+    }
+    foreach k {3 2 1 0 D} {
+        set by [expr {$bus_y0 + 0.9 * [lsearch {3 2 1 0 D} $k]}]
+        set trunk [lindex $trunk_x($prefix$k) 0]
+        set xs [lsort -real [concat $bus($k) $trunk]]
+        rect m3 [expr {[lindex $xs 0] - 0.25}] [expr {$by - 0.2}] [expr {[lindex $xs end] + 0.25}] [expr {$by + 0.2}]
+        via3 $trunk $by
+        attach $prefix$k $trunk $by
+    }
+    set stripes [lsort -real $stripes]
+    set bar_y [expr {$array_y0 + 3 * $pitch_y + 3.0}]
+    rect m5 [lindex $stripes 0] [expr {$bar_y - 1.0}] [lindex $stripes end] [expr {$bar_y + 1.0}]
+    attach $tank [expr {$sign * -$tank_x}] $bar_y
+}
+
+# Bank: fixed MIMs across the tank, one each way, on the axis
+set cy [expr {$array_y0 + 1.5 * $pitch_y}]
+foreach {sign orient} {1 "" -1 h} {
+    set fixed [mim 5.8 5.8 [expr {-6.0 * $sign}] $cy $orient]
+    set top_x [dict get $fixed top_x]
+    set strip_x [dict get $fixed strip_x]
+    set top_y [expr {$cy + $sign * 3.85}]
+    tab $top_x [expr {$cy + $sign * 2.5}] [expr {$cy + $sign * 4.5}]
+    via4 $top_x $top_y
+    rect m5 $top_x [expr {$top_y - 0.8}] [expr {-$sign * 17.73}] [expr {$top_y + 0.8}]
+    set strip_y [expr {$cy + $sign * 4.6}]
+    tab $strip_x [expr {$cy + $sign * 2.9}] [expr {$cy + $sign * 5.3}]
+    via4 $strip_x $strip_y
+    set bar_y [expr {$cy + $sign * 7.5}]
+    rect m5 [expr {$strip_x - 0.8}] $strip_y [expr {$strip_x + 0.8}] [expr {$bar_y + $sign * 0.8}]
+    rect m5 [expr {$strip_x - $sign * 0.8}] [expr {$bar_y - 0.8}] [expr {$sign * 17.73}] [expr {$bar_y + 0.8}]
+}
+set bank_top [expr {$array_y0 + 3 * $pitch_y + 5.0}]
+
+# Varactors: bias resistors below the tub, the tub with its two varactors, and the
+# blocking MIMs outside them whose bottom plates carry GP and GN between the channels.
+set blocking_x 38.0
+trunk GP [expr {-$blocking_x + 15.9}] m3
+trunk GN [expr {$blocking_x - 15.9}] m3
+set y [expr {$bank_top + 2.0}]
+set resistors [list [list $hpo69 0.69 5.33 -5.0 GP VBIAS] [list $hpo69 0.69 5.33 5.0 GN VBIAS]]
+lassign [resistor_row $y $resistors {VBIAS} {VSS GP GN}] y box tracks_low
+set devices [list [list $n01 6 0.8 10 VTUNE GP VTUNE] [list $n01 6 0.8 10 VTUNE GN VTUNE]]
+lassign [device_row -13.7 [expr {$y + 0.5}] $devices tub VTUNE {VDD VTUNE GP GN} 3.0] y box tracks_high
+set cy [expr {([dict get $tracks_low GP] + [dict get $tracks_high GP]) / 2.0}]
+foreach {sign orient tank} {-1 "" LP 1 h LN} {
+    mim 32 32 [expr {$sign * $blocking_x}] $cy $orient
+    tab [expr {$sign * $tank_x}] [expr {$cy + 15.6}] [expr {$cy + 18.1}]
+    via4 [expr {$sign * $tank_x}] [expr {$cy + 17.4}]
+    attach $tank [expr {$sign * $tank_x}] [expr {$cy + 17.4}]
+}
+set varactor_top [expr {max($y, $cy + 18.5)}]
+
+# Pair: NMOS in its tub (body on TAIL), then two PMOS rows, each interdigitated A B A B
+# with a dummy at each end
+set y [expr {$varactor_top + 3.0}]
+set devices [list [list $nlvt 5 0.15 4 TAIL TAIL TAIL]]
+for {set i 0} {$i < 6} {incr i} {
+    lappend devices [list $nlvt 5 0.15 4 LP LN TAIL] [list $nlvt 5 0.15 4 LN LP TAIL]
+}
+lappend devices [list $nlvt 5 0.15 4 TAIL TAIL TAIL]
+lassign [device_row -23.9 $y $devices tub TAIL {VDD TAIL LP LN}] y
+set y [expr {$y + 5.0}]
+foreach first {A B} {
+    set devices [list [list $plvt 5 0.35 4 VDD VDD VDD]]
+    for {set i 0} {$i < 6} {incr i} {
+        set a [list $plvt 5 0.35 4 LP LN VDD]
+        set b [list $plvt 5 0.35 4 LN LP VDD]
+        if {$first eq "A"} { lappend devices $a $b } else { lappend devices $b $a }
+    }
+    lappend devices [list $plvt 5 0.35 4 VDD VDD VDD]
+    lassign [device_row -28.4 $y $devices nwell VDD {VDD LP LN}] y
+    set y [expr {$y + 1.0}]
+}
+set core_top $y
+
+# Trunks and port labels
+draw_trunks
+set index 0
+foreach net {VDD VSS LP LN VTUNE VBIAS IREF EN ATRIM1 ATRIM0 B3 B2 B1 B0 NBIAS} {
+    incr index
+    set best {}
+    foreach key [array names trunk_y $net,*] {
+        set top [lindex [lsort -real $trunk_y($key)] end]
+        if {$best eq "" || $top > [lindex $best 1]} { set best [list [lindex [split $key ,] 1] $top] }
+    }
+    lassign $best x top
+    set layer $trunk_layer($net,$x)
+    if {$layer eq "m5"} {
+        rect m5 [expr {$x - 1.5}] $top [expr {$x + 1.5}] [expr {$top + 4.0}]
+        portlabel $net m5 $x [expr {$top + 3.0}] 3.0 2.0 $index
+    } else {
+        rect m4 [expr {$x - 0.3}] $top [expr {$x + 0.3}] [expr {$top + 2.0}]
+        portlabel $net m4 $x [expr {$top + 1.5}] 0.6 1.0 $index
+    }
+}
+
+# The delivered cell is flat, because the device cells alone have no taps and would
+# show latch-up faults in Magic's full rules.
+save alykvco_core_drawn
+flatten alykvco_core
+load alykvco_core -silent
+save alykvco_core
+gds write ../gds/alykvco_core.gds
+quit -noprompt
