@@ -25,7 +25,7 @@ TEMP ?= $(DEFAULT_TEMP_$(CORNER))
 VDD ?= $(DEFAULT_VDD_$(CORNER))
 SIM_CORNER = $(or $(SIGNOFF_CORNER_$(CORNER)),$(error CORNER must be tt, ss or ff, not $(CORNER)))
 
-.PHONY: all build netlist map-cosim test test-tcl signoff tune trim review-runs core-gds pex model-check clean
+.PHONY: all build netlist map-cosim test test-tcl signoff tune trim review-runs core-gds pex core-png model-check clean
 all: build
 
 build: netlist map-cosim
@@ -114,12 +114,18 @@ $(BUILD)/pex/alykvco_core.spice: $(BUILD)/gds/alykvco_core.gds
 
 # Schematic view for LVS: the core and its leaves, without the wire-load estimates (the
 # plain capacitors), which the layout replaces. Magic extracts res_high_po under the kit's
-# name for its width, so the view uses that name too.
+# name for each width, so the view names the resistors the same way.
 $(BUILD)/lvs/alykvco_core.spice: spice/alykvco_core.spice $(CORE_LEAVES:%=$(BUILD)/xschem/%.spice)
 	@mkdir -p $(@D)
 	{ echo '* alykvco_core for LVS'; \
 	  for leaf in $(filter-out $<,$^); do grep -v -E '^C' $$leaf; done; \
 	  grep -v '^\*' $<; } | sed -E 's/sky130_fd_pr__res_high_po W=0\.(35|69) /sky130_fd_pr__res_high_po_0p\1 /' > $@
+
+PYTHON_EXE ?= python3
+
+# Picture of the drawn core for the documents
+core-png: $(BUILD)/gds/alykvco_core.gds
+	$(PYTHON_EXE) layout/plot_core.py $< doc/core_layout.png
 
 model-check:
 	@echo "$@: not built yet (the model is pending, see signoff/pending)"; exit 1

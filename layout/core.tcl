@@ -1,6 +1,9 @@
 # Magic drawing of alykvco_core, run in batch from the project root
 
 set build [expr {[info exists env(BUILD)] ? $env(BUILD) : "build"}]
+
+# Magic loads a cell from disk when its .mag exists, so old cells are removed first.
+file delete -force $build/mag
 file mkdir $build/mag $build/gds
 cd $build/mag
 snap internal
@@ -25,10 +28,10 @@ proc cut {type x y w h} {
 
 proc pad {layer x y w h} { cut $layer $x $y $w $h }
 
-proc via1 {x y {w 0.26} {h 0.26}} {
-    cut via1 $x $y $w $h
-    pad m1 $x $y [expr {$w + 0.12}] [expr {$h + 0.12}]
-    pad m2 $x $y [expr {$w + 0.12}] [expr {$h + 0.12}]
+proc via1 {x y} {
+    cut via1 $x $y 0.26 0.26
+    pad m1 $x $y 0.38 0.38
+    pad m2 $x $y 0.38 0.38
 }
 
 proc via2 {x y} {
@@ -52,11 +55,6 @@ proc via4 {x y {size 1.18}} {
 # An m4 tab that carries a MIM plate clear of its capm, since via4 may not land on the
 # MIM contact.
 proc tab {x y1 y2} { rect m4 [expr {$x - 0.65}] $y1 [expr {$x + 0.65}] $y2 }
-
-proc mcon {x y} {
-    cut mcon $x $y 0.17 0.17
-    pad m1 $x $y 0.29 0.29
-}
 
 # Stack from m2 up to a top layer
 proc stack {x y top} {
@@ -112,14 +110,16 @@ proc mos_geometry {device w l nf} {
         half [expr {$w / 2.0}]
 }
 
-# A transistor at (cx, cy) with its own gate strap and source and drain bands. Even
+# A transistor at (cx, cy) with its gate straps and its source and drain bands. Even
 # strips are the source, odd strips the drain. Returns pins for the channel above and
-# the device's extent.
+# the device's height.
 proc mos {device w l nf cx cy drain gate source} {
     set geometry [mos_geometry $device $w $l $nf]
     dict with geometry {}
+
     # Gate straps are drawn inside the device cell, so that the cell meets the m1
-    # minimum area on its own.
+    # minimum area on its own. Short fingers have alternate contacts top and bottom,
+    # which a bar on the left joins.
     set first [expr {-$nf / 2.0 * $pitch}]
     set gates {}
     for {set j 0} {$j < $nf} {incr j} { lappend gates [expr {($j - ($nf - 1) / 2.0) * $pitch}] }
@@ -138,22 +138,18 @@ proc mos {device w l nf cx cy drain gate source} {
             [list m1 $bar0 $bottom0 [expr {[lindex $even end] + $padw / 2.0}] $bottom1] \
             [list m1 $bar0 $bottom0 $bar1 $top1]]
         set gate_x [expr {$cx + [lindex $odd [expr {[llength $odd] / 2}]]}]
-        set left [expr {$cx + $bar0}]
     } else {
         set reach [expr {max($padw / 2.0, 0.2)}]
         set x0 [expr {[lindex $gates 0] - $reach}]
         set x1 [expr {[lindex $gates end] + $reach}]
         set wires [list [list m1 $x0 $top0 $x1 $top1] [list m1 $x0 $bottom0 $x1 $bottom1]]
         set gate_x [expr {$cx + [lindex $gates [expr {$nf / 2}]]}]
-        set left [expr {$cx + $first}]
     }
     place [device_cell $device [list w $w l $l nf $nf guard 0] $wires] $cx $cy
     set top1 [expr {$cy + $top1}]
 
     set strips {}
     for {set i 0} {$i <= $nf} {incr i} { lappend strips [expr {$cx + ($i - $nf / 2.0) * $pitch}] }
-    set gates {}
-    for {set j 0} {$j < $nf} {incr j} { lappend gates [expr {$cx + ($j - ($nf - 1) / 2.0) * $pitch}] }
     set first [lindex $strips 0]
     set last [lindex $strips end]
 
@@ -186,11 +182,8 @@ proc mos {device w l nf cx cy drain gate source} {
     via2 $source_x $source_y
     via2 $drain_x $drain_y
 
-    set right [expr {max($drain_x + 0.2, $last + 0.145, [lindex $gates end] + $padw / 2.0)}]
-    set left [expr {min($left, $source_x - 0.2, $first - 0.145, [lindex $gates 0] - $padw / 2.0)}]
     set pins [list [list $gate m1 $gate_x $top1] [list $source m3 $source_x $source_y] [list $drain m3 $drain_x $drain_y]]
-    dict create pins $pins left $left right $right \
-        top [expr {$cy + $half + $gap + 0.28}] bottom [expr {$cy - $half - $gap - 0.28}]
+    dict create pins $pins top [expr {$cy + $half + $gap + 0.28}] bottom [expr {$cy - $half - $gap - 0.28}]
 }
 
 # Left and right reach of a transistor from its centre, as drawn by mos
@@ -425,7 +418,6 @@ set tank_x 37.73
 trunk LP -$tank_x m5
 trunk LN $tank_x m5
 
-# Tail: precharge MIM
 set n01 sky130_fd_pr__nfet_01v8
 set nlvt sky130_fd_pr__nfet_01v8_lvt
 set p01 sky130_fd_pr__pfet_01v8
@@ -433,10 +425,12 @@ set plvt sky130_fd_pr__pfet_01v8_lvt
 set hpo35 sky130_fd_pr__res_high_po_0p35
 set hpo69 sky130_fd_pr__res_high_po_0p69
 
+# Tail: precharge MIM. It is mirrored so that its bottom-plate strip, which is on m4 too,
+# faces away from the CHARGE bar.
 set y 0.0
 set precharge [mim 27 27 30 [expr {$y + 14.0}] h]
 lassign [dict get $precharge top] x1 y1 x2 y2
-rect m4 [expr {max($x1, $x2) - 0.3}] [expr {$y + 13.0}] [lindex [set trunk_x(CHARGE)] 1] [expr {$y + 15.0}]
+rect m4 [expr {max($x1, $x2) - 0.3}] [expr {$y + 13.0}] [lindex $trunk_x(CHARGE) 1] [expr {$y + 15.0}]
 attach CHARGE [lindex $trunk_x(CHARGE) 1] [expr {$y + 14.0}]
 lassign [dict get $precharge bottom] x1 y1 x2 y2
 rect m3 $x2 [expr {$y + 1.0}] [expr {[lindex $trunk_x(VSS) 1] + 0.25}] [expr {$y + 3.0}]
@@ -468,7 +462,8 @@ lassign [device_row -30 [expr {$top + 1.0}] $devices nwell VDD {VDD REPLICA ENB 
 lassign [resistor_row $y [list [list $hpo35 0.35 34 30 REPLICA VSS]] {VSS} {REPLICA}] top_r
 set y [expr {max($top_p, $top_r) + 1.5}]
 
-# Tail mirror: 72 units of two 6 um fingers in common centroid, the reference in the middle
+# Tail mirror: 72 units of two 6 um fingers in common centroid, the reference in the
+# middle. The upper two rows are the lower two turned about the centre.
 proc mirror_row {t1 t0 r} {
     set row {}
     for {set c 0} {$c < 18} {incr c} {
@@ -641,7 +636,7 @@ for {set i 0} {$i < 6} {incr i} {
     lappend devices [list $nlvt 5 0.15 4 LP LN TAIL] [list $nlvt 5 0.15 4 LN LP TAIL]
 }
 lappend devices [list $nlvt 5 0.15 4 TAIL TAIL TAIL]
-lassign [device_row -23.9 $y $devices tub TAIL {VDD TAIL LP LN}] y
+lassign [device_row -23.9 $y $devices tub TAIL {LP VDD TAIL LN}] y
 set y [expr {$y + 5.0}]
 foreach first {A B} {
     set devices [list [list $plvt 5 0.35 4 VDD VDD VDD]]
@@ -651,7 +646,7 @@ foreach first {A B} {
         if {$first eq "A"} { lappend devices $a $b } else { lappend devices $b $a }
     }
     lappend devices [list $plvt 5 0.35 4 VDD VDD VDD]
-    lassign [device_row -28.4 $y $devices nwell VDD {VDD LP LN}] y
+    lassign [device_row -28.4 $y $devices nwell VDD {LP VDD LN}] y
     set y [expr {$y + 1.0}]
 }
 set core_top $y
