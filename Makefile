@@ -25,7 +25,7 @@ TEMP ?= $(DEFAULT_TEMP_$(CORNER))
 VDD ?= $(DEFAULT_VDD_$(CORNER))
 SIM_CORNER = $(or $(SIGNOFF_CORNER_$(CORNER)),$(error CORNER must be tt, ss or ff, not $(CORNER)))
 
-.PHONY: all build netlist map-cosim test test-tcl signoff tune trim review-runs core-gds pex model-check clean
+.PHONY: all build netlist map-cosim test test-tcl signoff tune trim review-runs core-gds pex core-png model-check clean
 all: build
 
 build: netlist map-cosim
@@ -103,8 +103,40 @@ review-runs: build
 	    | grep -v '^progress' | tee results/review_turnover_$$corner.txt; \
 	done
 
-core-gds pex model-check:
-	@echo "$@: not built yet (the core layout and the model are pending, see signoff/pending)"; exit 1
+# The drawn core. Extraction is capacitance only.
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORE_LEAVES := alykvco_pair alykvco_tail alykvco_bank alykvco_varactor
+
+core-gds: $(BUILD)/gds/alykvco_core.gds $(BUILD)/lvs/alykvco_core.spice
+
+$(BUILD)/gds/alykvco_core.gds: layout/core.tcl
+	@mkdir -p $(BUILD)
+	BUILD=$(BUILD) $(MAGIC) $< > $(BUILD)/core-gds.log 2>&1 || { tail -20 $(BUILD)/core-gds.log; exit 1; }
+
+pex: $(BUILD)/pex/alykvco_core.spice
+
+$(BUILD)/pex/alykvco_core.spice: $(BUILD)/gds/alykvco_core.gds
+	@mkdir -p $(@D)
+	cd $(BUILD)/mag && $(MAGIC) <<< 'load alykvco_core; extract no resistance; extract all; ext2spice format ngspice; ext2spice subcircuit top on; ext2spice cthresh 0; ext2spice -o $(abspath $@); quit -noprompt' > ../pex.log 2>&1
+	@grep -q '^.subckt alykvco_core' $@ || { echo "extraction of alykvco_core failed, see $(BUILD)/pex.log"; exit 1; }
+
+# Schematic view for LVS: the core and its leaves, without the wire-load estimates (the
+# plain capacitors), which the layout replaces. Magic extracts res_high_po under the kit's
+# name for each width, so the view names the resistors the same way.
+$(BUILD)/lvs/alykvco_core.spice: spice/alykvco_core.spice $(CORE_LEAVES:%=$(BUILD)/xschem/%.spice)
+	@mkdir -p $(@D)
+	{ echo '* alykvco_core for LVS'; \
+	  for leaf in $(filter-out $<,$^); do grep -v -E '^C' $$leaf; done; \
+	  grep -v '^\*' $<; } | sed -E 's/sky130_fd_pr__res_high_po W=0\.(35|69) /sky130_fd_pr__res_high_po_0p\1 /' > $@
+
+PYTHON_EXE ?= python3
+
+# Picture of the drawn core for the documents
+core-png: $(BUILD)/gds/alykvco_core.gds
+	$(PYTHON_EXE) layout/plot_core.py $< doc/core_layout.png
+
+model-check:
+	@echo "$@: not built yet (the model is pending, see signoff/pending)"; exit 1
 
 clean:
 	rm -rf $(BUILD)
