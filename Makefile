@@ -28,7 +28,7 @@ SIM_CORNER = $(or $(SIGNOFF_CORNER_$(CORNER)),$(error CORNER must be tt, ss or f
 .PHONY: all build netlist map-cosim test test-tcl signoff tune trim review-runs core-gds pex core-png model-check clean
 all: build
 
-build: netlist map-cosim
+build: netlist map-cosim core-gds
 
 netlist: $(NETLISTS)
 
@@ -50,11 +50,14 @@ $(MAP_COSIM).built: $(MAP_COSIM).vvp
 	@case '$(CURDIR)' in *[A-Z]*) echo "d_cosim needs a lowercase project path, not $(CURDIR)"; exit 1;; esac
 	echo '* $(<F) is built' > $@
 
-# The suite's last line is its count, and signoff's verdict is printed before it. Two benches
+# The suite's last line is its count, and signoff's verdicts are printed before it. Two benches
 # run at once because each frequency command starts half of the cores as ngspice workers.
 test: build
 	@status=0; \
-	signoff run -j 2 $(CONFIG) || status=1; \
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run -j 2 $$config || status=1; \
+	done; \
 	echo "signoff/pending:"; grep -vE '^\s*(#|$$)' signoff/pending || true; \
 	tclsh tests/all.tcl || status=1; \
 	exit $$status
@@ -63,7 +66,10 @@ test-tcl:
 	tclsh tests/all.tcl
 
 signoff: build
-	signoff run -j 2 $(CONFIG)
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run -j 2 $$config || exit 1; \
+	done
 
 # signoff sim prints only when the bench ends, so the bench's own log is followed to show each
 # run as it finishes. The record is that log with sign-off's summary after it.

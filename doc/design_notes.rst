@@ -182,6 +182,53 @@ Row 5 spans 0.70 to 0.82 V at slow. An NMOS with its well at VSS keeps only 130 
 at tap 47, and a PMOS with its well on the bus has 144 mV at tap 40. NMOS in isolated p-wells
 tied to the row bus have no body effect and keep 217 mV.
 
+Layout
+------
+
+Stale cells in the build folder
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Magic reads a cell from disk when its ``.mag`` exists, so a second ``make core-gds`` painted the
+new drawing over the old one and shorted VDD to LP. The script now empties ``build/mag`` first.
+
+Via on a MIM contact
+~~~~~~~~~~~~~~~~~~~~
+via4 cannot sit on the MIM's own contact layer, and in the flattened cell the two broke metal 4
+and gave metal 5 width errors. Each MIM top plate now leaves through a metal 4 tab clear of the
+capacitor, with the via4 there.
+
+Lone device cells and latch-up rules
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Magic's full DRC also checks each generator cell on its own, and those have no taps. The delivered
+cell is flat, so the check covers the real block with its rings.
+
+Gate contacts on alternate sides
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+For multi-finger devices under 0.26 um the generator puts gate contacts alternately top and
+bottom, and a lone pad failed the metal 1 minimum area. Gate straps are drawn in each device cell,
+with a side bar joining top and bottom.
+
+MIM spacing
+~~~~~~~~~~~
+via2 must stay 0.1 um from the MIM layer, and unrelated metal 3 1.34 um from it. Each bank unit
+therefore has a metal 3 tab beside it for its via2 to the metal 2 columns, and the unit pitch
+became 10 x 6.4 um.
+
+Precharge MIM short
+~~~~~~~~~~~~~~~~~~~
+The precharge MIM's bottom-plate strip is also on metal 4, and the CHARGE bar crossed it,
+shorting CHARGE to VSS. The MIM is mirrored so that the strip faces away.
+
+Tank wiring four times the estimate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Sign-off's extraction puts about 340 fF on each of LP and LN (90 fF to the varactor gates, which
+may count the metal 4 over the blocking MIM a second time, 80 fF to VDD, 45 fF to TAIL and 39 fF
+between them) against the schematic's 100 fF. A scratch run of the settle deck on that extraction
+put band 0 at 0.8 V at fast at 2.808 GHz, under the 2.92 GHz range limit, against 3.035 GHz on the
+schematic. The extraction also lists every unit transistor on its own (545 devices), which makes a
+frequency run about four times slower. The main configuration therefore still simulates the
+schematic until the fixed MIM and the layout give the frequency back and the extraction merges
+parallel units; this stands in ``signoff/pending``.
+
 Benches and measurement
 -----------------------
 

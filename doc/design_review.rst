@@ -153,8 +153,13 @@ its output is kept under ``results/``.
      - serious
      - The drawn core needs two isolated p-wells in two deep n-well tubs whose capacitance lands
        on TAIL and VTUNE.
-     - Not done yet: the core is not drawn.
-     - Open, with the layout in ``signoff/pending``.
+     - ``layout/core.tcl`` draws both tubs, each an isolated p-well with its p-tap ring on the
+       body net (TAIL, VTUNE) inside a deep n-well with its n-well ring on VDD. The planted layout
+       fault erases the varactor tub's body tie.
+     - ``signoff run signoff/alykvco_core.toml``: DRC clean (KLayout and Magic), LVS match of
+       128 devices and 15 ports, capacitance-only extraction, and core start-up on the extraction
+       at every corner (``results/core_signoff.txt``). Open: the trim and enable benches do not
+       run the extracted core yet (``signoff/pending``, core_extracted_benches).
    * - DR14
      - serious
      - The trim from a word far from the default fitted its secant on the varactor's depletion

@@ -47,6 +47,15 @@ proc freqrun::environment {} {
     return $settings
 }
 
+# Whether a netlist defines a subcircuit. Sign-off hands over the drawn core as its extracted
+# subcircuit, which the project's own level must not then define again.
+proc freqrun::Defines {path name} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    regexp -nocase -line "^\\.subckt\\s+$name\\s" $text
+}
+
 # "extracted" when sign-off hands over an extracted netlist, else "schematic"
 proc freqrun::tag {settings} {
     set channel [open [dict get $settings netlist]]
@@ -120,7 +129,11 @@ proc freqrun::deck {settings run} {
     lappend lines "* alykvco frequency run [dict get $run name]: band $band, code $code, vtune $vtune V, atrim $atrim"
     lappend lines ".include [dict get $settings header]"
     lappend lines ".include [dict get $settings netlist]"
-    foreach file {spice/alykvco_core.spice spice/alykvco.spice tb/coil.spice tb/loop_filter.spice tb/latch.spice} {
+    set files {spice/alykvco.spice tb/coil.spice tb/loop_filter.spice tb/latch.spice}
+    if {![Defines [dict get $settings netlist] alykvco_core]} {
+        set files [linsert $files 0 spice/alykvco_core.spice]
+    }
+    foreach file $files {
         lappend lines ".include [file join $root $file]"
     }
     lappend lines ".param vref=[dict get $settings vref]"

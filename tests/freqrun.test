@@ -15,7 +15,7 @@ proc write_case {name text} {
     return $path
 }
 
-set settings [dict create header /header.spice netlist /cells.spice dir /run corner tt vdd 1.8 temp 27 vref 1.2]
+set settings [dict create header /header.spice netlist [write_case cells.spice "* cells\n"] dir /run corner tt vdd 1.8 temp 27 vref 1.2]
 
 # averaging
 
@@ -98,6 +98,17 @@ test freqrun-3.3 {Vtune is the source behind the loop filter} -body {
 test freqrun-3.4 {a code beyond six bits fails} -body {
     freqrun::deck $settings [dict create name x band 0 vtune 0.8 code 64]
 } -returnCodes error -match glob -result {freqrun: run x is out of range*}
+
+test freqrun-3.8 {an extracted core in the netlist keeps the project's own level out} -body {
+    set extracted [write_case extracted.spice "* alykvco_core, extracted by Magic\n.SUBCKT alykvco_core VDD VSS LP LN\n.ends\n"]
+    set leaves [write_case leaves.spice "* leaves\n.subckt alykvco_pair VDD LP LN TAIL\n.ends\n.subckt alykvco_core_extra A\n.ends\n"]
+    set withCore [freqrun::deck [dict replace $settings netlist $extracted] \
+                      [dict create name x band 0 vtune 0.8 code 0 row 0 column 0]]
+    set withLeaves [freqrun::deck [dict replace $settings netlist $leaves] \
+                        [dict create name x band 0 vtune 0.8 code 0 row 0 column 0]]
+    list [regexp {spice/alykvco_core\.spice} $withCore] [regexp {spice/alykvco_core\.spice} $withLeaves] \
+        [freqrun::tag [dict replace $settings netlist $extracted]] [freqrun::tag [dict replace $settings netlist $leaves]]
+} -result {0 1 extracted schematic}
 
 # run log and environment
 

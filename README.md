@@ -8,11 +8,17 @@ small SystemVerilog map and a 6-bit string DAC, so the bank and the varactor bia
 steered together. Every frequency in this project is an average over many settled periods,
 read by the project's own Tcl extractor, and never one pair of zero crossings.
 
-All six leaf cells are transistor schematics and nothing is drawn yet, so every figure below
-comes from the schematic. The real-number model, the core's layout, the map's own bench and
-flow, and three of the four planted faults are not built yet, and each stands in
-`signoff/pending`. The fourth, the tail mirror's base leg typed as 200 units for 20, is planted by
-`signoff run` in CI; on a patched copy the supply bench read 10.6 mA against the 9 mA limit.
+All six leaf cells are transistor schematics, and the core (pair, tail, bank and varactors) is
+drawn in Magic with zero DRC errors and an LVS match. The rows of the main configuration still
+simulate the core's schematic leaves, because the extracted tank carries far more wiring
+capacitance than the schematic's estimate and the frequency plan has to be moved for it first
+(`signoff/pending` says by how much). So every figure of the main table comes from the
+schematic, and only the core's own start-up row is judged on the extracted layout. The
+real-number model, the map's own bench and flow, and two of the four planted faults are not
+built yet, and each stands in `signoff/pending`. The other two, the tail mirror's base leg typed
+as 200 units for 20 and a varactor tub without its body tie, are planted by `signoff run` in CI.
+On patched copies the supply bench read 10.6 mA against the 9 mA limit, and LVS of the core
+found the varactors' body off VTUNE.
 
 ## Block diagram
 
@@ -60,6 +66,7 @@ under the table, and their logs are in `results/`.
 | Supply current, band 8, 0.55 V, default word | at most 9 | 4.88 | | | mA |
 | Frequency at the buffer, band 8, 0.55 V, default word | 2.77 to 2.97 | 2.8912 | | | GHz |
 | Phase noise at 1 MHz, Leeson estimate (stretch) | at most -110 | -115.4 (estimate) | | | dBc/Hz |
+| Core alone with its coil, EN to 300 mV across LP and LN (extracted layout) | at most 200 | 4.78 | 6.49 | 4.15 | ns |
 | Model against transistors, bands 0, 7, 15 | at most 0.5 | not built yet | | | % |
 | Least overlap of all band pairs, model with mismatch | at least 20 | not built yet | | | % |
 | Map bench, reset test, slack and routing | 0, 0, at least 0, 0 | not built yet | | | |
@@ -68,7 +75,8 @@ The trim rows come from `make trim` at each corner (`results/trim_*.txt`), the m
 overlap from `signoff sim signoff/alykvco.toml step78 --corner tt --samples 5`
 (`results/step78_tt.txt`), start-up and swing from `signoff sim ... enable` at each corner
 (the slow run is the 50 uV case of `make review-runs`), and supply current, frequency and
-phase noise from `signoff sim ... supply` and `... noise` at typical. The phase-noise figure is a
+phase noise from `signoff sim ... supply` and `... noise` at typical. The core's start-up comes
+from `signoff run signoff/alykvco_core.toml` on the extracted layout (`results/core_signoff.txt`). The phase-noise figure is a
 Leeson estimate, since ngspice has no periodic noise analysis. It takes the coil's Q of 8, the
 simulated swing, the noise factor of 11.2 that .noise gives at the DC balance point (the NMOS
 pair 8.4 and the PMOS pair 1.6 times the coil's own noise, everything else under 0.1), and 4.4
@@ -91,11 +99,28 @@ Within a band, KVCO is about 100 to 130 MHz/V between 0.3 and 0.55 V and 16 to 5
 0.55 and 0.8 V, because the varactors reach their depletion floor as VBIAS - VTUNE falls. The
 band step is 16 to 30 MHz, largest between bands 1 and 2 at slow.
 
+## The drawn core
+
+![alykvco_core layout](doc/core_layout.png)
+
+`layout/core.tcl` draws alykvco_core (182 x 417 um) with Magic's own device generators and its
+own wires. The PMOS and NMOS pairs are interdigitated with dummies at the row ends, the NMOS pair
+sits in an isolated p-well (body on TAIL) in its own deep n-well tub, and the two varactors share
+a second tub (body on VTUNE) with their 32 x 32 um blocking MIMs mirrored about the LP/LN axis.
+The tail mirror is a common-centroid array of 72 units with its reference in the middle. The bank
+is two 4 x 4 arrays of unit MIMs, LP's on the left and LN's mirrored on the right, with bit 3 on a
+checkerboard and bit 0 and the dummy on opposite corners. LP and LN run on metal 5. `make
+core-gds` writes the GDS and the LVS view, `make pex` a capacitance-only extraction, and `make
+core-png` the picture. Sign-off's own extraction of the core holds 3151 fF of wiring, of which
+about 340 fF sits on each of LP and LN against the 100 fF that the schematic estimates.
+
 ## Sign-off
 
 `signoff` is a tool this project needs. It is installed on the machine (it is not part of
 this repository) and judges what the project builds against the locked limits in
-`signoff/alykvco.limits.toml`. The last line of `signoff run` is the verdict, and only
+`signoff/alykvco.limits.toml` (every row of the specification, in `signoff/alykvco.toml`) and
+`signoff/alykvco_core.limits.toml` (the drawn core's DRC, LVS, extraction and start-up, in
+`signoff/alykvco_core.toml`). The last line of `signoff run` is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
 `signoff/pending`, which `make test` prints. While that list has rows, no release is cut.
 
@@ -110,10 +135,11 @@ make test            # build from source, signoff run, pending list, tcltest sui
 at another corner, and `make trim CORNER=ff` runs the trim search there. Both go through
 `signoff sim`, print each run as it finishes, print frequency and KVCO tagged schematic or
 extracted, and keep their log under `results/`. `make review-runs` repeats the design-review
-runs. `make core-gds`, `make pex` and `make model-check` stop with "not built yet".
+runs. `make core-gds` and `make pex` draw and extract the core, and `make model-check` stops
+with "not built yet".
 
-The machine needs ngspice 45 with XSPICE d_cosim, Icarus Verilog, xschem, tclsh 8.6 and the
-SKY130 kit under `PDK_ROOT`. `.ci/run` installs tclsh and make where they are missing and stops
+The machine needs ngspice 45 with XSPICE d_cosim, Icarus Verilog, xschem, Magic, Netgen,
+KLayout, tclsh 8.6 and the SKY130 kit under `PDK_ROOT`. `.ci/run` installs tclsh and make where they are missing and stops
 on any other missing tool. The project's path must be free of capital letters, because
 ngspice lowercases the path to the map's compiled RTL.
 
@@ -152,12 +178,14 @@ the code range from it.
 |---|---|
 | xschem/ | the six leaf cells, netlisted by `make netlist` into build/xschem/ |
 | spice/ | alykvco_core and alykvco |
+| layout/ | the Magic script that draws alykvco_core, and the script for its picture |
 | rtl/ | alykvco_map.sv |
 | tb/ | bench parts (coil, loop filter, latch load, map in d_cosim) and the decks |
 | tcl/ | raw-file reader, frequency extractor, run scheduler, trim, sweep and noise commands |
-| tests/ | the tcltest suite (`tclsh tests/all.tcl`), with its inputs in tests/cases/ |
-| signoff/ | the configuration, the copy of the locked limits, and the pending list |
-| doc/ | design notes and the design-review table |
+| tests/ | the tcltest suite (`tclsh tests/all.tcl`), with its inputs in tests/cases/ and the planted faults in tests/faults/ |
+| signoff/ | the two configurations, the copies of the locked limits, and the pending list |
+| review/ | the crossed corners, a configuration for `signoff sim` only |
+| doc/ | design notes, the design-review table and the layout picture |
 | results/ | recorded runs |
 
 ## Run time

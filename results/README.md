@@ -1,7 +1,7 @@
 # Recorded runs
 
-Every figure here is from the schematic netlists, on 2026-12-20, with the circuit of the commit
-that added the file.
+Every figure here is from the schematic netlists, except core_signoff.txt, which is from the
+extracted layout, on 2026-12-20, with the circuit of the commit that added the file.
 
 | File | Run |
 |---|---|
@@ -19,6 +19,7 @@ that added the file.
 | review_bank_swing_fast.txt | `make review-runs`: the off switch nodes in a running core at fast, band 0 |
 | review_turnover_slow.txt, review_turnover_fast.txt | `make review-runs`: centre KVCO of bands 0 and 15 at codes 16 to 32, where the varactors' slope turns over |
 
+| core_signoff.txt | `signoff run signoff/alykvco_core.toml` on the drawn core, before its planted layout fault was added, with the start-up figures of the extracted core at each corner |
 | crossings.md, crossings_*.txt | each block's shortest bench at six crossed corners, `signoff sim review/crossings.toml BENCH --corner NAME`, with the table of what passed |
 
 The sweep records are the bench's own log, with each run's frequency, swing and CPU seconds as it
