@@ -191,20 +191,25 @@ the code range from it.
 ## Run time
 
 A frequency run lasts 56 ns of simulated time at a 4 ps step and averages from 42 ns, once the
-varactor gates have settled. The settle run of `make review-runs` timed one at slow at 37.0 s of
-ngspice analysis (72.4 s at 2 ps). ngspice reports elapsed analysis time, which equals its CPU
-time only while it has a core to itself, so figures taken on a busy machine read high.
+varactor gates have settled. The figures below come from the CI run of `bash .ci/run` on a clean
+clone of the commit before this table was written (empty HOME, 8 cores), except where the last
+column says otherwise. ngspice reports elapsed analysis time, which equals its CPU time while it
+has a core to itself, and CI kept at most eight runs on the eight cores.
 
-| Bench | Runs | tt | slow | fast | How it was timed |
+| Bench | Runs | tt | slow | fast | Taken from |
 |---|---|---|---|---|---|
-| trim | 32 frequency runs a corner | 1297 s | 1302 s | 1100 s | sum of ngspice analysis times in `make trim`, up to eight runs sharing the 8 cores |
-| tune (make target, not in CI) | 48 frequency runs a corner | 1880 s | 2090 s | 1962 s | the same, in `make tune` |
-| step78 | 4 frequency runs a sample, 5 samples at tt | 1052 s | | | user and system CPU of `signoff sim` |
-| enable | one 150 ns run with the map in d_cosim | 73 s | 67 s a run (three seeds in 200 s) | 71 s | user and system CPU of `signoff sim` |
-| supply | one 90 ns run with the map in d_cosim | 89 s | | | user and system CPU of `signoff sim` |
-| noise | 3 frequency runs and two .noise analyses | 132 s | | | user and system CPU of `signoff sim` |
+| trim | 32 frequency runs a corner | 973 s | 998 s | 884 s | sum of the runs' analysis times in the CI run |
+| step78 | 4 frequency runs a sample, 5 samples at tt | 586 s | | | the same |
+| noise | 3 frequency runs and two .noise analyses | 88 s | 116 s | 101 s | the same (frequency runs only) |
+| enable | one 150 ns run with the map in d_cosim | 73 s | 67 s | 71 s | user and system CPU of `signoff sim` on the same circuit |
+| supply | one 90 ns run with the map in d_cosim | 89 s | | | the same |
+| core_start (alykvco_core) | one 45 ns run of the extracted core | 210 s for the three corners | | | sign-off's time for its spec check in the CI run |
+| tune (make target, not in CI) | 48 frequency runs a corner | 1880 s | 2090 s | 1962 s | sum of analysis times in `make tune`, with up to eight runs sharing the cores |
 
-The budgets are 60 CPU-seconds for a frequency run at slow and 4 CPU-minutes for an enable run,
-and both are met. From the table, with the noise bench at all three corners, the benches that
-CI runs add up to about 90 CPU-minutes.
-The whole CI run is timed in the closing record of each landing.
+A frequency run of the trim bench costs 28 to 31 s on average at the three corners, against the
+budget of 60 s, and one at slow alone took 37.0 s in the settle run of `make review-runs`. An
+enable run costs about 70 s against its 4-minute budget. The whole CI run took 15.8 minutes of
+wall time and 76.8 CPU-minutes (4562 s user and 46 s system, `/usr/bin/time` around `.ci/run`),
+within the 200 CPU-minutes that a 2-core machine allows in CI's two hours. It ended with
+`SIGNOFF OPEN` for alykvco (12 of 18 rows met, the 6 others on `signoff/pending`), `SIGNOFF PASS`
+for alykvco_core, and `161 passed, 0 failed`.
