@@ -45,8 +45,9 @@ so the DAC carries no decoder of its own.
 
 ## Results
 
-Every figure is from the schematic netlists at typical (tt, 1.8 V, 27 C), slow (ss, 1.71 V,
--20 C, high R and C) and fast (ff, 1.89 V, 85 C, low R and C). The trim bench searches the
+Every figure is from the schematic netlists, but for the core's start-up on its extracted
+layout, at typical (tt, 1.8 V, 27 C), slow (ss, 1.71 V, -20 C, high R and C) and fast (ff,
+1.89 V, 85 C, low R and C). The same figures came out of the CI run. The trim bench searches the
 word at each corner and then measures, so the range, overlap and trimmed KVCO rows are after
 trim, and the untrimmed KVCO uses the default word. The runs that made each row are named
 under the table, and their logs are in `results/`.
