@@ -223,21 +223,16 @@ proc tie {x y} {
     pad m1 $x $y 0.29 0.35
 }
 
-proc ptap_ring {x1 y1 x2 y2 net} {
+proc ring {generator x1 y1 x2 y2 net} {
     box values [u $x1] [u $y1] [u $x2] [u $y2]
-    sky130::subconn_guard_draw
+    $generator
     set x [expr {$x1 + 0.8}]
     tie $x $y2
     list [list $net m1 $x [expr {$y2 + 0.17}]]
 }
 
-proc nwell_ring {x1 y1 x2 y2 net} {
-    box values [u $x1] [u $y1] [u $x2] [u $y2]
-    sky130::nwell_draw
-    set x [expr {$x1 + 0.8}]
-    tie $x $y2
-    list [list $net m1 $x [expr {$y2 + 0.17}]]
-}
+proc ptap_ring {x1 y1 x2 y2 net} { ring sky130::subconn_guard_draw $x1 $y1 $x2 $y2 $net }
+proc nwell_ring {x1 y1 x2 y2 net} { ring sky130::nwell_draw $x1 $y1 $x2 $y2 $net }
 
 # An isolated p-well: the p-tap ring on the box, the deep n-well and its n-well ring
 # 2.4 um outside it.

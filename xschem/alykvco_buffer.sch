@@ -13,7 +13,7 @@ C {devices/opin.sym} -700 -100 0 0 {name=p6 lab=OUTN}
 C {devices/ipin.sym} -700 -60 0 0 {name=p7 lab=NBIAS}
 C {devices/ipin.sym} -700 -20 0 0 {name=p8 lab=EN}
 T {60 fF coupling with the gate in series gives about 21 fF a side on the
-tank, and 0.39 V of the 0.5 V swing reaches each gate. 21 kOhm bias
+tank, and about 78 % of each tank node's swing reaches its gate. 21 kOhm bias
 resistors put the high-pass corner near 80 MHz.} -300 -600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -300 -400 0 0 {name=CCP W=5.3 L=5.3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} -300 -430 0 1 {name=p9 sig_type=std_logic lab=INP}
@@ -29,7 +29,7 @@ C {sky130_fd_pr/res_high_po.sym} 700 -200 0 0 {name=RGN W=0.35 L=20 model=res_hi
 C {devices/lab_pin.sym} 700 -230 0 1 {name=p16 sig_type=std_logic lab=BIAS}
 C {devices/lab_pin.sym} 700 -170 0 1 {name=p17 sig_type=std_logic lab=GATE_N}
 C {devices/lab_pin.sym} 680 -200 0 0 {name=p18 sig_type=std_logic lab=VSS}
-T {Loads near 300 Ohm: 2 mA gives 0.64 to 0.91 V peak differential
+T {Loads near 300 Ohm: 2 mA gives 0.60 to 0.90 V peak differential
 into the latch over the corners (enable bench). Low-Vt pair, so the gate bias
 can leave the tail 0.4 V of headroom at slow.} -300 -900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 200 -700 0 0 {name=RLP W=5.73 L=4.0 model=res_high_po spiceprefix=X mult=1}
