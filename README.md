@@ -214,3 +214,9 @@ wall time and 76.8 CPU-minutes (4562 s user and 46 s system, `/usr/bin/time` aro
 within the 200 CPU-minutes that a 2-core machine allows in CI's two hours. It ended with
 `SIGNOFF OPEN` for alykvco (12 of 18 rows met, the 6 others on `signoff/pending`), `SIGNOFF PASS`
 for alykvco_core, and `161 passed, 0 failed`.
+
+A second CI run, of commit 8792dbb (a layout-script tidy that extracts to the same netlist, and
+comment changes), gave the same verdicts and every figure equal, in 19.9 minutes of wall time and
+102.1 CPU-minutes (6063 s user, 62 s system). Its frequency runs took about 35 % longer on the
+same machine (1340 s for the trim at typical against 973 s), so run times here vary by that
+much from one run to the next.
