@@ -28,7 +28,7 @@ SIM_CORNER = $(or $(SIGNOFF_CORNER_$(CORNER)),$(error CORNER must be tt, ss or f
 .PHONY: all build netlist map-cosim test test-tcl signoff tune trim review-runs core-gds pex core-png model-check clean
 all: build
 
-build: netlist map-cosim core-gds
+build: netlist map-cosim core-gds pex
 
 netlist: $(NETLISTS)
 
@@ -90,19 +90,20 @@ tune: build
 trim: build
 	$(call sweep,trim)
 
-# design-review runs, each recorded under results/
+# design-review runs, each recorded under results/. Those that probe or load a leaf of the core
+# run on the schematic.
 review-runs: build
 	@mkdir -p results
 	set -o pipefail; signoff sim $(CONFIG) settle --corner slow --out $(BUILD)/signoff/review-settle | tee results/review_settle_slow.txt
 	cat $(BUILD)/signoff/review-settle/spec/settle/*/command.log >> results/review_settle_slow.txt
 	set -o pipefail; signoff sim $(CONFIG) core_op --corner slow --schematic --out $(BUILD)/signoff/review-core-op | tee results/review_core_op_slow.txt
-	set -o pipefail; signoff sim $(CONFIG) dac_settle --corner slow --out $(BUILD)/signoff/review-dac | tee results/review_dac_settle_slow.txt
+	set -o pipefail; signoff sim $(CONFIG) dac_settle --corner slow --schematic --out $(BUILD)/signoff/review-dac | tee results/review_dac_settle_slow.txt
 	set -o pipefail; signoff sim $(CONFIG) enable --corner slow --at seed_uv=0,50,500 --out $(BUILD)/signoff/review-enable | tee results/review_enable_seed_slow.txt
 	for corner in tt slow fast; do \
-	  signoff sim $(CONFIG) bank_rp --corner $$corner --out $(BUILD)/signoff/review-bank-rp-$$corner \
+	  signoff sim $(CONFIG) bank_rp --corner $$corner --schematic --out $(BUILD)/signoff/review-bank-rp-$$corner \
 	    | tee results/review_bank_rp_$$corner.txt || exit 1; \
 	done
-	set -o pipefail; signoff sim $(CONFIG) bank_swing --corner fast --out $(BUILD)/signoff/review-bank-swing | tee results/review_bank_swing_fast.txt
+	set -o pipefail; signoff sim $(CONFIG) bank_swing --corner fast --schematic --out $(BUILD)/signoff/review-bank-swing | tee results/review_bank_swing_fast.txt
 	for corner in slow fast; do \
 	  signoff sim $(CONFIG) turnover --corner $$corner --out $(BUILD)/signoff/review-turnover-$$corner > $(BUILD)/signoff/turnover-$$corner.txt || exit 1; \
 	  cat $(BUILD)/signoff/review-turnover-$$corner/spec/turnover/*/command.log $(BUILD)/signoff/turnover-$$corner.txt \
@@ -123,7 +124,7 @@ pex: $(BUILD)/pex/alykvco_core.spice
 
 $(BUILD)/pex/alykvco_core.spice: $(BUILD)/gds/alykvco_core.gds
 	@mkdir -p $(@D)
-	cd $(BUILD)/mag && $(MAGIC) <<< 'load alykvco_core; extract no resistance; extract all; ext2spice format ngspice; ext2spice subcircuit top on; ext2spice cthresh 0; ext2spice -o $(abspath $@); quit -noprompt' > ../pex.log 2>&1
+	cd $(BUILD)/mag && $(MAGIC) <<< 'load alykvco_core; extract no resistance; extract all; ext2spice format ngspice; ext2spice subcircuit top on; ext2spice cthresh 0; ext2spice merge aggressive; ext2spice -o $(abspath $@); quit -noprompt' > ../pex.log 2>&1
 	@grep -q '^.subckt alykvco_core' $@ || { echo "extraction of alykvco_core failed, see $(BUILD)/pex.log"; exit 1; }
 
 # Schematic view for LVS: the core and its leaves, without the wire-load estimates (the

@@ -585,23 +585,6 @@ foreach {sign prefix tank} {1 SA LP -1 SB LN} {
     attach $tank [expr {$sign * -$tank_x}] $bar_y
 }
 
-# Bank: fixed MIMs across the tank, one each way, on the axis
-set cy [expr {$array_y0 + 1.5 * $pitch_y}]
-foreach {sign orient} {1 "" -1 h} {
-    set fixed [mim 5.8 5.8 [expr {-6.0 * $sign}] $cy $orient]
-    set top_x [dict get $fixed top_x]
-    set strip_x [dict get $fixed strip_x]
-    set top_y [expr {$cy + $sign * 3.85}]
-    tab $top_x [expr {$cy + $sign * 2.5}] [expr {$cy + $sign * 4.5}]
-    via4 $top_x $top_y
-    rect m5 $top_x [expr {$top_y - 0.8}] [expr {-$sign * 17.73}] [expr {$top_y + 0.8}]
-    set strip_y [expr {$cy + $sign * 4.6}]
-    tab $strip_x [expr {$cy + $sign * 2.9}] [expr {$cy + $sign * 5.3}]
-    via4 $strip_x $strip_y
-    set bar_y [expr {$cy + $sign * 7.5}]
-    rect m5 [expr {$strip_x - 0.8}] $strip_y [expr {$strip_x + 0.8}] [expr {$bar_y + $sign * 0.8}]
-    rect m5 [expr {$strip_x - $sign * 0.8}] [expr {$bar_y - 0.8}] [expr {$sign * 17.73}] [expr {$bar_y + 0.8}]
-}
 set bank_top [expr {$array_y0 + 3 * $pitch_y + 5.0}]
 
 # Varactors: bias resistors below the tub, the tub with its two varactors, and the
@@ -665,6 +648,14 @@ foreach net {VDD VSS LP LN VTUNE VBIAS IREF EN ATRIM1 ATRIM0 B3 B2 B1 B0 NBIAS} 
         rect m4 [expr {$x - 0.3}] $top [expr {$x + 0.3}] [expr {$top + 2.0}]
         portlabel $net m4 $x [expr {$top + 1.5}] 0.6 1.0 $index
     }
+}
+
+# Inner nets that the benches probe, labelled but not ports
+foreach net {GP GN TAIL SAD} {
+    set x [lindex $trunk_x($net) 0]
+    set y [lindex [lsort -real $trunk_y($net,$x)] 0]
+    box values [u $x] [u $y] [u $x] [u $y]
+    label $net FreeSans [u 0.3] 0 0 0 c $trunk_layer($net,$x)
 }
 
 # The delivered cell is flat, because the device cells alone have no taps and would

@@ -79,9 +79,9 @@ xload outp outn vdd_load 0 latch_bias alykvco_latch_load
 iseed lp ln pwl(0 0 10p {seed_i} 20p 0)
 
 .control
-save v(outp) v(outn) v(lp) v(ln) i(vsupply) v(xdut.vbias) v(xdut.xcore.xvaractor.gp) v(b3) v(r0)
+save v(outp) v(outn) v(lp) v(ln) i(vsupply) v(xdut.vbias) v(b3) v(r0)
 tran 1p 90n 0 4p
 echo "seed_uv = $&seed_uv"
-write run.raw v(outp) v(outn) v(lp) v(ln) i(vsupply) v(xdut.vbias) v(xdut.xcore.xvaractor.gp)
+write run.raw v(outp) v(outn) v(lp) v(ln) i(vsupply) v(xdut.vbias)
 .endc
 .end

@@ -22,6 +22,9 @@ namespace eval freqrun {
 
     # DAC row and column of each code that the map has given, from freqrun::codes
     variable selects [dict create]
+
+    # the varactor gate, by its schematic path or by its label in the drawn core
+    variable gate_probe v(xdut.xcore.xvaractor.gp)
 }
 
 source [file join $freqrun::root tcl rawfile.tcl]
@@ -98,7 +101,11 @@ proc freqrun::deck {settings run} {
     variable seed_uv
     variable tank_pf
     variable iref_ua
+    variable gate_probe
 
+    if {[tag $settings] eq "extracted"} {
+        set gate_probe v(xdut.xcore.gp)
+    }
     set band [dict get $run band]
     set code [dict get $run code]
     set vtune [dict get $run vtune]
@@ -167,10 +174,10 @@ proc freqrun::deck {settings run} {
     lappend lines "" "* seed of [format %.3g $charge] C, [format %g $seed_uv] uV on $tank_pf pF"
     lappend lines "iseed lp ln pwl(0 0 10p [format %.4g $peak] 20p 0)"
     lappend lines "" ".control"
-    lappend lines "save v(lp) v(ln) v(outp) v(outn) v(xdut.vbias) v(xdut.xcore.xvaractor.gp) i(vsupply)"
+    lappend lines "save v(lp) v(ln) v(outp) v(outn) v(xdut.vbias) $gate_probe i(vsupply)"
     lappend lines "tran 1p ${stop_ns}n 0 ${step_ps}p"
     lappend lines "rusage time"
-    lappend lines "write run.raw v(lp) v(ln) v(outp) v(outn) v(xdut.vbias) v(xdut.xcore.xvaractor.gp) i(vsupply)"
+    lappend lines "write run.raw v(lp) v(ln) v(outp) v(outn) v(xdut.vbias) $gate_probe i(vsupply)"
     if {[dict exists $run control]} {
         lappend lines {*}[dict get $run control]
     }
@@ -235,6 +242,7 @@ proc freqrun::Progress {runs total index result} {
 proc freqrun::Result {run dir} {
     variable stop_ns
     variable window_ns
+    variable gate_probe
 
     set from [expr {($stop_ns - $window_ns) * 1e-9}]
     set raw [rawfile::read [file join $dir run.raw]]
@@ -247,7 +255,7 @@ proc freqrun::Result {run dir} {
     # gate bias against VBIAS, averaged over the first period of the window
     set period [expr {1.0 / [dict get $result f_hz]}]
     set start [dict get $result t_first]
-    set gate [Average $time [rawfile::vector $raw v(xdut.xcore.xvaractor.gp)] $start [expr {$start + $period}]]
+    set gate [Average $time [rawfile::vector $raw $gate_probe] $start [expr {$start + $period}]]
     set bias [Average $time [rawfile::vector $raw v(xdut.vbias)] $start [expr {$start + $period}]]
     dict set run gate_offset_v [expr {$gate - $bias}]
     dict set run idd_a [expr {-[Average $time [rawfile::vector $raw i(vsupply)] $from [lindex $time end]]}]

@@ -3,6 +3,7 @@
 
 source [file join [file dirname [file normalize [info script]]] freqrun.tcl]
 source [file join $freqrun::root tcl leeson.tcl]
+source [file join $freqrun::root tcl netgroups.tcl]
 
 namespace eval noise {
     variable band 8
@@ -21,9 +22,59 @@ set code [dict get $codes $noise::band]
 # point. The tank's .noise is taken at a nominal 2.87 GHz, near f0 of band 8. The transient
 # saves only a few vectors, and .noise then finds nothing to save unless told to save all.
 set f0_nominal 2.87e9
-set tailGm {}
+
+# Devices by block: schematic paths, or the extracted core's devices grouped by their nets
+set groups {
+    "coil" {\.xcoil\.}
+    "NMOS pair" {\.xcore\.xpair\.xmn}
+    "PMOS pair" {\.xcore\.xpair\.xmp}
+    "tail" {\.xcore\.xtail\.}
+    "bank" {\.xcore\.xbank\.}
+    "varactors" {\.xcore\.xvaractor\.xmv}
+    "varactor bias resistors" {\.xcore\.xvaractor\.xr}
+    "DAC" {\.xdut\.xdac\.}
+    "buffer" {\.xdut\.xbuffer\.}
+}
+set gateNet xdut.xcore.xvaractor.gp
+set biasPattern {^onoise_r\.xdut\.xcore\.xvaractor\.xrbp\.}
+set tailLegs {}
 foreach leg {xmt xmt0 xmt1} {
-    lappend tailGm "@m.xdut.xcore.xtail.$leg.msky130_fd_pr__nfet_01v8\[gm\]"
+    lappend tailLegs xtail.$leg
+}
+if {[freqrun::tag $settings] eq "extracted"} {
+    set devices [netgroups::devices [dict get $settings netlist] alykvco_core]
+    set blocks [netgroups::classify $devices]
+    set members [dict create]
+    set tailLegs {}
+    foreach device $devices {
+        set name [dict get $device name]
+        set block [dict get $blocks $name]
+        set model [dict get $device model]
+        if {$block eq "varactors" && [string match -nocase *res_* $model]} {
+            set block "varactor bias resistors"
+        }
+        dict lappend members $block $name
+        lassign [dict get $device nets] drain gate source
+        if {$block eq "tail" && [string match -nocase *nfet_01v8 $model] && $gate ne "TAIL"
+                && "TAIL" in [list $drain $source]} {
+            lappend tailLegs $name
+        }
+    }
+    set groups [list "coil" {\.xcoil\.}]
+    foreach block {"NMOS pair" "PMOS pair" "tail" "bank" "varactors" "varactor bias resistors"} {
+        if {![dict exists $members $block]} {
+            error "noise: the extracted core has no $block"
+        }
+        lappend groups $block "\\.xcore\\.([join [dict get $members $block] |])\\."
+    }
+    lappend groups "DAC" {\.xdut\.xdac\.} "buffer" {\.xdut\.xbuffer\.}
+    set gateNet xdut.xcore.gp
+    set resistors [join [dict get $members "varactor bias resistors"] |]
+    set biasPattern "^onoise_r\\.xdut\\.xcore\\.($resistors)\\."
+}
+set tailGm {}
+foreach leg $tailLegs {
+    lappend tailGm "@m.xdut.xcore.$leg.msky130_fd_pr__nfet_01v8\[gm\]"
 }
 set control [list \
     "save all" \
@@ -32,7 +83,7 @@ set control [list \
     "noise v(lp,ln) vctl lin 1 $f0_nominal $f0_nominal 1" \
     "setplot noise1" \
     "print all > tank_noise.txt" \
-    "noise v(xdut.xcore.xvaractor.gp) vctl lin 1 $noise::offset_hz $noise::offset_hz 1" \
+    "noise v($gateNet) vctl lin 1 $noise::offset_hz $noise::offset_hz 1" \
     "setplot noise2" \
     "print all > gate_noise.txt"]
 set measured [freqrun::measure $settings [list \
@@ -51,17 +102,7 @@ set gate [leeson::read_print [file join $dir gate_noise.txt]]
 set total [expr {[dict get $tank onoise_spectrum] ** 2}]
 set coil [leeson::power $tank {^onoise_r\.xcoil\.r1$}]
 set factor [expr {$total / $coil}]
-set parts [leeson::breakdown $tank {^onoise_r\.xcoil\.r1$} {
-    "coil" {\.xcoil\.}
-    "NMOS pair" {\.xcore\.xpair\.xmn}
-    "PMOS pair" {\.xcore\.xpair\.xmp}
-    "tail" {\.xcore\.xtail\.}
-    "bank" {\.xcore\.xbank\.}
-    "varactors" {\.xcore\.xvaractor\.xmv}
-    "varactor bias resistors" {\.xcore\.xvaractor\.xr}
-    "DAC" {\.xdut\.xdac\.}
-    "buffer" {\.xdut\.xbuffer\.}
-}]
+set parts [leeson::breakdown $tank {^onoise_r\.xcoil\.r1$} $groups]
 
 # tail noise at 2f0, from the tail legs' gm at the operating point
 set channel [open [file join $dir tail_op.txt]]
@@ -76,8 +117,8 @@ foreach {line value} [regexp -all -inline -line {\[gm\]\s*=\s*(\S+)\s*$} $gmText
     set gm [expr {$gm + $value}]
     incr legs
 }
-if {$legs != 3} {
-    error "noise: [file join $dir tail_op.txt] gives $legs of 3 tail legs"
+if {$legs != [llength $tailLegs]} {
+    error "noise: [file join $dir tail_op.txt] gives $legs of [llength $tailLegs] tail legs"
 }
 
 # Leeson, with the coil's Q as the loaded Q; capacitor and switch losses are left out
@@ -90,7 +131,7 @@ set leeson [leeson::leeson_dbc [expr {$factor + $tailFactor}] $kelvin $power $f0
 
 # FM from the gate bias network: each gate moves f by half of KVCO, and the two are uncorrelated
 set gateDensity [dict get $gate onoise_spectrum]
-set poly [leeson::power $gate {^onoise_r\.xdut\.xcore\.xvaractor\.xrbp\.}]
+set poly [leeson::power $gate $biasPattern]
 set fm [leeson::fm_dbc [expr {$kvco * 1e6}] $gateDensity $noise::offset_hz]
 
 puts [format "noise: band %d, code %d, f0 %.5f GHz, amplitude %.3f V peak differential, KVCO %.1f MHz/V" \

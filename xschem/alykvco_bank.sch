@@ -304,14 +304,7 @@ C {devices/lab_pin.sym} 3980 600 0 0 {name=lpd930 sig_type=std_logic lab=G0}
 C {devices/lab_pin.sym} 4020 600 0 0 {name=lpd931 sig_type=std_logic lab=VSS}
 T {dummy unit, always off, completes the 4 x 4 array} 60 780 0 0 0.2 0.2 {}
 T {divider from VDD, the dummy stays at the off level} 2860 780 0 0 0.2 0.2 {}
-T {fixed tank capacitance and wiring} 0 1100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1200 0 0 {name=CF1 model=cap_mim_m3_1 W=5.8 L=5.8 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 1170 0 0 {name=l185 sig_type=std_logic lab=LP}
-C {devices/lab_pin.sym} 0 1230 0 0 {name=l186 sig_type=std_logic lab=LN}
-T {fixed MIM, two opposed plates so each tank node sees one bottom plate, 5.8 x 5.8 um to centre the bands on 2.87 GHz} 60 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 1200 0 0 {name=CF2 model=cap_mim_m3_1 W=5.8 L=5.8 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 500 1170 0 0 {name=l187 sig_type=std_logic lab=LN}
-C {devices/lab_pin.sym} 500 1230 0 0 {name=l188 sig_type=std_logic lab=LP}
+T {tank wiring} 0 1100 0 0 0.3 0.3 {}
 C {devices/capa.sym} 1000 1200 0 0 {name=CWP m=1 value=100f footprint=1206 device="wire estimate"}
 C {devices/lab_pin.sym} 1000 1170 0 0 {name=l189 sig_type=std_logic lab=LP}
 C {devices/lab_pin.sym} 1000 1230 0 0 {name=l190 sig_type=std_logic lab=VSS}
