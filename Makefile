@@ -25,7 +25,7 @@ TEMP ?= $(DEFAULT_TEMP_$(CORNER))
 VDD ?= $(DEFAULT_VDD_$(CORNER))
 SIM_CORNER = $(or $(SIGNOFF_CORNER_$(CORNER)),$(error CORNER must be tt, ss or ff, not $(CORNER)))
 
-.PHONY: all build netlist map-cosim test test-tcl signoff tune trim review-runs core-gds pex core-png model-check clean
+.PHONY: all build netlist map-cosim map-rtl test test-tcl signoff tune trim review-runs core-gds pex core-png model-check clean
 all: build
 
 build: netlist map-cosim core-gds
@@ -49,6 +49,10 @@ $(MAP_COSIM).vvp: rtl/alykvco_map.sv tb/map_cosim.sv
 $(MAP_COSIM).built: $(MAP_COSIM).vvp
 	@case '$(CURDIR)' in *[A-Z]*) echo "d_cosim needs a lowercase project path, not $(CURDIR)"; exit 1;; esac
 	echo '* $(<F) is built' > $@
+
+# self-checking bench and reset test of the map in Icarus, as signoff runs them
+map-rtl:
+	tclsh tcl/map_rtl.tcl $(BUILD)/map_rtl
 
 # The suite's last line is its count, and signoff's verdicts are printed before it. Two benches
 # run at once because each frequency command starts half of the cores as ngspice workers.
