@@ -220,14 +220,40 @@ shorting CHARGE to VSS. The MIM is mirrored so that the strip faces away.
 
 Tank wiring four times the estimate
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-Sign-off's extraction puts about 340 fF on each of LP and LN (90 fF to the varactor gates, which
-may count the metal 4 over the blocking MIM a second time, 80 fF to VDD, 45 fF to TAIL and 39 fF
-between them) against the schematic's 100 fF. A scratch run of the settle deck on that extraction
-put band 0 at 0.8 V at fast at 2.808 GHz, under the 2.92 GHz range limit, against 3.035 GHz on the
-schematic. The extraction also lists every unit transistor on its own (545 devices), which makes a
-frequency run about four times slower. The main configuration therefore still simulates the
-schematic until the fixed MIM and the layout give the frequency back and the extraction merges
-parallel units; this stands in ``signoff/pending``.
+Sign-off's extraction puts about 340 fF on each of LP and LN (90 fF to the varactor gates, 80 fF
+to VDD, 45 fF to TAIL and 39 fF between them) against the schematic's 100 fF. A scratch run of
+the settle deck on that extraction put band 0 at 0.8 V at fast at 2.808 GHz, under the 2.92 GHz
+range limit, against 3.035 GHz on the schematic. The fixed 5.8 um MIM pair across the tank has
+been removed from the bank's schematic and from the drawing, which gives back most of it. On the
+extracted core the trimmed bands 0 and 15 now reach 2.715 to 2.982 GHz at fast and 2.728 to
+3.092 GHz at slow (``make trim``, ``results/trim_*``).
+
+Unmerged extraction four times slower
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Sign-off's extraction lists every finger and unit as its own transistor (545 devices), and a
+frequency run on it cost about four times a schematic run. ``make pex`` now writes the project's
+own extraction, in which Magic merges parallel devices into one instance with ``m`` (116
+devices, all of Magic's capacitance). Sign-off takes it as the core's extracted netlist after
+matching it against the schematic. A frequency run at slow costs 46 to 55 s. Note that the
+merged switches of one bank bit share a single mismatch draw sized for one finger, which
+overstates their spread, while every MIM unit and each varactor keeps its own draw.
+
+Probed nets without names in the extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+A flat extraction names inner nets by their position, so the benches could not probe the
+varactor gate, and the noise bench could not split its breakdown by device name. The drawing
+now labels GP, GN, TAIL and SAD in the top cell (labels only, not ports). The frequency runs
+probe ``xcore.gp`` on the extraction, and the noise bench groups the extracted devices into the
+pair, tail, bank and varactors by the nets that they reach (``tcl/netgroups.tcl``).
+
+Supply fault with no place in the drawing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first supply-current fault typed the core tail's base multiplier as 200 for 20 in the
+schematic. Once the rows simulate the extracted core, a schematic-only slip there changes
+nothing that is simulated, and drawing ten times the mirror units is no slip that a layout
+makes. The fault is now the output buffer's tail multiplier typed as 10 for 1, in a block that
+stays schematic. On a patched copy the supply bench read 9.63 mA at typical (scratch
+``signoff sim ... supply``), over the 9 mA limit.
 
 Benches and measurement
 -----------------------

@@ -59,9 +59,12 @@ its output is kept under ``results/``.
      - serious
      - A doubled tail leg takes the supply to about 7 mA, under 9 mA, so the planted fault would
        pass its row.
-     - The planted fault is the tail mirror's base multiplier typed ten times too large. The base
-       leg stays one instance with mult 20 so that the slip has one place to happen.
-     - Open: the faults are not built yet and stand in ``signoff/pending``.
+     - The planted fault is a mirror multiplier typed ten times too large. Once the core was
+       drawn and its extraction simulated, a slip in the core's schematic alone changed nothing
+       simulated, so the fault is the output buffer's tail multiplier, 10 for 1, in a block that
+       stays schematic (``tests/faults/buffer_tail_multiplier.patch``).
+     - ``signoff run`` plants it in a copy and the supply row (idd) must fail. A scratch supply
+       run at typical on a patched copy read 9.63 mA against the 9 mA limit.
    * - DR6
      - serious
      - At slow, codes 44 to 56 have neither an NMOS nor a PMOS pass gate on in a plain CMOS tree,
@@ -158,8 +161,9 @@ its output is kept under ``results/``.
        fault erases the varactor tub's body tie.
      - ``signoff run signoff/alykvco_core.toml``: DRC clean (KLayout and Magic), LVS match of
        128 devices and 15 ports, capacitance-only extraction, and core start-up on the extraction
-       at every corner (``results/core_signoff.txt``). Open: the trim and enable benches do not
-       run the extracted core yet (``signoff/pending``, core_extracted_benches).
+       at every corner (``results/core_signoff.txt``). The main configuration simulates the
+       extracted core: ``make trim`` at three corners and the enable bench at slow, typical and
+       fast (``results/trim_*``, ``results/enable_*``).
    * - DR14
      - serious
      - The trim from a word far from the default fitted its secant on the varactor's depletion
