@@ -25,7 +25,7 @@ TEMP ?= $(DEFAULT_TEMP_$(CORNER))
 VDD ?= $(DEFAULT_VDD_$(CORNER))
 SIM_CORNER = $(or $(SIGNOFF_CORNER_$(CORNER)),$(error CORNER must be tt, ss or ff, not $(CORNER)))
 
-.PHONY: all build netlist map-cosim test test-tcl signoff tune trim review-runs core-gds pex core-png model-check clean
+.PHONY: all build netlist map-cosim map-flow test test-tcl signoff tune trim review-runs core-gds pex core-png model-check clean
 all: build
 
 build: netlist map-cosim core-gds
@@ -70,6 +70,10 @@ signoff: build
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run -j 2 $$config || exit 1; \
 	done
+
+# The map through the OpenROAD flow, with the flow's results, logs and reports in its run folder
+map-flow:
+	tclsh tcl/map_flow.tcl $(BUILD)/map-flow
 
 # signoff sim prints only when the bench ends, so the bench's own log is followed to show each
 # run as it finishes. The record is that log with sign-off's summary after it.
