@@ -9,16 +9,18 @@ steered together. Every frequency in this project is an average over many settle
 read by the project's own Tcl extractor, and never one pair of zero crossings.
 
 All six leaf cells are transistor schematics, and the core (pair, tail, bank and varactors) is
-drawn in Magic with zero DRC errors and an LVS match. The rows of the main configuration still
-simulate the core's schematic leaves, because the extracted tank carries far more wiring
-capacitance than the schematic's estimate and the frequency plan has to be moved for it first
-(`signoff/pending` says by how much). So every figure of the main table comes from the
-schematic, and only the core's own start-up row is judged on the extracted layout. The
-real-number model, the map's own bench and flow, and two of the four planted faults are not
-built yet, and each stands in `signoff/pending`. The other two, the tail mirror's base leg typed
-as 200 units for 20 and a varactor tub without its body tie, are planted by `signoff run` in CI.
-On patched copies the supply bench read 10.6 mA against the 9 mA limit, and LVS of the core
-found the varactors' body off VTUNE.
+drawn in Magic with zero DRC errors and an LVS match. Every row of the main configuration
+simulates the extracted core, with the DAC and the output buffer still schematic, and the
+core's own start-up row is judged on the extracted layout alone. The band-to-bias map has a
+self-checking Icarus bench, a reset test and a pass through the kit's stock OpenROAD flow. The
+real-number model and its mismatch run are described under "The model" below, with the rows
+that they still miss. The datasheet (`doc/datasheet.md`) gathers every row with its limit and
+its figure at each corner.
+
+Four faults are planted by `signoff run` in CI, each in a copy of the project: the output
+buffer's tail multiplier typed as 10 for 1 (the supply current row must fail), a varactor tub
+without its body tie (LVS of the core), the map without saturation (the map bench) and the
+bank's dummy unit wired into bit 3 (the model's overlap).
 
 ## Block diagram
 
@@ -45,60 +47,59 @@ so the DAC carries no decoder of its own.
 
 ## Results
 
-Every figure is from the schematic netlists, but for the core's start-up on its extracted
-layout, at typical (tt, 1.8 V, 27 C), slow (ss, 1.71 V, -20 C, high R and C) and fast (ff,
-1.89 V, 85 C, low R and C). The same figures came out of the CI run. The trim bench searches the
-word at each corner and then measures, so the range, overlap and trimmed KVCO rows are after
-trim, and the untrimmed KVCO uses the default word. The runs that made each row are named
-under the table, and their logs are in `results/`.
+The rows of the main configuration simulate the extracted core (the project's own Magic
+extraction, with its wiring capacitance) with the DAC and the buffer as schematics, tagged
+"extracted" below. The core's start-up row runs the core alone on sign-off's extraction. Corners
+are typical (tt, 1.8 V, 27 C), slow (ss, 1.71 V, -20 C, high R and C) and fast (ff, 1.89 V,
+85 C, low R and C). The trim bench searches the word at each corner and then measures, so the
+range, overlap and trimmed KVCO rows are after trim, and the untrimmed KVCO uses the default
+word. The runs that made each row are named under the table, and their logs are in `results/`.
 
-| Row (specification) | Limit | tt | slow | fast | Unit |
-|---|---|---|---|---|---|
-| Lowest f of bands 0 and 15, Vtune 0.3 to 0.8 V, after trim | at most 2.82 | 2.718 | 2.694 | 2.713 | GHz |
-| Highest f of bands 0 and 15, Vtune 0.3 to 0.8 V, after trim | at least 2.92 | 3.088 | 3.117 | 3.035 | GHz |
-| Overlap of bands 7 and 8, after trim | at least 20 | 49.2 | 38.9 | 59.7 | % |
-| Overlap of bands 7 and 8, default word, 5 mismatch samples | at least 20 | 42.3 to 42.9 | | | % |
-| Least centre KVCO, bands 0, 5, 10, 15, untrimmed and trimmed | at least 40 | 86.5 | 73.9 | 91.4 | MHz/V |
-| Greatest centre KVCO, same points | at most 120 | 100.3 | 103.5 | 104.0 | MHz/V |
-| KVCO largest over smallest, after trim | at most 1.3 | 1.031 | 1.069 | 1.027 | |
-| KVCO largest over smallest, default word (printed) | none | 1.038 | 1.103 | 1.019 | |
-| EN to 300 mV peak differential at the buffer, band 15 | at most 200 | 4.63 | 5.02 | 4.59 | ns |
-| Settled buffer swing into the latch, band 15 | at least 300 | 750 | 902 | 604 | mV |
-| Supply current, band 8, 0.55 V, default word | at most 9 | 4.88 | | | mA |
-| Frequency at the buffer, band 8, 0.55 V, default word | 2.77 to 2.97 | 2.8912 | | | GHz |
-| Phase noise at 1 MHz, Leeson estimate (stretch) | at most -110 | -115.4 (estimate) | | | dBc/Hz |
-| Core alone with its coil, EN to 300 mV across LP and LN (extracted layout) | at most 200 | 4.78 | 6.49 | 4.15 | ns |
-| Model against transistors, bands 0, 7, 15 | at most 0.5 | not built yet | | | % |
-| Least overlap of all band pairs, model with mismatch | at least 20 | not built yet | | | % |
-| Map bench, reset test, slack and routing | 0, 0, at least 0, 0 | not built yet | | | |
+| Row (specification) | Limit | tt | slow | fast | Unit | Netlist |
+|---|---|---|---|---|---|---|
+| Lowest f of bands 0 and 15, Vtune 0.3 to 0.8 V, after trim | at most 2.82 | 2.730 | 2.728 | 2.715 | GHz | extracted |
+| Highest f of bands 0 and 15, Vtune 0.3 to 0.8 V, after trim | at least 2.92 | 3.046 | 3.092 | 2.982 | GHz | extracted |
+| Overlap of bands 7 and 8, after trim | at least 20 | 59.9 | 50.8 | 67.9 | % | extracted |
+| Overlap of bands 7 and 8, default word, 5 mismatch samples | at least 20 | 45.1 to 46.5 | | | % | extracted |
+| Least centre KVCO, bands 0, 5, 10, 15, untrimmed and trimmed | at least 40 | 73.0 | 62.3 | 78.6 | MHz/V | extracted |
+| Greatest centre KVCO, same points | at most 120 | 104.7 | 101.2 | 103.1 | MHz/V | extracted |
+| KVCO largest over smallest, after trim | at most 1.3 | 1.053 | 1.034 | 1.024 | | extracted |
+| KVCO largest over smallest, default word (printed) | none | 1.119 | 1.116 | 1.124 | | extracted |
+| EN to 300 mV peak differential at the buffer, band 15 | at most 200 | 4.69 | 5.55 | 3.88 | ns | extracted |
+| Settled buffer swing into the latch, band 15 | at least 300 | 756 | 913 | 605 | mV | extracted |
+| Supply current, band 8, 0.55 V, default word | at most 9 | 4.87 | | | mA | extracted |
+| Frequency at the buffer, band 8, 0.55 V, default word | 2.77 to 2.97 | 2.8782 | | | GHz | extracted |
+| Phase noise at 1 MHz, Leeson estimate (stretch) | at most -110 | -115.9 (estimate) | | | dBc/Hz | extracted |
+| Core alone with its coil, EN to 300 mV across LP and LN | at most 200 | 4.18 | 5.98 | 3.59 | ns | extracted (sign-off's) |
+| Model against transistors, bands 0, 7, 15 | at most 0.5 | MODEL_TT | MODEL_SLOW | MODEL_FAST | % | model |
+| Least overlap of all band pairs, model with mismatch, 3 samples | at least 20 | MC_TT | MC_SLOW | MC_FAST | % | model |
+| Map bench failures, unknown bits after reset | 0, 0 | 0, 0 | | | | RTL in Icarus |
+| Map worst slack at its slow and fast corners, routing and DRC violations | at least 0, 0 | 0.379 ns, 0 | | | | routed layout |
 
 The trim rows come from `make trim` at each corner (`results/trim_*.txt`), the mismatch
 overlap from `signoff sim signoff/alykvco.toml step78 --corner tt --samples 5`
 (`results/step78_tt.txt`), start-up and swing from `signoff sim ... enable` at each corner
-(the slow run is the 50 uV case of `make review-runs`), and supply current, frequency and
-phase noise from `signoff sim ... supply` and `... noise` at typical. The core's start-up comes
-from `signoff run signoff/alykvco_core.toml` on the extracted layout (`results/core_signoff.txt`). The phase-noise figure is a
-Leeson estimate, since ngspice has no periodic noise analysis. It takes the coil's Q of 8, the
-simulated swing, the noise factor of 11.2 that .noise gives at the DC balance point (the NMOS
-pair 8.4 and the PMOS pair 1.6 times the coil's own noise, everything else under 0.1), and 4.4
-more for the tail's noise at 2f0, which only the oscillation converts and which the bench
-estimates as (4/9) gamma gm R. The small-signal factor counts the pair at full gain all the
-time, so the estimate errs high. The FM that the 3 kOhm poly bias resistors put on the varactor
-gates comes to -129.9 dBc/Hz, 14 dB under it. The same rows run in CI
-through `make test`.
+(`results/enable_*.txt`), and supply current, frequency and phase noise from `signoff sim ...
+supply` and `... noise` at typical. The core's start-up comes from `signoff run
+signoff/alykvco_core.toml` (`results/core_signoff.txt`). The map's figures come from
+`signoff sim ... map_rtl` and `... map_flow`, and the model's from MODEL_RUNS. The same rows
+run in CI through `make test`, which ended with the same figures (see "Run time").
 
-The trim search chose offset 34 and slope 4 at typical, 35 and 6 at slow, and 35 and 3 at fast.
-One DAC code moves band 0's centre KVCO by about 7 % near the 100 MHz/V target, so no word
-brought both end bands within 2 %, and the search kept the nearest one (2.8, 3.2 and 4.0 %
-from the target at the worst end band).
+The phase-noise figure is a Leeson estimate, since ngspice has no periodic noise analysis. It
+takes the coil's Q of 8, the simulated swing, the noise factor of 10.1 that .noise gives at the
+DC balance point (the NMOS pair 7.4 and the PMOS pair 1.6 times the coil's own noise,
+everything else under 0.1), and 4.4 more for the tail's noise at 2f0, which only the
+oscillation converts and which the bench estimates as (4/9) gamma gm R. The small-signal factor
+counts the pair at full gain all the time, so the estimate errs high. The FM that the 3 kOhm
+poly bias resistors put on the varactor gates comes to -131.0 dBc/Hz, 15 dB under it
+(`results/noise_tt.txt`).
 
-With the default word, `make tune` puts band 0 at Vtune 0.8 V at 3.088, 3.115 and 3.035 GHz at
-typical, slow and fast, and band 15 at 0.3 V at 2.724, 2.709 and 2.718 GHz. The corner spread
-of frequency is therefore -1.7 to +0.9 % at band 0 and within 0.6 % at band 15, and bands 0
-and 15 cover 2.82 to 2.92 GHz at slow and at fast with more than 100 MHz to spare at each end.
-Within a band, KVCO is about 100 to 130 MHz/V between 0.3 and 0.55 V and 16 to 55 MHz/V between
-0.55 and 0.8 V, because the varactors reach their depletion floor as VBIAS - VTUNE falls. The
-band step is 16 to 30 MHz, largest between bands 1 and 2 at slow.
+The trim search chose offset 37 and slope 4 at typical, 39 and 4 at slow, and 37 and 3 at fast.
+One DAC code moves band 0's centre KVCO by several per cent near the 100 MHz/V target, so at
+typical and fast no word brought both end bands within 2 %, and the search kept the nearest one
+(4.7 and 3.1 % from the target at the worst end band; 1.2 % at slow).
+
+TUNE_PARAGRAPH
 
 ## The drawn core
 
@@ -110,10 +111,14 @@ sits in an isolated p-well (body on TAIL) in its own deep n-well tub, and the tw
 a second tub (body on VTUNE) with their 32 x 32 um blocking MIMs mirrored about the LP/LN axis.
 The tail mirror is a common-centroid array of 72 units with its reference in the middle. The bank
 is two 4 x 4 arrays of unit MIMs, LP's on the left and LN's mirrored on the right, with bit 3 on a
-checkerboard and bit 0 and the dummy on opposite corners. LP and LN run on metal 5. `make
-core-gds` writes the GDS and the LVS view, `make pex` a capacitance-only extraction, and `make
-core-png` the picture. Sign-off's own extraction of the core holds 3151 fF of wiring, of which
-about 340 fF sits on each of LP and LN against the 100 fF that the schematic estimates.
+checkerboard and bit 0 and the dummy on opposite corners. LP and LN run on metal 5. The varactor
+gates (GP, GN), TAIL and the dummy's switch node (SAD) carry labels so that benches can probe
+them. `make core-gds` writes the GDS and the LVS view, `make pex` the project's own
+capacitance-only extraction, in which Magic merges parallel devices (116 instances against the
+545 of sign-off's own), and `make core-png` the picture. Sign-off matches that extraction
+against the schematic before the main configuration simulates it. The extraction puts about
+340 fF of wiring on each of LP and LN, against the 100 fF that the schematic's estimate had,
+so the bank's fixed MIM pair was removed to give the frequency back.
 
 ## Sign-off
 
@@ -136,11 +141,15 @@ make test            # build from source, signoff run, pending list, tcltest sui
 at another corner, and `make trim CORNER=ff` runs the trim search there. Both go through
 `signoff sim`, print each run as it finishes, print frequency and KVCO tagged schematic or
 extracted, and keep their log under `results/`. `make review-runs` repeats the design-review
-runs. `make core-gds` and `make pex` draw and extract the core, and `make model-check` stops
-with "not built yet".
+runs. `make core-gds` and `make pex` draw and extract the core. `make model-check CORNER=ss`
+runs the model bench at a corner and prints the model and the transistors side by side, and
+`make model-records` writes the long model sweeps. `make map-rtl` and `make map-flow` run the
+map's bench and its OpenROAD flow, and `make datasheet` regenerates `doc/datasheet.md` and its
+plots from the last `make test` and the records.
 
 The machine needs ngspice 45 with XSPICE d_cosim, Icarus Verilog, xschem, Magic, Netgen,
-KLayout, tclsh 8.6 and the SKY130 kit under `PDK_ROOT`. `.ci/run` installs tclsh and make where they are missing and stops
+KLayout, OpenROAD and Yosys with OpenROAD-flow-scripts under `FLOW_HOME`, tclsh 8.6 and the
+SKY130 kit under `PDK_ROOT`. `make datasheet` also needs gnuplot (Debian's gnuplot-nox). `.ci/run` installs tclsh and make where they are missing and stops
 on any other missing tool. The project's path must be free of capital letters, because
 ngspice lowercases the path to the map's compiled RTL.
 
@@ -181,12 +190,14 @@ the code range from it.
 | spice/ | alykvco_core and alykvco |
 | layout/ | the Magic script that draws alykvco_core, and the script for its picture |
 | rtl/ | alykvco_map.sv |
-| tb/ | bench parts (coil, loop filter, latch load, map in d_cosim) and the decks |
-| tcl/ | raw-file reader, frequency extractor, run scheduler, trim, sweep and noise commands |
+| model/ | the real-number SystemVerilog VCO and its point driver |
+| flow/ | the map's configuration and constraints for the OpenROAD flow |
+| tb/ | bench parts (coil, loop filter, latch load, map in d_cosim), the decks and the map's Icarus bench |
+| tcl/ | raw-file reader, frequency extractor, run scheduler, the trim, sweep, noise, model, map and datasheet commands |
 | tests/ | the tcltest suite (`tclsh tests/all.tcl`), with its inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the two configurations, the copies of the locked limits, and the pending list |
 | review/ | the crossed corners, a configuration for `signoff sim` only |
-| doc/ | design notes, the design-review table and the layout picture |
+| doc/ | the datasheet with its plots, design notes, the design-review table and the layout picture |
 | results/ | recorded runs |
 
 ## Run time
