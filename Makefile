@@ -25,7 +25,7 @@ TEMP ?= $(DEFAULT_TEMP_$(CORNER))
 VDD ?= $(DEFAULT_VDD_$(CORNER))
 SIM_CORNER = $(or $(SIGNOFF_CORNER_$(CORNER)),$(error CORNER must be tt, ss or ff, not $(CORNER)))
 
-.PHONY: all build netlist map-cosim map-rtl test test-tcl signoff tune trim review-runs core-gds pex core-png model-check clean
+.PHONY: all build netlist map-cosim map-rtl test test-tcl signoff tune trim review-runs core-gds pex core-png datasheet model-check clean
 all: build
 
 build: netlist map-cosim core-gds pex
@@ -145,6 +145,18 @@ PYTHON_EXE ?= python3
 # Picture of the drawn core for the documents
 core-png: $(BUILD)/gds/alykvco_core.gds
 	$(PYTHON_EXE) layout/plot_core.py $< doc/core_layout.png
+
+# Datasheet and plots, from the figure tables that `make test` leaves and the recorded runs.
+# The start-up plot needs the enable bench's waveform, which is simulated here when missing.
+VALUES ?= $(BUILD)/signoff/alykvco/spec/values.csv
+CORE_VALUES ?= $(BUILD)/signoff/alykvco_core/spec/values.csv
+ENABLE_RUN := $(BUILD)/signoff/rec-enable-slow
+
+datasheet:
+	@if [ ! -f $(ENABLE_RUN)/spec/enable/slow/startup.txt ]; then \
+	  $(MAKE) build && signoff sim $(CONFIG) enable --corner slow --out $(ENABLE_RUN) || exit 1; \
+	fi
+	tclsh tcl/datasheet.tcl -values $(VALUES) -core-values $(CORE_VALUES) -enable $(ENABLE_RUN)/spec/enable/slow
 
 model-check:
 	@echo "$@: not built yet (the model is pending, see signoff/pending)"; exit 1

@@ -85,6 +85,7 @@ save v(outp) v(outn) v(en) v(xdut.vbias) v(lp) v(ln) v(r0) v(c0)
 tran 1p $&t_stop 0 8p
 let out = v(outp) - v(outn)
 let tank = v(lp) - v(ln)
+wrdata startup.txt out tank
 let settle_from = t_stop - 30e-9
 meas tran en_at when v(en)=0.9 rise=1
 meas tran hit_at when out=0.3 rise=1

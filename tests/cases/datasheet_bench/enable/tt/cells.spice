@@ -1,0 +1,4 @@
+* The cells of bench enable
+* alykvco_dac
+.subckt alykvco_dac VDD VSS
+.ends
