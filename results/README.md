@@ -1,26 +1,32 @@
 # Recorded runs
 
-Every figure here is from the schematic netlists, except core_signoff.txt, which is from the
-extracted layout, on 2026-12-20, with the circuit of the commit that added the file.
+The frequency, start-up, supply and noise records simulate the extracted core (the project's own
+Magic extraction of the drawn core) with the DAC and the buffer as schematics, and each bench
+that builds its own decks says "extracted" in its first lines. Sign-off's summary under each
+record still says "met on the schematic", because the DAC and the buffer are schematics. The
+review records marked schematic below run the core's schematic leaves (`--schematic`), since
+they probe or load a leaf. core_signoff.txt is sign-off's own extraction of the core alone. All
+were made on 2026-12-20, with the circuit of the commit that added or last changed the file.
 
 | File | Run |
 |---|---|
 | tune_tt_27C_1.8V.txt, tune_ss_-20C_1.71V.txt, tune_ff_85C_1.89V.txt | `make tune` at typical, `make tune CORNER=ss TEMP=-20 VDD=1.71`, `make tune CORNER=ff TEMP=85 VDD=1.89`: every band at Vtune 0.3, 0.55 and 0.8 V with the default word |
 | trim_tt_27C_1.8V.txt, trim_ss_-20C_1.71V.txt, trim_ff_85C_1.89V.txt | `make trim` at the same three corners: the trim search and the trim bench's rows |
 | step78_tt.txt | `signoff sim signoff/alykvco.toml step78 --corner tt --samples 5`, the bench's log for each mismatch sample and sign-off's summary |
-| enable_tt.txt, enable_fast.txt | `signoff sim signoff/alykvco.toml enable --corner tt` (and `--corner fast`) |
+| enable_tt.txt, enable_slow.txt, enable_fast.txt | `signoff sim signoff/alykvco.toml enable --corner tt` (and slow, fast) |
 | supply_tt.txt | `signoff sim signoff/alykvco.toml supply --corner tt` |
-| noise_tt.txt | `signoff sim signoff/alykvco.toml noise --corner tt` |
+| noise_tt.txt | `signoff sim signoff/alykvco.toml noise --corner tt`, the bench's log with its breakdown and sign-off's summary |
+| map_rtl.txt | `signoff sim signoff/alykvco.toml map_rtl`, the map's Icarus bench and reset test |
+| map_flow.txt | `signoff sim signoff/alykvco.toml map_flow`, the map through the OpenROAD flow, its slacks and violations |
 | review_settle_slow.txt | `make review-runs`: gate bias against VBIAS at the window start, both half windows, and each point at the 4 ps step and at 2 ps |
-| review_core_op_slow.txt | `make review-runs`: V(TAIL) against Vdsat and the tail current for ATRIM 0 to 3 at slow |
-| review_dac_settle_slow.txt | `make review-runs`: every DAC code stepped from code 0 into the varactor cell at slow |
+| review_core_op_slow.txt | `make review-runs`, schematic: V(TAIL) against Vdsat and the tail current for ATRIM 0 to 3 at slow |
+| review_dac_settle_slow.txt | `make review-runs`, schematic: every DAC code stepped from code 0 into the varactor cell at slow |
 | review_enable_seed_slow.txt | `make review-runs`: the enable bench at slow with no seed, 50 uV and 500 uV |
-| review_bank_rp_tt.txt, review_bank_rp_slow.txt, review_bank_rp_fast.txt | `make review-runs`: the bank's differential parallel resistance and capacitance at 2.87 GHz, bands 0, 8 and 15, at each corner |
-| review_bank_swing_fast.txt | `make review-runs`: the off switch nodes in a running core at fast, band 0 |
+| review_bank_rp_tt.txt, review_bank_rp_slow.txt, review_bank_rp_fast.txt | `make review-runs`, schematic: the bank's differential parallel resistance and capacitance at 2.87 GHz, bands 0, 8 and 15, at each corner |
+| review_bank_swing_fast.txt | `make review-runs`, schematic: the off switch nodes in a running core at fast, band 0 |
 | review_turnover_slow.txt, review_turnover_fast.txt | `make review-runs`: centre KVCO of bands 0 and 15 at codes 16 to 32, where the varactors' slope turns over |
-
-| core_signoff.txt | `signoff run signoff/alykvco_core.toml` on the drawn core, before its planted layout fault was added, with the start-up figures of the extracted core at each corner |
-| crossings.md, crossings_*.txt | each block's shortest bench at six crossed corners, `signoff sim review/crossings.toml BENCH --corner NAME`, with the table of what passed |
+| core_signoff.txt | `signoff run signoff/alykvco_core.toml` on the drawn core, with the start-up figures of the extracted core at each corner |
+| crossings.md, crossings_*.txt | each block's shortest bench at six crossed corners, `signoff sim review/crossings.toml BENCH --corner NAME`, with the table of what passed (schematic leaves, before the core was extracted) |
 
 The sweep records are the bench's own log, with each run's frequency, swing and CPU seconds as it
 finished, followed by sign-off's summary.
