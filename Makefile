@@ -99,19 +99,20 @@ trim: build
 	$(call sweep,trim)
 
 # design-review runs, each recorded under results/. Those that probe or load a leaf of the core
-# run on the schematic.
+# run on the leaf schematics, through a configuration of their own.
+REVIEW := review/leaves.toml
 review-runs: build
 	@mkdir -p results
 	set -o pipefail; signoff sim $(CONFIG) settle --corner slow --out $(BUILD)/signoff/review-settle | tee results/review_settle_slow.txt
 	cat $(BUILD)/signoff/review-settle/spec/settle/*/command.log >> results/review_settle_slow.txt
-	set -o pipefail; signoff sim $(CONFIG) core_op --corner slow --schematic --out $(BUILD)/signoff/review-core-op | tee results/review_core_op_slow.txt
-	set -o pipefail; signoff sim $(CONFIG) dac_settle --corner slow --schematic --out $(BUILD)/signoff/review-dac | tee results/review_dac_settle_slow.txt
+	set -o pipefail; signoff sim $(REVIEW) core_op --corner slow --out $(BUILD)/signoff/review-core-op | tee results/review_core_op_slow.txt
+	set -o pipefail; signoff sim $(REVIEW) dac_settle --corner slow --out $(BUILD)/signoff/review-dac | tee results/review_dac_settle_slow.txt
 	set -o pipefail; signoff sim $(CONFIG) enable --corner slow --at seed_uv=0,50,500 --out $(BUILD)/signoff/review-enable | tee results/review_enable_seed_slow.txt
 	for corner in tt slow fast; do \
-	  signoff sim $(CONFIG) bank_rp --corner $$corner --schematic --out $(BUILD)/signoff/review-bank-rp-$$corner \
+	  signoff sim $(REVIEW) bank_rp --corner $$corner --out $(BUILD)/signoff/review-bank-rp-$$corner \
 	    | tee results/review_bank_rp_$$corner.txt || exit 1; \
 	done
-	set -o pipefail; signoff sim $(CONFIG) bank_swing --corner fast --schematic --out $(BUILD)/signoff/review-bank-swing | tee results/review_bank_swing_fast.txt
+	set -o pipefail; signoff sim $(REVIEW) bank_swing --corner fast --out $(BUILD)/signoff/review-bank-swing | tee results/review_bank_swing_fast.txt
 	for corner in slow fast; do \
 	  signoff sim $(CONFIG) turnover --corner $$corner --out $(BUILD)/signoff/review-turnover-$$corner > $(BUILD)/signoff/turnover-$$corner.txt || exit 1; \
 	  cat $(BUILD)/signoff/review-turnover-$$corner/spec/turnover/*/command.log $(BUILD)/signoff/turnover-$$corner.txt \
