@@ -255,6 +255,30 @@ makes. The fault is now the output buffer's tail multiplier typed as 10 for 1, i
 stays schematic. On a patched copy the supply bench read 9.63 mA at typical (scratch
 ``signoff sim ... supply``), over the 9 mA limit.
 
+Map
+---
+
+Full-adder cells too slow at the slow corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The flow's default adder mapping built the map's multiply-add from the kit's full-adder cells,
+which take about 1 ns each at ss, 100 C and 1.60 V. After repair the path was still 2.2 ns short
+of the 10 ns clock at the end of the flow. With ``ADDER_MAP_FILE`` left empty, abc builds the
+adders from plain gates and the worst slack is +0.379 ns (setup, slow), at the cost of 1860 to
+2850 um2 of synthesised area (``results/map_flow.txt``).
+
+Die too small for the gate adders
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the gate adders and the flow's port buffers and repairs, a 70 um die reached 106 %
+utilisation at global placement (GPL-0301). The die is now 90 um square, and the map fills 64 %
+of its core after repair.
+
+Flow over its CPU aim
+~~~~~~~~~~~~~~~~~~~~~
+The flow takes about 430 CPU-s, against an aim of 300. Pin access costs about 0.1 CPU-s a pin and
+runs twice, in global and in detailed routing, which is over half of it. Skipping the second pin
+access saved about 95 CPU-s in a trial of the detailed router alone, but the flow's own router
+cannot fully reuse the first one's data, so the stock setting stays.
+
 Benches and measurement
 -----------------------
 

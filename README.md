@@ -172,7 +172,7 @@ ngspice lowercases the path to the map's compiled RTL.
 The map has clk, rst_n, band[3:0], offset[5:0] and slope[5:0] in, and band_q[3:0], code[5:0],
 row[7:0] and column[7:0] out, with code = clamp(offset + round(slope x band / 8), 0, 63) and
 code = 8 x row + column. The default word, offset 33 and slope 3, is kept in
-`tb/trim_default.spice`. It gives a centre KVCO of 86 to 90 MHz/V at typical.
+`tb/trim_default.spice`. On the extracted core it gives a centre KVCO of 73 to 82 MHz/V at typical, 62 to 70 at slow and 79 to 88 at fast.
 
 A legal trim word keeps every band's code at 28 or more: offset at least 28, and for a negative
 slope, offset + round(15 x slope / 8) at least 28. Below that the varactors work on their
