@@ -2,6 +2,7 @@
 # alykvco_map through the OpenROAD flow on sky130hd, timed afterwards at slow and fast
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tcl flowreports.tcl]
 set config [file join $root flow map config.mk]
 set design alykvco_map
 set cores 2
@@ -111,12 +112,8 @@ set logs [file join $run logs sky130hd $design base]
 
 # The final SDC must still carry the 5% derate that the timing below relies on.
 set sdc [file join $results 6_final.sdc]
-set constraints [slurp $sdc]
-foreach {side factor} {early 0.95 late 1.05} {
-    if {![regexp -line "^set_timing_derate -$side (\[0-9.\]+)\\s*$" $constraints -> value]
-        || $value != $factor} {
-        fail "$sdc has no -$side derate of $factor"
-    }
+if {[catch {flowreports::check_derate [slurp $sdc]} message]} {
+    fail "$sdc: $message"
 }
 
 # timing, one corner a session
@@ -150,57 +147,24 @@ foreach {corner liberty} $corners {
     set env(MAP_LIBERTY) [file join $library $liberty]
     set log [file join $run timing_$corner.log]
     run $log openroad -exit -no_init -threads 1 $script
-    set text [slurp $log]
-
-    # Outputs that drive nothing have no parasitics. Any other driver without them fails.
-    if {![regexp {Found (\d+) unannotated drivers\.\n((?:\s+\S+\n)*)Found (\d+) partially} \
-              $text -> missing drivers partial]} {
-        fail "no parasitic annotation report at $corner, see $log"
+    if {[catch {flowreports::corner_slack [slurp $log]} slack]} {
+        fail "$slack at $corner, see $log"
     }
-    set dangling [regexp -all -inline -line {(?:^map_dangling )(\S+)$} $text]
-    set dangling [lmap {line pin} $dangling {set pin}]
-    foreach driver $drivers {
-        if {$driver ni $dangling} {
-            fail "$driver has no parasitics at $corner, see $log"
-        }
-    }
-    if {[llength $drivers] != $missing || $partial != 0} {
-        fail "$missing unannotated and $partial partly annotated drivers at $corner, see $log"
-    }
-    if {![regexp -line {^map_timing setup (\S+) hold (\S+)$} $text -> setup hold]
-        || ![string is double -strict $setup] || ![string is double -strict $hold]
-        || abs($setup) > 1e6 || abs($hold) > 1e6} {
-        fail "no setup and hold slack at $corner, see $log"
-    }
+    lassign $slack setup hold
     puts [format "%s: setup slack %.3f ns, hold slack %.3f ns" $corner $setup $hold]
     lappend slacks $setup $hold
 }
 
 # violations
-set routed [slurp [file join $logs 5_2_route.json]]
-foreach {name key} {
-    routing detailedroute__route__drc_errors
-    antenna detailedroute__antenna__violating__nets
-} {
-    if {![regexp "\"$key\"\\s*:\\s*(\\d+)\\s*\[,\}\]" $routed -> count($name)]} {
-        fail "5_2_route.json has no $key"
-    }
+if {[catch {flowreports::violations [slurp [file join $logs 5_2_route.json]] \
+                [slurp [file join $reports 5_route_drc.rpt]] [slurp [file join $reports 6_drc.lyrdb]] \
+                [slurp [file join $reports 6_drc_count.rpt]]} count]} {
+    fail $count
 }
-set markers [regexp -all -line {^\s*violation type:} [slurp [file join $reports 5_route_drc.rpt]]]
-if {$markers != $count(routing)} {
-    fail "5_route_drc.rpt lists $markers violations against $count(routing) in 5_2_route.json"
-}
-set database [file join $reports 6_drc.lyrdb]
-if {![string match *</report-database>* [string trim [slurp $database]]]} {
-    fail "$database is incomplete"
-}
-set count(drc) [string trim [slurp [file join $reports 6_drc_count.rpt]]]
-if {![string is digit -strict $count(drc)]} {
-    fail "6_drc_count.rpt holds \"$count(drc)\", not a count"
-}
-puts "violations: $count(routing) in detailed routing, $count(antenna) antenna nets, $count(drc) from KLayout DRC"
+puts "violations: [dict get $count routing] in detailed routing, [dict get $count antenna] antenna nets,\
+    [dict get $count drc] from KLayout DRC"
 puts [format "cpu: %.0f s for the flow, DRC and timing" [expr {[child_cpu_seconds] - $start}]]
 
 # figures
 puts [format "slack_ns = %.4f" [tcl::mathfunc::min {*}$slacks]]
-puts "violations = [expr {$count(routing) + $count(antenna) + $count(drc)}]"
+puts "violations = [tcl::mathop::+ {*}[dict values $count]]"
