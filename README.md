@@ -99,7 +99,18 @@ One DAC code moves band 0's centre KVCO by several per cent near the 100 MHz/V t
 typical and fast no word brought both end bands within 2 %, and the search kept the nearest one
 (4.7 and 3.1 % from the target at the worst end band; 1.2 % at slow).
 
-TUNE_PARAGRAPH
+With the default word, `make tune` puts band 0 at Vtune 0.8 V at 3.043, 3.088 and 2.981 GHz
+at typical, slow and fast, and band 15 at 0.3 V at 2.743, 2.744 and 2.723 GHz, all on the
+extracted core. Within a band, KVCO is 85 to 115 MHz/V between 0.3 and 0.55 V but falls to
+-3.4 to 51 MHz/V between 0.55 and 0.8 V, because the varactors reach their depletion floor as
+VBIAS - VTUNE falls. At slow the default word leaves bands 0 and 1 slightly negative there
+(-1.3 and -3.4 MHz/V), which the trimmed word (offset 39) removes. The band step is 10 to 32 MHz
+and uneven from band to band, largest where bit 1 or bit 2 turns on (bands 1 to 2 and 3 to 4).
+With the default word the adjacent bands overlap by 10 to 69 % at typical and 32 to 78 % at
+fast, but at slow, where the untrimmed spans are smallest, bands 0/1, 1/2 and 3/4 leave gaps of
+up to 26 % of a span (`results/tune_*.txt`). The specification's overlap rows are judged after
+trim (bands 7 and 8 on transistors) and on the model; the uneven steps are taken up under
+"The model".
 
 ## The drawn core
 
