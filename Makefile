@@ -25,7 +25,7 @@ TEMP ?= $(DEFAULT_TEMP_$(CORNER))
 VDD ?= $(DEFAULT_VDD_$(CORNER))
 SIM_CORNER = $(or $(SIGNOFF_CORNER_$(CORNER)),$(error CORNER must be tt, ss or ff, not $(CORNER)))
 
-.PHONY: all build netlist map-cosim test test-tcl signoff tune trim review-runs core-gds pex core-png model-check clean
+.PHONY: all build netlist map-cosim test test-tcl signoff tune trim review-runs core-gds pex core-png model-check model-records clean
 all: build
 
 build: netlist map-cosim core-gds
@@ -141,8 +141,16 @@ PYTHON_EXE ?= python3
 core-png: $(BUILD)/gds/alykvco_core.gds
 	$(PYTHON_EXE) layout/plot_core.py $< doc/core_layout.png
 
-model-check:
-	@echo "$@: not built yet (the model is pending, see signoff/pending)"; exit 1
+# The model bench at one corner, with its nine points side by side, and the long records
+# (every band against Vtune, each pair's overlap) from the parameter file that run wrote
+model-check: build
+	$(call sweep,model)
+
+model-records:
+	@mkdir -p results
+	set -o pipefail; parameters=$$(ls $(BUILD)/signoff/model-$(CORNER)/spec/model/*/model_parameters.txt 2> /dev/null | head -1); \
+	tclsh tcl/model_records.tcl "$$parameters" $(abspath $(BUILD))/model-records-$(CORNER) \
+	  | tee results/model_records_$(CORNER)_$(TEMP)C_$(VDD)V.txt
 
 clean:
 	rm -rf $(BUILD)
