@@ -25,10 +25,10 @@ TEMP ?= $(DEFAULT_TEMP_$(CORNER))
 VDD ?= $(DEFAULT_VDD_$(CORNER))
 SIM_CORNER = $(or $(SIGNOFF_CORNER_$(CORNER)),$(error CORNER must be tt, ss or ff, not $(CORNER)))
 
-.PHONY: all build netlist map-cosim test test-tcl signoff tune trim review-runs core-gds pex core-png model-check model-records clean
+.PHONY: all build netlist map-cosim map-rtl test test-tcl signoff tune trim review-runs core-gds pex core-png model-check model-records clean
 all: build
 
-build: netlist map-cosim core-gds
+build: netlist map-cosim core-gds pex
 
 netlist: $(NETLISTS)
 
@@ -49,6 +49,10 @@ $(MAP_COSIM).vvp: rtl/alykvco_map.sv tb/map_cosim.sv
 $(MAP_COSIM).built: $(MAP_COSIM).vvp
 	@case '$(CURDIR)' in *[A-Z]*) echo "d_cosim needs a lowercase project path, not $(CURDIR)"; exit 1;; esac
 	echo '* $(<F) is built' > $@
+
+# self-checking bench and reset test of the map in Icarus, as signoff runs them
+map-rtl:
+	tclsh tcl/map_rtl.tcl $(BUILD)/map_rtl
 
 # The suite's last line is its count, and signoff's verdicts are printed before it. Two benches
 # run at once because each frequency command starts half of the cores as ngspice workers.
@@ -90,19 +94,20 @@ tune: build
 trim: build
 	$(call sweep,trim)
 
-# design-review runs, each recorded under results/
+# design-review runs, each recorded under results/. Those that probe or load a leaf of the core
+# run on the schematic.
 review-runs: build
 	@mkdir -p results
 	set -o pipefail; signoff sim $(CONFIG) settle --corner slow --out $(BUILD)/signoff/review-settle | tee results/review_settle_slow.txt
 	cat $(BUILD)/signoff/review-settle/spec/settle/*/command.log >> results/review_settle_slow.txt
 	set -o pipefail; signoff sim $(CONFIG) core_op --corner slow --schematic --out $(BUILD)/signoff/review-core-op | tee results/review_core_op_slow.txt
-	set -o pipefail; signoff sim $(CONFIG) dac_settle --corner slow --out $(BUILD)/signoff/review-dac | tee results/review_dac_settle_slow.txt
+	set -o pipefail; signoff sim $(CONFIG) dac_settle --corner slow --schematic --out $(BUILD)/signoff/review-dac | tee results/review_dac_settle_slow.txt
 	set -o pipefail; signoff sim $(CONFIG) enable --corner slow --at seed_uv=0,50,500 --out $(BUILD)/signoff/review-enable | tee results/review_enable_seed_slow.txt
 	for corner in tt slow fast; do \
-	  signoff sim $(CONFIG) bank_rp --corner $$corner --out $(BUILD)/signoff/review-bank-rp-$$corner \
+	  signoff sim $(CONFIG) bank_rp --corner $$corner --schematic --out $(BUILD)/signoff/review-bank-rp-$$corner \
 	    | tee results/review_bank_rp_$$corner.txt || exit 1; \
 	done
-	set -o pipefail; signoff sim $(CONFIG) bank_swing --corner fast --out $(BUILD)/signoff/review-bank-swing | tee results/review_bank_swing_fast.txt
+	set -o pipefail; signoff sim $(CONFIG) bank_swing --corner fast --schematic --out $(BUILD)/signoff/review-bank-swing | tee results/review_bank_swing_fast.txt
 	for corner in slow fast; do \
 	  signoff sim $(CONFIG) turnover --corner $$corner --out $(BUILD)/signoff/review-turnover-$$corner > $(BUILD)/signoff/turnover-$$corner.txt || exit 1; \
 	  cat $(BUILD)/signoff/review-turnover-$$corner/spec/turnover/*/command.log $(BUILD)/signoff/turnover-$$corner.txt \
@@ -123,7 +128,7 @@ pex: $(BUILD)/pex/alykvco_core.spice
 
 $(BUILD)/pex/alykvco_core.spice: $(BUILD)/gds/alykvco_core.gds
 	@mkdir -p $(@D)
-	cd $(BUILD)/mag && $(MAGIC) <<< 'load alykvco_core; extract no resistance; extract all; ext2spice format ngspice; ext2spice subcircuit top on; ext2spice cthresh 0; ext2spice -o $(abspath $@); quit -noprompt' > ../pex.log 2>&1
+	cd $(BUILD)/mag && $(MAGIC) <<< 'load alykvco_core; extract no resistance; extract all; ext2spice format ngspice; ext2spice subcircuit top on; ext2spice cthresh 0; ext2spice merge aggressive; ext2spice -o $(abspath $@); quit -noprompt' > ../pex.log 2>&1
 	@grep -q '^.subckt alykvco_core' $@ || { echo "extraction of alykvco_core failed, see $(BUILD)/pex.log"; exit 1; }
 
 # Schematic view for LVS: the core and its leaves, without the wire-load estimates (the
