@@ -16,7 +16,10 @@ set dir [dict get $settings dir]
 puts "model_mc at [dict get $settings corner] ([dict get $settings vdd] V, [dict get $settings temp] C),\
     word $offset/$slope, seed $seed, [freqrun::tag $settings]"
 
-set parameters [modelblocks::measure $settings $codes $freqrun::workers]
+# The overlap reads the ends of Vtune only, so the references stand there and the varactor
+# table is taken at their mean amplitude alone, which halves the block runs.
+set vtunes [list $modelblocks::vtune_low $modelblocks::vtune_high]
+set parameters [modelblocks::measure $settings $codes $freqrun::workers $vtunes 1]
 set parameterFile [modelblocks::write_parameters [file join $dir model_parameters.txt] $parameters]
 modelblocks::report $parameters
 

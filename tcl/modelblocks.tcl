@@ -8,10 +8,10 @@ namespace eval modelblocks {
     # AC and drive frequency, Hz, near the centre of the range
     variable frequency 2.87e9
 
-    # Driven runs: length, and the whole periods averaged at their end. The varactor gates
-    # recover from the drive's start with tau_g (about 5 ns), so the window starts after 4 tau_g.
-    variable drive_ns 28
-    variable window_periods 24
+    # Driven runs: length, and the whole periods averaged at their end. The drive starts as a
+    # sine from zero, so the varactor gates start near their mean and the first periods suffice.
+    variable drive_ns 14
+    variable window_periods 16
 
     # varactor table: Vgs step, and how far it reaches past the codes and Vtune in use
     variable vgs_step 0.1
@@ -19,10 +19,16 @@ namespace eval modelblocks {
     variable vtune_low 0.3
     variable vtune_high 0.8
 
-    # The core alone oscillates at two bands, away from the checked ones. Its amplitude drives
-    # the table, and its capacitance less the held core's gives the running pair's share.
+    # The core alone oscillates at two bands, away from the checked ones, at each of these
+    # Vtune. It gives the tank amplitude, and its capacitance less the held core's at that
+    # amplitude gives the running pair's share. The share also takes in what the held core's
+    # purely differential drive misses, which moves with Vtune by several fF.
     variable reference_bands {3 12}
+    variable reference_vtunes {0.3 0.55 0.8}
     variable reference_vtune 0.55
+
+    # the varactor table's amplitudes reach at least this far apart, V
+    variable amplitude_spread 0.04
 
     # common mode of the driven runs with EN low, as a share of vdd
     variable common_share 0.5
@@ -211,18 +217,18 @@ proc modelblocks::drive_deck {settings run} {
     join $lines \n
 }
 
-# Drive sources in series from LP to LN about the common mode. They start at the peak of a
-# cosine, so the drive has no corner at the operating point.
+# Drive sources in series from LP to LN about the common mode. They start as a sine from zero,
+# which leaves the varactor gates at their mean, where a cosine would step them by half the swing.
 proc modelblocks::DriveSources {amplitude} {
     variable frequency
     set half [expr {$amplitude / 2.0}]
     list "vcommon common 0 {[common_level]}" \
-        "vdrivep lp common sin(0 $half $frequency 0 0 90)" \
-        "vdriven common ln sin(0 $half $frequency 0 0 90)"
+        "vdrivep lp common sin(0 $half $frequency 0 0 0)" \
+        "vdriven common ln sin(0 $half $frequency 0 0 0)"
 }
 
 # Fundamental of the differential current over the last whole periods. The drive is
-# A cos(wt), so C comes from the sine part and G from the cosine part.
+# A sin(wt), so C comes from the cosine part and G from the sine part.
 proc modelblocks::DriveControl {current amplitude prefix} {
     variable frequency
     variable drive_ns
@@ -240,8 +246,8 @@ proc modelblocks::DriveControl {current amplitude prefix} {
         "let cosine_part = current * cos(omega * time)" \
         "meas tran sine_integral integ sine_part from=[format %.6e $from] to=[format %.6e $to]" \
         "meas tran cosine_integral integ cosine_part from=[format %.6e $from] to=[format %.6e $to]" \
-        "let ${prefix}_c = -2 * sine_integral / ($amplitude * omega * [format %.9e $span])" \
-        "let ${prefix}_g = 2 * cosine_integral / ($amplitude * [format %.9e $span])" \
+        "let ${prefix}_c = 2 * cosine_integral / ($amplitude * omega * [format %.9e $span])" \
+        "let ${prefix}_g = 2 * sine_integral / ($amplitude * [format %.9e $span])" \
         "print ${prefix}_c ${prefix}_g" "rusage time" ".endc" ".end"
 }
 
@@ -274,14 +280,13 @@ proc modelblocks::buffer_deck {settings amplitude} {
 }
 
 # The core alone with its coil, oscillating from a seed
-proc modelblocks::oscillation_deck {settings band vbias} {
+proc modelblocks::oscillation_deck {settings band vbias vtune} {
     variable root
-    variable reference_vtune
     set stop [expr {[info exists ::freqrun::stop_ns] ? $::freqrun::stop_ns : 56}]
     set step [freq_step]
-    set lines [list "* alykvco model: core alone oscillating, band $band, VBIAS $vbias V, VTUNE $reference_vtune V"]
+    set lines [list "* alykvco model: core alone oscillating, band $band, VBIAS $vbias V, VTUNE $vtune V"]
     lappend lines {*}[includes $settings] ".include [file join $root tb coil.spice]" ""
-    lappend lines {*}[CoreSources $band 1 $vbias $reference_vtune]
+    lappend lines {*}[CoreSources $band 1 $vbias $vtune]
     lappend lines "xcoil lp ln alykvco_coil"
     lappend lines "iseed lp ln pwl(0 0 10p 5u 20p 0)"
     lappend lines "" ".control" "save v(lp) v(ln)" "tran 1p ${stop}n 0 ${step}p" "rusage time"
@@ -387,66 +392,76 @@ proc modelblocks::vgs_grid {vbiasValues} {
 }
 
 # Every parameter of the model at the corner and sample of the settings. codes lists the
-# DAC codes in use, which set the span of the varactor table.
-proc modelblocks::measure {settings codes workers} {
+# DAC codes in use, which set the span of the varactor table. vtunes are the reference Vtune
+# points, and groups the number of amplitudes of the varactor table (1 or 2).
+proc modelblocks::measure {settings codes workers {vtunes ""} {groups 2}} {
     variable reference_bands
+    variable reference_vtunes
     variable reference_vtune
     variable vgs_step
     set dir [dict get $settings dir]
-    set vtune $reference_vtune
     set coil [coil]
+    if {$vtunes eq ""} {
+        set vtunes $reference_vtunes
+    }
 
     # DAC, bank, and the core alone oscillating at the reference bands. Their VBIAS is the ideal
-    # level of the band's code, moved onto the varactor grid, so they need no DAC table.
+    # level of the band's code, moved onto the varactor grid at the centre Vtune, so they need
+    # no DAC table.
     set decks {}
     foreach band $reference_bands {
         set ideal [expr {[dict get $settings vref] * [dict get $codes $band] / 64.0}]
-        set vgs [format %.4f [expr {round(($ideal - $vtune) / $vgs_step) * $vgs_step}]]
-        dict set references $band vgs $vgs
-        dict set references $band vbias [format %.4f [expr {$vtune + $vgs}]]
-        lappend decks model_oscillation_$band [oscillation_deck $settings $band [dict get $references $band vbias]]
+        set vbias [format %.4f [expr {$reference_vtune + round(($ideal - $reference_vtune) / $vgs_step) * $vgs_step}]]
+        foreach vtune $vtunes {
+            dict set references $band $vtune vbias $vbias
+            lappend decks model_oscillation_${band}_$vtune [oscillation_deck $settings $band $vbias $vtune]
+        }
     }
-    lappend decks model_dac [dac_deck $settings] \
-        model_bank [bank_deck $settings [dict get $references [lindex $reference_bands 0] vbias] $vtune]
+    lappend decks model_dac [dac_deck $settings] model_bank [bank_deck $settings $vbias $reference_vtune]
     set logs [run $dir $decks $workers]
     set dac [dac_table [dict get $logs model_dac]]
     set bank [bank_table [dict get $logs model_bank]]
     set amplitudes {}
     foreach band $reference_bands {
-        set oscillation [OscillationResult [file join $dir model_oscillation_$band]]
-        dict set references $band f_hz [dict get $oscillation f_hz]
-        dict set references $band amplitude_v [dict get $oscillation amplitude_v]
-        dict set references $band fundamental_v [dict get $oscillation fundamental_v]
-        dict set references $band capacitance \
-            [tank_capacitance [dict get $oscillation f_hz] [dict get $coil inductance] [dict get $coil resistance]]
-        lappend amplitudes [dict get $oscillation fundamental_v]
+        foreach vtune $vtunes {
+            set oscillation [OscillationResult [file join $dir model_oscillation_${band}_$vtune]]
+            dict set references $band $vtune f_hz [dict get $oscillation f_hz]
+            dict set references $band $vtune amplitude [dict get $oscillation fundamental_v]
+            dict set references $band $vtune capacitance [tank_capacitance [dict get $oscillation f_hz] \
+                [dict get $coil inductance] [dict get $coil resistance]]
+            lappend amplitudes [dict get $oscillation fundamental_v]
+        }
     }
-    set amplitude [format %.4f [expr {[tcl::mathop::+ {*}$amplitudes] / [llength $amplitudes]}]]
+    set levels [amplitude_levels $amplitudes $groups]
 
     # varactor table with EN low at band 0, and the buffer, both at the tank's fundamental
     set vbiasValues [lmap code [lsort -integer -unique [dict values $codes]] {dict get $dac $code}]
     foreach band $reference_bands {
-        lappend vbiasValues [dict get $references $band vbias]
+        lappend vbiasValues [dict get $references $band [lindex $vtunes 0] vbias]
     }
     set grid [vgs_grid $vbiasValues]
     set decks {}
-    set index 0
-    foreach vgs $grid {
-        set vbias [format %.4f [expr {$vtune + $vgs}]]
-        lappend decks model_varactor_$index [drive_deck $settings [dict create name varactor_$index \
-            band 0 vbias $vbias vtune $vtune amplitude $amplitude]]
-        incr index
+    foreach level $levels {
+        set index 0
+        foreach vgs $grid {
+            set vbias [format %.4f [expr {$reference_vtune + $vgs}]]
+            lappend decks model_varactor_${level}_$index [drive_deck $settings [dict create \
+                name varactor_${level}_$index band 0 vbias $vbias vtune $reference_vtune amplitude $level]]
+            incr index
+        }
     }
-    lappend decks model_buffer [buffer_deck $settings $amplitude]
+    set middle [format %.4f [expr {[tcl::mathop::+ {*}$amplitudes] / [llength $amplitudes]}]]
+    lappend decks model_buffer [buffer_deck $settings $middle]
     set logs [run $dir $decks $workers]
 
     set varactor {}
-    set index 0
-    foreach vgs $grid {
-        lassign [driven [dict get $logs model_varactor_$index] drive] capacitance conductance
-        lappend varactor $vgs $capacitance
-        dict set held $vgs $capacitance
-        incr index
+    foreach level $levels {
+        set index 0
+        foreach vgs $grid {
+            lassign [driven [dict get $logs model_varactor_${level}_$index] drive] capacitance
+            lappend varactor [list $level $vgs $capacitance]
+            incr index
+        }
     }
     lassign [driven [dict get $logs model_buffer] buffer] bufferCapacitance bufferConductance
 
@@ -461,29 +476,97 @@ proc modelblocks::measure {settings codes workers} {
     }
 
     # The running pair's share is what the oscillating core holds beyond the held core at the
-    # same band and Vgs. It falls as the tank's amplitude falls, so it is kept by band.
-    set active {}
+    # same band, Vgs and amplitude.
     foreach band $reference_bands {
-        set vgs [dict get $references $band vgs]
-        if {![dict exists $held $vgs]} {
-            error "modelblocks: the varactor grid misses the reference Vgs $vgs V"
+        foreach vtune $vtunes {
+            set reference [dict get $references $band $vtune]
+            set vgs [expr {[dict get $reference vbias] - $vtune}]
+            dict set references $band $vtune pair [expr {[dict get $reference capacitance] \
+                - [held_capacitance $varactor $vgs [dict get $reference amplitude]] \
+                - [lindex $bankTable [expr {2 * $band + 1}]]}]
         }
-        lappend active $band [expr {[dict get $references $band capacitance] - [dict get $held $vgs] \
-                                        - [lindex $bankTable [expr {2 * $band + 1}]]}]
     }
 
     dict create \
         inductance [dict get $coil inductance] \
         resistance [dict get $coil resistance] \
-        active $active \
+        references $references \
         buffer $bufferCapacitance \
         bank $bankTable \
         dac $dac \
         varactor $varactor \
-        amplitude $amplitude \
-        references $references \
+        amplitude $middle \
         bank_loss $loss \
         buffer_conductance $bufferConductance
+}
+
+# Amplitudes of the varactor table: the mean of the references for one, else their least and
+# greatest, moved apart to the least spread about their middle
+proc modelblocks::amplitude_levels {amplitudes groups} {
+    variable amplitude_spread
+    if {[llength $amplitudes] == 0} {
+        error "modelblocks: no reference amplitudes"
+    }
+    foreach amplitude $amplitudes {
+        if {![string is double -strict $amplitude] || !($amplitude > 0)} {
+            error "modelblocks: reference amplitude \"$amplitude\" is not a positive voltage"
+        }
+    }
+    set middle [expr {[tcl::mathop::+ {*}$amplitudes] / [llength $amplitudes]}]
+    switch -- $groups {
+        1 {
+            return [list [format %.4f $middle]]
+        }
+        2 {
+            set low [tcl::mathfunc::min {*}$amplitudes]
+            set high [tcl::mathfunc::max {*}$amplitudes]
+            if {$high - $low < $amplitude_spread} {
+                set centre [expr {0.5 * ($low + $high)}]
+                set low [expr {$centre - 0.5 * $amplitude_spread}]
+                set high [expr {$centre + 0.5 * $amplitude_spread}]
+            }
+            return [list [format %.4f $low] [format %.4f $high]]
+        }
+        default {
+            error "modelblocks: the varactor table takes 1 or 2 amplitudes, not $groups"
+        }
+    }
+}
+
+# The held core's capacitance from the varactor table (amplitude, Vgs, C triples), linear in
+# Vgs between points and in amplitude through the two nearest amplitudes, as the model reads it
+proc modelblocks::held_capacitance {varactor vgs amplitude} {
+    set tables [dict create]
+    foreach entry $varactor {
+        lassign $entry level point capacitance
+        dict lappend tables $level $point $capacitance
+    }
+    set values {}
+    dict for {level table} $tables {
+        set points [dict keys $table]
+        if {$vgs < [lindex $points 0] || $vgs > [lindex $points end]} {
+            error "modelblocks: Vgs $vgs V is outside the varactor table"
+        }
+        set index 0
+        while {$index < [llength $points] - 2 && $vgs > [lindex $points [expr {$index + 1}]]} {
+            incr index
+        }
+        set left [lindex $points $index]
+        set right [lindex $points [expr {$index + 1}]]
+        lappend values $level [straight $left [dict get $table $left] $right [dict get $table $right] $vgs]
+    }
+    if {[llength $values] == 2} {
+        return [lindex $values 1]
+    }
+    set index 0
+    while {$index < [llength $values] / 2 - 2 && $amplitude > [lindex $values [expr {2 * $index + 2}]]} {
+        incr index
+    }
+    straight {*}[lrange $values [expr {2 * $index}] [expr {2 * $index + 3}]] $amplitude
+}
+
+proc modelblocks::straight {x0 y0 x1 y1 x} {
+    expr {$y0 + ($y1 - $y0) * ($x - $x0) / double($x1 - $x0)}
 }
 
 # Differential capacitance that resonates with the lossy coil at f
@@ -543,8 +626,11 @@ proc modelblocks::write_parameters {path parameters} {
     foreach key {inductance resistance buffer} {
         lappend lines [format "%s %.9e" $key [dict get $parameters $key]]
     }
-    foreach {band capacitance} [dict get $parameters active] {
-        lappend lines [format "active %d %.9e" $band $capacitance]
+    dict for {band byVtune} [dict get $parameters references] {
+        foreach vtune [lsort -real [dict keys $byVtune]] {
+            lappend lines [format "reference %d %.6f %.6f %.9e" $band $vtune \
+                               [dict get $byVtune $vtune amplitude] [dict get $byVtune $vtune pair]]
+        }
     }
     foreach {band capacitance} [dict get $parameters bank] {
         lappend lines [format "bank %d %.9e" $band $capacitance]
@@ -552,8 +638,8 @@ proc modelblocks::write_parameters {path parameters} {
     dict for {code vbias} [dict get $parameters dac] {
         lappend lines [format "dac %d %.9e" $code $vbias]
     }
-    foreach {vgs capacitance} [dict get $parameters varactor] {
-        lappend lines [format "varactor %.6f %.9e" $vgs $capacitance]
+    foreach entry [dict get $parameters varactor] {
+        lappend lines [format "varactor %.6f %.6f %.9e" {*}$entry]
     }
     set channel [open $path w]
     puts $channel [join $lines \n]
@@ -669,12 +755,14 @@ proc modelblocks::overlaps {ends} {
 
 # What the block runs measured, for the log
 proc modelblocks::report {parameters} {
-    dict for {band reference} [dict get $parameters references] {
-        puts [format "core alone at band %d, VTUNE 0.55 V, VBIAS %.4f V: %.5f GHz, %.2f fF, fundamental %.4f V\
-            peak differential (%.4f V by half its swing), running pair %.2f fF" $band [dict get $reference vbias] \
-                  [expr {[dict get $reference f_hz] / 1e9}] [expr {[dict get $reference capacitance] * 1e15}] \
-                  [dict get $reference fundamental_v] [dict get $reference amplitude_v] \
-                  [expr {[dict get [dict get $parameters active] $band] * 1e15}]]
+    puts "core alone oscillating: band, VBIAS V, VTUNE V, f GHz, C fF, fundamental V peak differential, running pair fF"
+    dict for {band byVtune} [dict get $parameters references] {
+        foreach vtune [lsort -real [dict keys $byVtune]] {
+            set reference [dict get $byVtune $vtune]
+            puts [format "%4d  %.4f  %.3f  %.5f  %8.2f  %.4f  %8.2f" $band [dict get $reference vbias] $vtune \
+                      [expr {[dict get $reference f_hz] / 1e9}] [expr {[dict get $reference capacitance] * 1e15}] \
+                      [dict get $reference amplitude] [expr {[dict get $reference pair] * 1e15}]]
+        }
     }
     puts [format "driven at %.4f V: buffer input %.2f fF (%.0f Ohm parallel)" [dict get $parameters amplitude] \
               [expr {[dict get $parameters buffer] * 1e15}] [expr {1.0 / [dict get $parameters buffer_conductance]}]]
@@ -683,9 +771,10 @@ proc modelblocks::report {parameters} {
     foreach {band capacitance} [dict get $parameters bank] {band2 conductance} [dict get $parameters bank_loss] {
         puts [format "%4d  %8.2f  %7.2f" $band [expr {$capacitance * 1e15}] [expr {($conductance - $zero) * 1e6}]]
     }
-    puts "Vgs V   core at band 0 with EN low, driven, fF"
-    foreach {vgs capacitance} [dict get $parameters varactor] {
-        puts [format "%6.3f  %8.2f" $vgs [expr {$capacitance * 1e15}]]
+    puts "amplitude V  Vgs V  core at band 0 with EN low, driven, fF"
+    foreach entry [dict get $parameters varactor] {
+        lassign $entry level vgs capacitance
+        puts [format "%.4f  %6.3f  %8.2f" $level $vgs [expr {$capacitance * 1e15}]]
     }
 }
 

@@ -145,6 +145,43 @@ test modelblocks-5.2 {a grid of no values fails} -body {
     modelblocks::vgs_grid {}
 } -returnCodes error -result {modelblocks: no VBIAS values for the varactor table}
 
+# amplitudes and the held core's table
+
+test modelblocks-5.3 {one amplitude is the mean of the references} -body {
+    modelblocks::amplitude_levels {1.40 1.30 1.36} 1
+} -result 1.3533
+
+test modelblocks-5.4 {two amplitudes are the least and greatest, in either order} -body {
+    list [modelblocks::amplitude_levels {1.40 1.30 1.36} 2] [modelblocks::amplitude_levels {1.30 1.40 1.36} 2]
+} -result {{1.3000 1.4000} {1.3000 1.4000}}
+
+test modelblocks-5.5 {close amplitudes move apart about their middle} -body {
+    modelblocks::amplitude_levels {1.35 1.36} 2
+} -result {1.3350 1.3750}
+
+test modelblocks-5.6 {a garbled amplitude or group count fails} -body {
+    list [catch {modelblocks::amplitude_levels {1.3 nan} 2} message] $message \
+        [catch {modelblocks::amplitude_levels {1.3 1.4} 3} message] $message
+} -result {1 {modelblocks: reference amplitude "nan" is not a positive voltage} 1 {modelblocks: the varactor table takes 1 or 2 amplitudes, not 3}}
+
+# 0.9 and 1.0 pF at Vgs 0 and 0.2 V at 1.2 V, a tenth more at 1.5 V
+set table {{1.2 0.0 0.9e-12} {1.2 0.2 1.0e-12} {1.5 0.0 0.99e-12} {1.5 0.2 1.1e-12}}
+
+test modelblocks-5.7 {held capacitance is linear in Vgs and in amplitude} -body {
+    # 0.95 pF and 1.045 pF at Vgs 0.1 V, so 0.9817 pF at 1.3 V
+    list [near [modelblocks::held_capacitance $table 0.1 1.2] 0.95e-12 1e-9] \
+        [near [modelblocks::held_capacitance $table 0.1 1.3] 0.981667e-12 1e-6] \
+        [near [modelblocks::held_capacitance $table 0.2 1.6] 1.1333333e-12 1e-6]
+} -result {1 1 1}
+
+test modelblocks-5.8 {one amplitude's table is read alone} -body {
+    near [modelblocks::held_capacitance [lrange $table 0 1] 0.05 1.5] 0.925e-12 1e-9
+} -result 1
+
+test modelblocks-5.9 {Vgs outside the table fails} -body {
+    modelblocks::held_capacitance $table 0.25 1.3
+} -returnCodes error -result {modelblocks: Vgs 0.25 V is outside the varactor table}
+
 # model output and error
 
 test modelblocks-6.1 {model point lines} -body {
