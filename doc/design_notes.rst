@@ -255,6 +255,59 @@ makes. The fault is now the output buffer's tail multiplier typed as 10 for 1, i
 stays schematic. On a patched copy the supply bench read 9.63 mA at typical (scratch
 ``signoff sim ... supply``), over the 9 mA limit.
 
+Model
+-----
+
+Varactor table from a held core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first model took its varactor table from the core with EN low, driven differentially at one
+amplitude. That table turned back up below a Vgs of 0, so the model's frequency fell above Vtune
+0.55 V while the transistors' stayed flat, and on the extraction its spans came out 10 to 25 MHz
+against 26 to 31 MHz (slow, default word). The worst error at slow was 0.42 % on the extraction
+(0.77 % on the schematic). The core alone now oscillates at bands 3 and 12 at Vtune 0.3, 0.55
+and 0.8 V. These reference runs give the tank amplitude and the running pair's share of the
+capacitance, and the varactor table is taken at the least and greatest reference amplitude and
+read at the amplitude that the model predicts for each point. The worst error is now 0.14 to
+0.19 % at the three corners, always at band 7 (``make model-check``, ``signoff sim ... model``).
+
+Pure-sine drive of the running core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Driving the oscillating core with a pure sine read 2 % more capacitance than the core holds
+while it oscillates (1009.8 against 990.2 fF), because the real waveform carries a 6 % third
+harmonic. An amplitude solved from the drive's conductance balance came out 1.351 V where the
+oscillation reached 1.403 V. The running pair's share is therefore taken from oscillations of
+the core alone, never from a drive.
+
+Common mode of the drive sources
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The drives first held the common mode in the EN-high run and let it float in the EN-low runs,
+the reverse of what was meant. The EN-high run drew 13.8 mA and the pair's share came out 40 fF
+wrong. Every EN-low drive now holds the common mode at half the supply.
+
+Drives that start at a peak
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+A drive starting at a cosine peak steps the varactor gates by half the swing, which took over
+20 ns to decay. The drives now start as a sine from zero, which leaves the gates at their mean,
+so 14 ns runs are enough.
+
+Unknown map outputs in Icarus
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Before reset the map's outputs are unknown, and indexing a real array with them returns 0, which
+tripped the model's table-range check. The model waits until the map's outputs are known.
+
+Uneven bank steps in the drawing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The model's block runs on the extracted core show the bank's bits out of proportion at slow:
+bits 0 and 1 together add 57.2 fF against 65.3 fF apart, bit 2 adds 83.2 fF and bit 3 147.1 fF
+against about 166 fF for eight units. The step from band 3 to 4 is therefore 26 fF against
+13.3 fF from band 2 to 3, and the transistors agree: with the default word at slow band 3 runs
+2.9847 to 3.0107 GHz and band 4 2.9497 to 2.9775 GHz, a gap of 26 % of a span
+(``results/tune_ss_-20C_1.71V.txt``). The model's least overlap of all pairs misses its 20 %
+at slow and typical. This is the first recorded attempt at that row. The likely cause is each
+bit's bottom-plate bus, whose capacitance to ground stays in series with an off unit and is not
+scaled with the bit. The next attempt sizes the units of each bit, in the schematic and the
+drawing together, from the model's per-code bank run.
+
 Map
 ---
 

@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who had only the specification and the
 plan (DR1 to DR8). The first cut was reviewed once it was built, with short simulations of its
 own (DR9 to DR14). The table keeps every case that held, what was done about it, and the test or
-run that covers it. Figures are from schematic runs; the run that made each one is named, and
-its output is kept under ``results/``.
+run that covers it. Figures of the frequency, start-up, supply and noise benches are from the
+extracted core with the DAC and buffer schematics; those of the core_op, dac_settle, bank_rp and
+bank_swing runs are from the leaf schematics. The run that made each one is named, and its
+output is kept under ``results/``.
 
 .. list-table::
    :header-rows: 1
@@ -20,12 +22,12 @@ its output is kept under ``results/``.
      - serious
      - With a default trim word set for 105 MHz/V at typical, the fast corner at 85 C pushes
        the untrimmed centre KVCO of bands 0 and 5 past 120 MHz/V.
-     - The default word (offset 33, slope 3, in ``tb/trim_default.spice``) is chosen for
-       about 85 MHz/V at typical, apart from the 100 MHz/V trim target.
+     - The default word (offset 33, slope 3, in ``tb/trim_default.spice``) was chosen for
+       about 85 MHz/V at typical on the schematic, apart from the 100 MHz/V trim target.
      - Rows kvco_min and kvco_max judge the untrimmed KVCO at every corner in the trim bench.
        ``make trim`` at each corner gave an untrimmed centre KVCO of bands 0, 5, 10 and 15 of
-       86.5 to 89.8 MHz/V at typical, 73.9 to 81.5 at slow and 91.4 to 93.1 at fast
-       (``results/trim_*``). ``make tune`` with the default word is recorded at all three
+       73.0 to 81.7 MHz/V at typical, 62.3 to 69.6 at slow and 78.6 to 88.4 at fast on the
+       extracted core (``results/trim_*``). ``make tune`` with the default word is recorded at all three
        corners (``results/tune_*``).
    * - DR2
      - serious
@@ -35,8 +37,8 @@ its output is kept under ``results/``.
        and average from 42 ns (at least 32 periods). The extractor refuses a run whose half
        windows differ by more than 0.05 % or whose amplitude moved by more than 2 % across the
        window.
-     - The settle run (``make review-runs``) at slow, band 15, Vtune 0.45 V: the gate sat 1.53 mV
-       above VBIAS at the window start and the halves were 0.0031 % apart
+     - The settle run (``make review-runs``) at slow, band 15, Vtune 0.45 V: the gate sat 1.76 mV
+       above VBIAS at the window start and the halves were 0.004 % apart
        (``results/review_settle_slow.txt``). The tcltest suite has a chirped sine that must fail.
    * - DR3
      - serious
@@ -45,7 +47,8 @@ its output is kept under ``results/``.
      - No quiet holds in frequency runs. Band and DAC selects are static inputs at the DC
        operating point, taken from the map RTL in Icarus. The enable and supply benches run the
        map in d_cosim.
-     - The settle run prints its CPU time: 37 s for a 56 ns run at slow. The README's run-time
+     - The settle run prints its CPU time: 53.6 s for a 56 ns run at slow on the extracted core,
+       with other runs sharing the machine. The README's run-time
        table gives every bench and the whole CI run (see DR10).
    * - DR4
      - serious
@@ -53,8 +56,11 @@ its output is kept under ``results/``.
        model's 0.5 % limit.
      - The coil netlist is fixed (3 nH with 6.76 Ohm in series, ``tb/coil.spice``). The model and
        every hand figure must use the lossy-tank form.
-     - Open: the model and its test against a hand-solved series RLC are not built yet and stand
-       in ``signoff/pending``.
+     - The model (``model/alykvco_vco.sv``) solves the lossy-tank form, and
+       ``tests/model_tank.test`` checks its tank against a hand-solved series RLC tightly enough
+       to catch a dropped Rs^2/L^2 term. The model bench put the model within 0.18, 0.19 and
+       0.14 % of the transistors at typical, slow and fast (bands 0, 7, 15 at 0.3, 0.55 and
+       0.8 V, extracted core).
    * - DR5
      - serious
      - A doubled tail leg takes the supply to about 7 mA, under 9 mA, so the planted fault would
@@ -94,13 +100,14 @@ its output is kept under ``results/``.
        1 pF, which each bench prints. In the enable bench the seed comes 2 ns after EN, once the
        tail current is up (DR11). A trace that never reaches 300 mV voids the enable run, and the
        extractor fails a trace with too few crossings.
-     - The enable bench at slow with no seed, 50 uV and 500 uV (``make review-runs``,
-       ``results/review_enable_seed_slow.txt``): the tank passed 5 mV 6.44, 3.55 and 3.12 ns after
-       EN and the buffer reached 300 mV after 7.25, 5.02 and 4.62 ns. Ten times the seed moved the
-       tank's 5 mV point by 0.43 ns, which is tau ln 10 for the 0.19 ns growth constant that the
-       500 uV run's envelope shows between 5 and 50 mV; the 50 uV run's envelope grows with
-       0.31 ns a little later, because the tail current still rings after the precharge. Without
-       a seed the tank starts from a disturbance about four decades below 50 uV. The first cut's
+     - The enable bench at slow with no seed, 50 uV and 500 uV on the extracted core (``make
+       review-runs``, ``results/review_enable_seed_slow.txt``): the tank passed 5 mV 4.14, 4.10
+       and 3.39 ns after EN and the buffer reached 300 mV after 5.59, 5.55 and 5.17 ns. Ten times
+       the seed moved the tank's 5 mV point by 0.71 ns, which is tau ln 10 for the 0.31 ns growth
+       constant that the 50 uV run's envelope shows between 5 and 50 mV. On the schematic the run
+       without a seed started 2.9 ns later than the one with 50 uV. On the extraction it starts
+       only 0.04 ns later, so the drawn core's own asymmetry kicks the tank by about as much as
+       the 50 uV seed when EN rises. The first cut's
        text expected tau ln 10 of 2 to 3 ns and named the latch load as the source of an early
        start. Neither held: the growth constant was 0.41 ns in the review's run, and the early
        start came from the bank switches' diffusion imbalance (DR11).
@@ -130,8 +137,8 @@ its output is kept under ``results/``.
        150 Ohm switch, and frequency runs last 56 ns with a 4 ps step.
      - A 40 ns run at slow costs 26 to 33 s against 84 s. VBIAS is within 1 mV of its final value
        27 ns after the seed, NBIAS within 0.1 mV 30 ns after it. The settle run at slow gave f at
-       4 ps and at 2 ps within 0.030 % (band 15, 0.45 V) and 0.037 % (band 0, 0.8 V). The whole
-       CI run is timed in the README.
+       4 ps and at 2 ps within 0.030 % (band 15, 0.45 V) and 0.035 % (band 0, 0.8 V) on the
+       extracted core. The whole CI run is timed in the README.
    * - DR11
      - moderate
      - Start-up from a seed: the seed arrived at the EN edge and rang down before the tail was up,
@@ -147,10 +154,10 @@ its output is kept under ``results/``.
        at the DC balance point, and adds (4/9) gamma gm R for the tail at 2f0, with gamma 2/3 and
        the tail legs' gm from the operating point. The result is still printed as an estimate.
        Balancing gmn and gmp is left as it is.
-     - ``signoff sim signoff/alykvco.toml noise --corner tt`` (``results/noise_tt.txt``): noise
-       factor 11.2 (NMOS pair 8.44, PMOS pair 1.64, coil 1, bank 0.03, bias resistors 0.06, the
-       rest under 0.02), tail at 2f0 4.44 (gm 34.3 mS, Rp 436 Ohm), Leeson estimate
-       -115.4 dBc/Hz at 1 MHz. tcltests check the breakdown, the MOS totals and the tail term
+     - ``signoff sim signoff/alykvco.toml noise --corner tt`` (``results/noise_tt.txt``, extracted
+       core, its devices grouped by their nets): noise factor 10.1 (NMOS pair 7.38, PMOS pair
+       1.60, coil 1, bank 0.03, bias resistors 0.06, the rest under 0.02), tail at 2f0 4.38 (gm
+       34.1 mS, Rp 434 Ohm), Leeson estimate -115.9 dBc/Hz at 1 MHz. tcltests check the breakdown, the MOS totals and the tail term
        with known answers (``tests/leeson.test``).
    * - DR13
      - serious
@@ -174,7 +181,7 @@ its output is kept under ``results/``.
        and keeps the nearest word. A ratio that cannot be formed is printed with the band that
        caused it.
      - tcltests drive the search on synthetic KVCO curves that turn over, started below the
-       turnover (``tests/trimfit.test``). The trim bench ran at all three corners. The turnover
-       runs of ``make review-runs`` put band 15's turnover between codes 24 and 28 at slow and
-       below 24 at fast, so the README gives the legal word range as every band's code at 28
-       or more (``results/review_turnover_*.txt``).
+       turnover (``tests/trimfit.test``). The trim bench ran at all three corners. On the extracted
+       core the turnover runs of ``make review-runs`` put band 15's turnover between codes 28
+       and 32 at slow and between 20 and 24 at fast, so the README gives the legal word range as
+       every band's code at 32 or more (``results/review_turnover_*.txt``).

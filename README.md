@@ -185,13 +185,13 @@ row[7:0] and column[7:0] out, with code = clamp(offset + round(slope x band / 8)
 code = 8 x row + column. The default word, offset 33 and slope 3, is kept in
 `tb/trim_default.spice`. On the extracted core it gives a centre KVCO of 73 to 82 MHz/V at typical, 62 to 70 at slow and 79 to 88 at fast.
 
-A legal trim word keeps every band's code at 28 or more: offset at least 28, and for a negative
-slope, offset + round(15 x slope / 8) at least 28. Below that the varactors work on their
-depletion branch, where the tuning slope turns over and KVCO goes negative. At slow, band 15
-reads -19.5 MHz/V at code 24 and 5.4 MHz/V at code 28, and band 0 1.3 and 37.7 MHz/V; at fast
-both end bands are positive from code 24 (`results/review_turnover_*.txt`). The map itself still
-saturates at 0, so the trim search refuses any point whose KVCO is not positive and steps up
-the code range from it.
+A legal trim word keeps every band's code at 32 or more: offset at least 32, and for a negative
+slope, offset + round(15 x slope / 8) at least 32. Below that the varactors work on their
+depletion branch, where the tuning slope turns over and KVCO goes negative. On the extracted
+core at slow, band 15 reads -1.1 MHz/V at code 28 and 27.1 MHz/V at code 32, and band 0 18.5 and
+54.3 MHz/V; at fast both end bands are positive from code 24 (`results/review_turnover_*.txt`).
+The map itself still saturates at 0, so the trim search refuses any point whose KVCO is not
+positive and steps up the code range from it.
 
 ## Layout of the repository
 
