@@ -16,6 +16,8 @@ were made on 2026-12-20, with the circuit of the commit that added or last chang
 | enable_tt.txt, enable_slow.txt, enable_fast.txt | `signoff sim signoff/alykvco.toml enable --corner tt` (and slow, fast) |
 | supply_tt.txt | `signoff sim signoff/alykvco.toml supply --corner tt` |
 | noise_tt.txt | `signoff sim signoff/alykvco.toml noise --corner tt`, the bench's log with its breakdown and sign-off's summary |
+| model_ss_-20C_1.71V.txt | `make model-check CORNER=ss`: the model bench's block runs, the model and the transistors at bands 0, 7 and 15 and Vtune 0.3, 0.55 and 0.8 V, side by side |
+| model_records_ss_-20C_1.71V.txt | `make model-records CORNER=ss`: from that run's parameter file, the model's f against Vtune in 10 mV steps for every band and each pair's overlap, default word (model) |
 | map_rtl.txt | `signoff sim signoff/alykvco.toml map_rtl`, the map's Icarus bench and reset test |
 | map_flow.txt | `signoff sim signoff/alykvco.toml map_flow`, the map through the OpenROAD flow, its slacks and violations |
 | review_settle_slow.txt | `make review-runs`: gate bias against VBIAS at the window start, both half windows, and each point at the 4 ps step and at 2 ps |
