@@ -6,12 +6,11 @@ source [file join $freqrun::root tcl figures.tcl]
 source [file join $freqrun::root tcl trimfit.tcl]
 
 namespace eval trim {
-    # centre KVCO that the search aims both end bands at, MHz/V, and how near it must come
-    variable target 100.0
-    variable tolerance 0.02
-    # first step of a band up the code range, LSB
-    variable probe 6
-    variable rounds 6
+    # the search's aim and bounds, shared with the model's trim
+    variable target $trimfit::target
+    variable tolerance $trimfit::tolerance
+    variable probe $trimfit::probe
+    variable rounds $trimfit::rounds
     variable bands {0 5 10 15}
 
     # centre KVCO and code of each band measured, by word

@@ -1,7 +1,14 @@
 # Trim fit of the band-to-bias word: each end band's code for a target KVCO, then offset and slope
 # (needs freq.tcl)
 
-namespace eval trimfit {}
+namespace eval trimfit {
+    # centre KVCO that a trim aims both end bands at, MHz/V, and how near it must come
+    variable target 100.0
+    variable tolerance 0.02
+    # first step of a band up the code range, LSB
+    variable probe 6
+    variable rounds 6
+}
 
 proc trimfit::clamp {value low high} {
     expr {min($high, max($low, $value))}
