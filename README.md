@@ -71,8 +71,8 @@ word. The runs that made each row are named under the table, and their logs are 
 | Frequency at the buffer, band 8, 0.55 V, default word | 2.77 to 2.97 | 2.8782 | | | GHz | extracted |
 | Phase noise at 1 MHz, Leeson estimate (stretch) | at most -110 | -115.9 (estimate) | | | dBc/Hz | extracted |
 | Core alone with its coil, EN to 300 mV across LP and LN | at most 200 | 4.18 | 5.98 | 3.59 | ns | extracted (sign-off's) |
-| Model against transistors, bands 0, 7, 15 | at most 0.5 | MODEL_TT | MODEL_SLOW | MODEL_FAST | % | model |
-| Least overlap of all band pairs, model with mismatch, 3 samples | at least 20 | MC_TT | MC_SLOW | MC_FAST | % | model |
+| Model against transistors, bands 0, 7, 15 | at most 0.5 | 0.18 | 0.19 | 0.14 | % | model |
+| Least overlap of all band pairs, model with mismatch, 3 samples | at least 20 | 32.8 to 33.4 | 19.4 to 23.7 (missed) | 42.4 to 46.1 | % | model |
 | Map bench failures, unknown bits after reset | 0, 0 | 0, 0 | | | | RTL in Icarus |
 | Map worst slack at its slow and fast corners, routing and DRC violations | at least 0, 0 | 0.379 ns, 0 | | | | routed layout |
 
@@ -82,7 +82,8 @@ overlap from `signoff sim signoff/alykvco.toml step78 --corner tt --samples 5`
 (`results/enable_*.txt`), and supply current, frequency and phase noise from `signoff sim ...
 supply` and `... noise` at typical. The core's start-up comes from `signoff run
 signoff/alykvco_core.toml` (`results/core_signoff.txt`). The map's figures come from
-`signoff sim ... map_rtl` and `... map_flow`, and the model's from MODEL_RUNS. The same rows
+`signoff sim ... map_rtl` and `... map_flow`, and the model's from `signoff sim ... model` at each corner (at slow through `make
+model-check`, `results/model_ss_-20C_1.71V.txt`) and `signoff sim ... model_mc --samples 3`. The same rows
 run in CI through `make test`, which ended with the same figures (see "Run time").
 
 The phase-noise figure is a Leeson estimate, since ngspice has no periodic noise analysis. It
@@ -111,6 +112,38 @@ fast, but at slow, where the untrimmed spans are smallest, bands 0/1, 1/2 and 3/
 up to 26 % of a span (`results/tune_*.txt`). The specification's overlap rows are judged after
 trim (bands 7 and 8 on transistors) and on the model; the uneven steps are taken up under
 "The model".
+
+## The model
+
+`model/alykvco_vco.sv` is a real-number VCO that instantiates the map and computes the
+frequency from the lossy tank, w^2 = 1/(LC) - Rs^2/L^2, with the coil of `tb/coil.spice`. C is
+the sum of the bank's capacitance at the band code, the varactors' large-signal capacitance at
+the gate bias that the DAC gives for the map's code, and the rest of the core's and the buffer's
+capacitance, including the running pair's share. The model bench (`tcl/model.tcl`) measures every
+one of these inside its own run at the corner that it judges:
+
+| Parameter | Block run |
+|---|---|
+| bank capacitance and loss per band | AC of the extracted core with EN low at each of the 16 band codes |
+| varactor C against VBIAS - VTUNE | the core with EN low, driven differentially at the least and greatest reference amplitude |
+| DAC transfer | operating points of the DAC alone with its 50 Ohm reference source, all 64 codes |
+| buffer's input capacitance | the buffer alone with its latch load, driven the same way |
+| amplitude and running pair's share | the core alone oscillating at bands 3 and 12, Vtune 0.3, 0.55 and 0.8 V |
+
+None of these is fitted to the nine points that the bench then checks (bands 0, 7 and 15 at
+0.3, 0.55 and 0.8 V with the default word): the reference oscillations use other bands and the
+core without its DAC, buffer and latch. The model came within 0.18, 0.19 and 0.14 % of the whole
+circuit on transistors at typical, slow and fast, always worst at band 7. The mismatch bench (`tcl/model_mc.tcl`) runs the same block runs for one mismatch
+sample (every bank MIM and each varactor is its own instance in the extraction) and gives the
+least overlap of all 15 adjacent band pairs. It first trims the word on the model, with the same
+search, target and bounds as the trim bench, because the product always runs trimmed. At that
+word typical and fast pass (32.8 to 33.4 % and 42.4 to 46.1 % over three samples), but slow
+gives 20.05, 19.39 and 23.74 %, each time at bands 3 and 4. The drawn bank's bits are out of
+proportion there (bits 0 and 1 together add 57.2 fF at slow, bit 2 83.2 fF), so the step from
+band 3 to 4 is about twice the one before it, and the trimmed word's DAC code steps on the same
+band. The row stays in `signoff/pending`, and the design notes record the analysis and the
+next attempt. The planted dummy-in-bit-3 fault takes the slow figure to about -33 %, but it
+cannot be judged while the row misses without it, so it is not yet a [[fault]] entry.
 
 ## The drawn core
 
