@@ -371,3 +371,7 @@ Trim word quantised coarser than its tolerance
 At band 0 one DAC code moves the centre KVCO by about 7 % near 100 MHz/V (97.2 MHz/V at code 34
 and 104.3 at 35, typical), so no word puts band 0 within 2 % of the target. The trim search
 stops when its fit comes back to a word it has measured, keeps the nearest word, and says so.
+The map rounds slope x band / 8, so one slope step moves band 15's code by two, and some pairs
+of end-band codes cannot be reached. The search can then return to a measured word that is
+farther from the target than a neighbour (the model's trim stopped at 37/4, 5.1 % off, where
+37/3 was nearer). The transistor trim shares the search and can stop the same way.
