@@ -6,7 +6,8 @@ package require Tcl 8.6
 namespace eval datasheet {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable corners {tt slow fast}
-    variable netlists {schematic layout model}
+    # sign-off says "configured" for commands that simulate no netlist, such as the logic's
+    variable netlists {schematic layout model configured}
     variable window_ns 20.0
     variable plot_points 2000
 }
@@ -482,6 +483,7 @@ proc datasheet::rows {config} {
         set cells {}
         set tags {}
         set missing {}
+        set missed {}
         foreach corner $corners {
             set here [lmap entry $entries {
                 if {[dict get $entry corner] ne $corner} continue
@@ -505,6 +507,13 @@ proc datasheet::rows {config} {
                 set kind [expr {[string match "* sample *" [dict get [lindex $here 0] where]] ? "samples" : "points"}]
                 set text "[format_value $low] to [format_value $high] ([llength $here] $kind)"
             }
+            if {![dict exists $spec stretch] || ![dict get $spec stretch]} {
+                if {([dict exists $spec min] && $low < [dict get $spec min])
+                        || ([dict exists $spec max] && $high > [dict get $spec max])} {
+                    append text ", missed"
+                    lappend missed $corner
+                }
+            }
             dict set cells $corner $text
             foreach entry $here {
                 set tag [EntryTag $config $bench $entry]
@@ -522,6 +531,10 @@ proc datasheet::rows {config} {
                 set note "not run$where, and signoff/pending gives no reason"
             }
             set run [expr {[llength $tags] ? "$run, $note" : [string toupper $note 0 0]}]
+        }
+        if {[llength $missed] > 0} {
+            set why [expr {$reason ne "" ? ": $reason" : ", and signoff/pending gives no reason"}]
+            append run ", missed at [join $missed { and }]$why"
         }
         set about [expr {[dict exists $spec about] ? [string map {| \\|} [dict get $spec about]] : "—"}]
         lappend rows [dict create name $row about $about \
@@ -541,12 +554,19 @@ proc datasheet::EntryTag {config bench entry} {
         layout {
             return $layout
         }
+        configured {
+            return [expr {$bench eq "map_flow" ? "routed layout" : "RTL"}]
+        }
+    }
+    if {$bench eq "model_mc"} {
+        return model
     }
     set folder [file join [dict get $config folder] $bench [string map {" " _} [dict get $entry where]]]
-    if {[run_tag $folder] eq "extracted core"} {
-        return $layout
+    set tag [expr {[run_tag $folder] eq "extracted core" ? $layout : "schematic"}]
+    if {$bench eq "model"} {
+        return "model against $tag"
     }
-    return schematic
+    return $tag
 }
 
 proc datasheet::results_table {rows} {

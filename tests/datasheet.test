@@ -253,4 +253,27 @@ test datasheet-6.2 {unknown option fails} -body {
 } -returnCodes error -match glob -result {datasheet: unknown option -value, *}
 
 file delete -force $scratch
+# Tags of the logic and model rows
+
+test datasheet-7.1 {the logic's commands are tagged by what they ran, the model rows as model} -body {
+    set config [dict create name alykvco folder [file join $root tests cases no_such_run]]
+    list [datasheet::EntryTag $config map_flow [dict create netlist configured where tt]] \
+        [datasheet::EntryTag $config map_rtl [dict create netlist configured where tt]] \
+        [datasheet::EntryTag $config model_mc [dict create netlist schematic where "tt sample 1"]] \
+        [datasheet::EntryTag $config model [dict create netlist schematic where tt]]
+} -result {{routed layout} RTL model {model against schematic}}
+
+test datasheet-7.2 {a figure beyond its limit is marked missed, in either direction} -body {
+    set path [write [file join [temporaryDirectory] missed values.csv] "row,where,value,unit,netlist
+range_low,tt,2.83,GHz,schematic
+range_low,slow,2.70,GHz,schematic
+idd,tt,9.5,mA,schematic
+"]
+    set rows [datasheet::rows [config $path]]
+    list [dict get [row $rows range_low] cells tt] [dict get [row $rows range_low] cells slow] \
+        [dict get [row $rows idd] cells tt] [string match "*missed at tt*" [dict get [row $rows idd] run]]
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] missed]
+} -result {{2.830, missed} 2.700 {9.500, missed} 1}
+
 cleanupTests

@@ -14,13 +14,15 @@ simulates the extracted core, with the DAC and the output buffer still schematic
 core's own start-up row is judged on the extracted layout alone. The band-to-bias map has a
 self-checking Icarus bench, a reset test and a pass through the kit's stock OpenROAD flow. The
 real-number model and its mismatch run are described under "The model" below, with the rows
-that they still miss. The datasheet (`doc/datasheet.md`) gathers every row with its limit and
-its figure at each corner.
+that they still miss. The datasheet (`doc/datasheet.md`), which `make datasheet` generates from
+the figure tables of the CI run, gathers every row with its limit and its figure at each corner.
 
-Four faults are planted by `signoff run` in CI, each in a copy of the project: the output
+Three faults are planted by `signoff run` in CI, each in a copy of the project: the output
 buffer's tail multiplier typed as 10 for 1 (the supply current row must fail), a varactor tub
-without its body tie (LVS of the core), the map without saturation (the map bench) and the
-bank's dummy unit wired into bit 3 (the model's overlap).
+without its body tie (LVS of the core) and the map without saturation (the map bench). The
+fourth, the bank's dummy unit wired into bit 3, is written (`tests/faults/dummy_in_bit3.patch`)
+but not planted yet, because the model's overlap row that it must move already misses at slow
+without it (`signoff/pending`).
 
 ## Block diagram
 
@@ -39,8 +41,8 @@ bank's dummy unit wired into bit 3 (the model's overlap).
             clk, rst_n, band, offset, slope ─► alykvco_map (SV) ──► band_q
 ```
 
-alykvco_core (SPICE) holds the pair, the tail, the bank and the varactors, the part that will
-be drawn. alykvco (SPICE) adds the DAC and the buffer. The map, the coil, the loop-filter end
+alykvco_core (SPICE) holds the pair, the tail, the bank and the varactors, the part that is
+drawn. alykvco (SPICE) adds the DAC and the buffer. The map, the coil, the loop-filter end
 of VTUNE, the reference sources and the latch are outside the SPICE top level. The map
 registers the DAC code as one-hot row and column selects on the same clock edge as the band,
 so the DAC carries no decoder of its own.
@@ -69,7 +71,7 @@ word. The runs that made each row are named under the table, and their logs are 
 | Settled buffer swing into the latch, band 15 | at least 300 | 756 | 913 | 605 | mV | extracted |
 | Supply current, band 8, 0.55 V, default word | at most 9 | 4.87 | | | mA | extracted |
 | Frequency at the buffer, band 8, 0.55 V, default word | 2.77 to 2.97 | 2.8782 | | | GHz | extracted |
-| Phase noise at 1 MHz, Leeson estimate (stretch) | at most -110 | -115.9 (estimate) | | | dBc/Hz | extracted |
+| Phase noise at 1 MHz, Leeson estimate (stretch) | at most -110 | -115.9 (estimate) | -117.2 (estimate) | -114.6 (estimate) | dBc/Hz | extracted |
 | Core alone with its coil, EN to 300 mV across LP and LN | at most 200 | 4.18 | 5.98 | 3.59 | ns | extracted (sign-off's) |
 | Model against transistors, bands 0, 7, 15 | at most 0.5 | 0.18 | 0.19 | 0.14 | % | model |
 | Least overlap of all band pairs, model with mismatch, 3 samples | at least 20 | 32.8 to 33.4 | 19.4 to 23.7 (missed) | 42.4 to 46.1 | % | model |
@@ -80,11 +82,12 @@ The trim rows come from `make trim` at each corner (`results/trim_*.txt`), the m
 overlap from `signoff sim signoff/alykvco.toml step78 --corner tt --samples 5`
 (`results/step78_tt.txt`), start-up and swing from `signoff sim ... enable` at each corner
 (`results/enable_*.txt`), and supply current, frequency and phase noise from `signoff sim ...
-supply` and `... noise` at typical. The core's start-up comes from `signoff run
-signoff/alykvco_core.toml` (`results/core_signoff.txt`). The map's figures come from
-`signoff sim ... map_rtl` and `... map_flow`, and the model's from `signoff sim ... model` at each corner (at slow through `make
-model-check`, `results/model_ss_-20C_1.71V.txt`) and `signoff sim ... model_mc --samples 3`. The same rows
-run in CI through `make test`, which ended with the same figures (see "Run time").
+supply` and `... noise` at typical (the phase noise at slow and fast from the CI run). The
+core's start-up comes from `signoff run signoff/alykvco_core.toml` (`results/core_signoff.txt`).
+The map's figures come from `signoff sim ... map_rtl` and `... map_flow`
+(`results/map_*.txt`), the model's from `signoff sim ... model` at each corner (at slow through
+`make model-check`, `results/model_ss_-20C_1.71V.txt`) and `signoff sim ... model_mc --samples
+3`. The same rows run in CI through `make test`, which gave the same figures (see "Run time").
 
 The phase-noise figure is a Leeson estimate, since ngspice has no periodic noise analysis. It
 takes the coil's Q of 8, the simulated swing, the noise factor of 10.1 that .noise gives at the
@@ -132,18 +135,19 @@ one of these inside its own run at the corner that it judges:
 
 None of these is fitted to the nine points that the bench then checks (bands 0, 7 and 15 at
 0.3, 0.55 and 0.8 V with the default word): the reference oscillations use other bands and the
-core without its DAC, buffer and latch. The model came within 0.18, 0.19 and 0.14 % of the whole
-circuit on transistors at typical, slow and fast, always worst at band 7. The mismatch bench (`tcl/model_mc.tcl`) runs the same block runs for one mismatch
-sample (every bank MIM and each varactor is its own instance in the extraction) and gives the
-least overlap of all 15 adjacent band pairs. It first trims the word on the model, with the same
-search, target and bounds as the trim bench, because the product always runs trimmed. At that
-word typical and fast pass (32.8 to 33.4 % and 42.4 to 46.1 % over three samples), but slow
+core without its DAC, buffer and latch. The model came within 0.18, 0.19 and 0.14 % of the
+whole circuit on transistors at typical, slow and fast, always worst at band 7. The mismatch
+bench (`tcl/model_mc.tcl`) runs the same block runs for one mismatch sample (every bank MIM and
+each varactor is its own instance in the extraction) and gives the least overlap of all 15
+adjacent band pairs. It first trims the word on the model, with the same search, target and
+bounds as the trim bench, because the product always runs trimmed. At that word typical and fast pass (32.8 to 33.4 % and 42.4 to 46.1 % over three samples), but slow
 gives 20.05, 19.39 and 23.74 %, each time at bands 3 and 4. The drawn bank's bits are out of
 proportion there (bits 0 and 1 together add 57.2 fF at slow, bit 2 83.2 fF), so the step from
 band 3 to 4 is about twice the one before it, and the trimmed word's DAC code steps on the same
 band. The row stays in `signoff/pending`, and the design notes record the analysis and the
-next attempt. The planted dummy-in-bit-3 fault takes the slow figure to about -33 %, but it
-cannot be judged while the row misses without it, so it is not yet a [[fault]] entry.
+next attempt. The dummy-in-bit-3 fault patch, applied to a copy, takes the slow figure to about
+-33 %, but it cannot be judged while the row misses without it, so it is not yet a [[fault]]
+entry.
 
 ## The drawn core
 
@@ -248,30 +252,29 @@ positive and steps up the code range from it.
 
 A frequency run lasts 56 ns of simulated time at a 4 ps step and averages from 42 ns, once the
 varactor gates have settled. The figures below come from the CI run of `bash .ci/run` on a clean
-clone of the commit before this table was written (empty HOME, 8 cores), except where the last
-column says otherwise. ngspice reports elapsed analysis time, which equals its CPU time while it
-has a core to itself, and CI kept at most eight runs on the eight cores.
+clone of commit dbe6c61 (empty HOME, 8 cores), except where the last column says otherwise.
+ngspice reports elapsed analysis time, which equals its CPU time while it has a core to itself,
+and CI kept at most eight runs on the eight cores.
 
 | Bench | Runs | tt | slow | fast | Taken from |
 |---|---|---|---|---|---|
-| trim | 32 frequency runs a corner | 973 s | 998 s | 884 s | sum of the runs' analysis times in the CI run |
-| step78 | 4 frequency runs a sample, 5 samples at tt | 586 s | | | the same |
-| noise | 3 frequency runs and two .noise analyses | 88 s | 116 s | 101 s | the same (frequency runs only) |
-| enable | one 150 ns run with the map in d_cosim | 73 s | 67 s | 71 s | user and system CPU of `signoff sim` on the same circuit |
-| supply | one 90 ns run with the map in d_cosim | 89 s | | | the same |
-| core_start (alykvco_core) | one 45 ns run of the extracted core | 210 s for the three corners | | | sign-off's time for its spec check in the CI run |
-| tune (make target, not in CI) | 48 frequency runs a corner | 1880 s | 2090 s | 1962 s | sum of analysis times in `make tune`, with up to eight runs sharing the cores |
+| trim | 28 frequency runs a corner | 838 s | 837 s | 856 s | sum of the runs' analysis times in the CI run |
+| step78 | 4 frequency runs a sample, 5 samples at tt | 635 s | | | the same |
+| noise | 3 frequency runs and two .noise analyses | 82 s | 86 s | 82 s | the same (frequency runs only) |
+| model | block runs, the model in Icarus, 9 frequency runs | 369 s | 367 s | 371 s | the bench's own count of its runs' CPU in the CI run |
+| model_mc | block runs and the model's trim, 3 samples a corner | 214 s | 218 s | 230 s | the same, summed over the samples |
+| enable | one 150 ns run with the map in d_cosim | 54 s | 53 s | 49 s | user and system CPU of `signoff sim` on the same circuit, beside the other corners and the supply run |
+| supply | one 90 ns run with the map in d_cosim | 63 s | | | the same |
+| map_rtl | the map's bench and reset test in Icarus | 6 s | | | user and system CPU of `signoff sim` |
+| map_flow | the map through the OpenROAD flow, DRC and timing | 276 s | | | the bench's own count of its child processes' CPU in the CI run |
+| core_start (alykvco_core) | one 45 ns run of the extracted core | 194 s for the three corners | | | sign-off's time for its spec check in the CI run |
+| tune (make target, not in CI) | 48 frequency runs a corner | 2362 s | 2598 s | 2189 s | sum of analysis times in `make tune`, with other work sharing the cores |
 
-A frequency run of the trim bench costs 28 to 31 s on average at the three corners, against the
-budget of 60 s, and one at slow alone took 37.0 s in the settle run of `make review-runs`. An
-enable run costs about 70 s against its 4-minute budget. The whole CI run took 15.8 minutes of
-wall time and 76.8 CPU-minutes (4562 s user and 46 s system, `/usr/bin/time` around `.ci/run`),
-within the 200 CPU-minutes that a 2-core machine allows in CI's two hours. It ended with
-`SIGNOFF OPEN` for alykvco (12 of 18 rows met, the 6 others on `signoff/pending`), `SIGNOFF PASS`
-for alykvco_core, and `161 passed, 0 failed`.
-
-A second CI run, of commit 8792dbb (a layout-script tidy that extracts to the same netlist, and
-comment changes), gave the same verdicts and every figure equal, in 19.9 minutes of wall time and
-102.1 CPU-minutes (6063 s user, 62 s system). Its frequency runs took about 35 % longer on the
-same machine (1340 s for the trim at typical against 973 s), so run times here vary by that
-much from one run to the next.
+A frequency run of the trim bench costs about 30 s on average at each corner on the extracted
+core, against the budget of 60 s, and one at slow took 53.6 s in the settle run of `make
+review-runs` while other runs shared the machine. An enable run costs at most 54 s against
+its 4-minute budget. The whole CI run took 23.1 minutes of wall time and 105.1 CPU-minutes (6222 s
+user and 86 s system, `/usr/bin/time` around `.ci/run`), within the 200 CPU-minutes that a
+2-core machine allows in CI's two hours. It ended with `SIGNOFF OPEN` for alykvco (17 of 18 rows
+met, overlap_model on `signoff/pending`), both planted faults of that configuration caught,
+`SIGNOFF PASS` for alykvco_core, and `306 passed, 0 failed`.
