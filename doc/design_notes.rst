@@ -302,8 +302,10 @@ bits 0 and 1 together add 57.2 fF against 65.3 fF apart, bit 2 adds 83.2 fF and 
 against about 166 fF for eight units. The step from band 3 to 4 is therefore 26 fF against
 13.3 fF from band 2 to 3, and the transistors agree: with the default word at slow band 3 runs
 2.9847 to 3.0107 GHz and band 4 2.9497 to 2.9775 GHz, a gap of 26 % of a span
-(``results/tune_ss_-20C_1.71V.txt``). The model's least overlap of all pairs misses its 20 %
-at slow and typical. This is the first recorded attempt at that row. The likely cause is each
+(``results/tune_ss_-20C_1.71V.txt``). At the word that the model's mismatch bench trims, the
+least overlap of all pairs is 32.8 to 33.4 % at typical and 42.4 to 46.1 % at fast, but 20.05,
+19.39 and 23.74 % in the three samples at slow, each at bands 3 and 4, where the trimmed word's
+DAC code also steps (CI run). This is the first recorded attempt at that row. The likely cause is each
 bit's bottom-plate bus, whose capacitance to ground stays in series with an off unit and is not
 scaled with the bit. The next attempt sizes the units of each bit, in the schematic and the
 drawing together, from the model's per-code bank run.
