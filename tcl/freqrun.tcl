@@ -23,8 +23,8 @@ namespace eval freqrun {
     # DAC row and column of each code that the map has given, from freqrun::codes
     variable selects [dict create]
 
-    # the varactor gate, by its schematic path or by its label in the drawn core
-    variable gate_probe v(xdut.xcore.xvaractor.gp)
+    # the varactor gate, by its schematic path or by its label in the drawn core; set by deck
+    variable gate_probe ""
 }
 
 source [file join $freqrun::root tcl rawfile.tcl]
@@ -103,9 +103,7 @@ proc freqrun::deck {settings run} {
     variable iref_ua
     variable gate_probe
 
-    if {[tag $settings] eq "extracted"} {
-        set gate_probe v(xdut.xcore.gp)
-    }
+    set gate_probe [expr {[tag $settings] eq "extracted" ? "v(xdut.xcore.gp)" : "v(xdut.xcore.xvaractor.gp)"}]
     set band [dict get $run band]
     set code [dict get $run code]
     set vtune [dict get $run vtune]
