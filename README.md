@@ -278,6 +278,7 @@ user and 86 s system, `/usr/bin/time` around `.ci/run`), within the 200 CPU-minu
 2-core machine allows in CI's two hours. It ended with `SIGNOFF OPEN` for alykvco (17 of 18 rows
 met, overlap_model on `signoff/pending`), both planted faults of that configuration caught,
 `SIGNOFF PASS` for alykvco_core, and `306 passed, 0 failed`. A second CI run, of commit accf65f
-(the datasheet generator marking missed rows, its tests, and documents), gave the same verdicts
+(the gate probe set from each deck's netlist, the datasheet generator marking missed rows, its
+tests, and documents), gave the same verdicts
 and every figure equal, in 21.1 minutes of wall time and 98.3 CPU-minutes (5823 s user, 77 s
 system), with `308 passed, 0 failed`.
