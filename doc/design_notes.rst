@@ -234,7 +234,8 @@ Sign-off's extraction lists every finger and unit as its own transistor (545 dev
 frequency run on it cost about four times a schematic run. ``make pex`` now writes the project's
 own extraction, in which Magic merges parallel devices into one instance with ``m`` (116
 devices, all of Magic's capacitance). Sign-off takes it as the core's extracted netlist after
-matching it against the schematic. A frequency run at slow costs 46 to 55 s. Note that the
+matching it against the schematic. A frequency run costs about 30 s at each corner in the CI run, and 46 to
+55 s at slow while other runs shared the machine. Note that the
 merged switches of one bank bit share a single mismatch draw sized for one finger, which
 overstates their spread, while every MIM unit and each varactor keeps its own draw.
 
@@ -267,8 +268,8 @@ against 26 to 31 MHz (slow, default word). The worst error at slow was 0.42 % on
 (0.77 % on the schematic). The core alone now oscillates at bands 3 and 12 at Vtune 0.3, 0.55
 and 0.8 V. These reference runs give the tank amplitude and the running pair's share of the
 capacitance, and the varactor table is taken at the least and greatest reference amplitude and
-read at the amplitude that the model predicts for each point. The worst error is now 0.14 to
-0.19 % at the three corners, always at band 7 (``make model-check``, ``signoff sim ... model``).
+read at the amplitude that the model predicts for each point. The worst error is now 0.16 to
+0.22 % at the three corners, always at band 7 (``make model-check``, ``signoff sim ... model``).
 
 Pure-sine drive of the running core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -290,6 +291,15 @@ A drive starting at a cosine peak steps the varactor gates by half the swing, wh
 20 ns to decay. The drives now start as a sine from zero, which leaves the gates at their mean,
 so 14 ns runs are enough.
 
+Reference runs fed from ideal sources
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The model's block runs first held VBIAS and VTUNE with ideal sources, drove the logic inputs
+directly and left NBIAS unloaded, unlike the whole circuit and the core's own start-up bench.
+They now feed VBIAS through 250 Ohm (the DAC's output resistance), VTUNE through the loop
+filter and the logic through 1 kOhm, and load NBIAS with the buffer's 1 pF tail gate. The worst
+model error moved from 0.19 to 0.22 % at slow (band 7), and the least overlap at slow from
+19.39 to 19.50 % (``signoff sim ... model`` and ``... model_mc --samples 3`` at each corner).
+
 Unknown map outputs in Icarus
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 Before reset the map's outputs are unknown, and indexing a real array with them returns 0, which
@@ -303,8 +313,8 @@ against about 166 fF for eight units. The step from band 3 to 4 is therefore 26 
 13.3 fF from band 2 to 3, and the transistors agree: with the default word at slow band 3 runs
 2.9847 to 3.0107 GHz and band 4 2.9497 to 2.9775 GHz, a gap of 26 % of a span
 (``results/tune_ss_-20C_1.71V.txt``). At the word that the model's mismatch bench trims, the
-least overlap of all pairs is 32.8 to 33.4 % at typical and 42.4 to 46.1 % at fast, but 20.05,
-19.39 and 23.74 % in the three samples at slow, each at bands 3 and 4, where the trimmed word's
+least overlap of all pairs is 32.8 to 33.4 % at typical and 42.5 to 46.2 % at fast, but 20.17,
+19.50 and 23.83 % in the three samples at slow, each at bands 3 and 4, where the trimmed word's
 DAC code also steps (CI run). This is the first recorded attempt at that row. The likely cause is each
 bit's bottom-plate bus, whose capacitance to ground stays in series with an off unit and is not
 scaled with the bit. The next attempt sizes the units of each bit, in the schematic and the

@@ -58,8 +58,8 @@ output is kept under ``results/``.
        every hand figure must use the lossy-tank form.
      - The model (``model/alykvco_vco.sv``) solves the lossy-tank form, and
        ``tests/model_tank.test`` checks its tank against a hand-solved series RLC tightly enough
-       to catch a dropped Rs^2/L^2 term. The model bench put the model within 0.18, 0.19 and
-       0.14 % of the transistors at typical, slow and fast (bands 0, 7, 15 at 0.3, 0.55 and
+       to catch a dropped Rs^2/L^2 term. The model bench put the model within 0.20, 0.22 and
+       0.16 % of the transistors at typical, slow and fast (bands 0, 7, 15 at 0.3, 0.55 and
        0.8 V, extracted core).
    * - DR5
      - serious

@@ -789,9 +789,12 @@ transistor CML latch input. Their digital inputs are driven through 1 kOhm. The 
 Each figure below is the one that sign-off recorded for the row, at the typical, slow and fast
 corner. The Netlist column tells what was simulated: \"schematic\" for the schematic leaves,
 \"extracted core\" for the extracted core with the DAC and the buffer as schematics,
-\"extracted\" for the extracted core alone, and \"model\" for the real-number model. A dash
-marks a corner at which the specification does not state the row, or a figure without a unit.
-Sign-off's own verdict on each row is in spec/table.md beside each figure table.
+\"extracted\" for the extracted core alone, \"model\" for the real-number model,
+\"model against ...\" for the model compared with the transistors, \"RTL\" for the map in Icarus
+and \"routed layout\" for the map after the OpenROAD flow. A dash marks a corner at which the
+specification does not state the row, or a figure without a unit. A figure beyond its limit is
+marked missed, with the reason that `signoff/pending` gives. Sign-off's own verdict on each row
+is in spec/table.md beside each figure table.
 
 [results_table $rows]
 

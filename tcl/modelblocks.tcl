@@ -122,18 +122,24 @@ proc modelblocks::Level {bit} {
     expr {$bit ? "{vdd}" : "0"}
 }
 
-# Supply, reference current and the core's static inputs, ATRIM at its default of 1
+# Supply, reference current and the core's static inputs, ATRIM at its default of 1. As in the
+# whole circuit, the logic inputs arrive through 1 kOhm, VBIAS through the DAC's output
+# resistance, VTUNE through the loop filter, and NBIAS carries the buffer's tail gate.
 proc modelblocks::CoreSources {band en vbias vtune} {
     variable iref_ua
-    set lines [list "vsupply vdd 0 {vdd}" "iref vdd iref ${iref_ua}u"]
+    variable root
+    set lines [list ".include [file join $root tb loop_filter.spice]"]
+    lappend lines "vsupply vdd 0 {vdd}" "iref vdd iref ${iref_ua}u"
     foreach {pin bit} [list en $en atrim1 0 atrim0 1] {
-        lappend lines "v$pin $pin 0 [Level $bit]"
+        lappend lines "v$pin ${pin}_source 0 [Level $bit]" "r$pin ${pin}_source $pin 1k"
     }
     foreach bit {3 2 1 0} {
-        lappend lines "vb$bit b$bit 0 [Level [expr {$band >> $bit & 1}]]"
+        lappend lines "vb$bit b${bit}_source 0 [Level [expr {$band >> $bit & 1}]]" "rb$bit b${bit}_source b$bit 1k"
     }
-    lappend lines "vvbias vbias 0 $vbias" "vvtune vtune 0 $vtune"
+    lappend lines "vvbias vbias_source 0 $vbias" "rvbias vbias_source vbias 250"
+    lappend lines "vvtune ctl 0 $vtune" "xfilter ctl vtune 0 alykvco_loop_filter"
     lappend lines "xcore vdd 0 lp ln vtune vbias iref en atrim1 atrim0 b3 b2 b1 b0 nbias alykvco_core"
+    lappend lines "cnbias nbias 0 1p"
     return $lines
 }
 

@@ -127,7 +127,7 @@ C {sky130_fd_pr/res_high_po.sym} 3200 0 0 0 {name=RL3 W=0.35 L=60 model=res_high
 C {devices/lab_pin.sym} 3200 -30 0 0 {name=l86 sig_type=std_logic lab=VM3}
 C {devices/lab_pin.sym} 3200 30 0 0 {name=l87 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3180 0 0 0 {name=l88 sig_type=std_logic lab=VSS}
-T {4.5 x 4.5 um, 44 fF a side, so a unit steps the tank by about 19 fF differential and a band by 16 to 30 MHz} 60 -20 0 0 0.2 0.2 {}
+T {4.5 x 4.5 um, 44 fF a side, so a unit steps the tank by about 19 fF differential and a band by 8 to 35 MHz on the extracted core} 60 -20 0 0 0.2 0.2 {}
 T {W 20, nf 5: Ron near 32 Ohm at typical, so the on units cost the tank 4.6% at band 15 there (6.2% at slow)} 1060 -20 0 0 0.2 0.2 {}
 T {the same switch turned round: half of each bit has its drain on the LN side, so LP and LN carry equal diffusion} 1560 -20 0 0 0.2 0.2 {}
 T {W 0.35, L 60: about 60 kOhm (51 at res low), so the off bits load the tank by under 5%} 2060 -20 0 0 0.2 0.2 {}
@@ -308,7 +308,7 @@ T {tank wiring} 0 1100 0 0 0.3 0.3 {}
 C {devices/capa.sym} 1000 1200 0 0 {name=CWP m=1 value=100f footprint=1206 device="wire estimate"}
 C {devices/lab_pin.sym} 1000 1170 0 0 {name=l189 sig_type=std_logic lab=LP}
 C {devices/lab_pin.sym} 1000 1230 0 0 {name=l190 sig_type=std_logic lab=VSS}
-T {tank wiring estimate until extraction} 1060 1180 0 0 0.2 0.2 {}
+T {tank wiring estimate for schematic runs; the extraction carries about 340 fF a side} 1060 1180 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1400 1200 0 0 {name=CWN m=1 value=100f footprint=1206 device="wire estimate"}
 C {devices/lab_pin.sym} 1400 1170 0 0 {name=l191 sig_type=std_logic lab=LN}
 C {devices/lab_pin.sym} 1400 1230 0 0 {name=l192 sig_type=std_logic lab=VSS}

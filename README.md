@@ -73,8 +73,8 @@ word. The runs that made each row are named under the table, and their logs are 
 | Frequency at the buffer, band 8, 0.55 V, default word | 2.77 to 2.97 | 2.8782 | | | GHz | extracted |
 | Phase noise at 1 MHz, Leeson estimate (stretch) | at most -110 | -115.9 (estimate) | -117.2 (estimate) | -114.6 (estimate) | dBc/Hz | extracted |
 | Core alone with its coil, EN to 300 mV across LP and LN | at most 200 | 4.18 | 5.98 | 3.59 | ns | extracted (sign-off's) |
-| Model against transistors, bands 0, 7, 15 | at most 0.5 | 0.18 | 0.19 | 0.14 | % | model |
-| Least overlap of all band pairs, model with mismatch, 3 samples | at least 20 | 32.8 to 33.4 | 19.4 to 23.7 (missed) | 42.4 to 46.1 | % | model |
+| Model against transistors, bands 0, 7, 15 | at most 0.5 | 0.20 | 0.22 | 0.16 | % | model against extracted |
+| Least overlap of all band pairs, model with mismatch, 3 samples | at least 20 | 32.8 to 33.4 | 19.5 to 23.8 (missed) | 42.5 to 46.2 | % | model |
 | Map bench failures, unknown bits after reset | 0, 0 | 0, 0 | | | | RTL in Icarus |
 | Map worst slack at its slow and fast corners, routing and DRC violations | at least 0, 0 | 0.379 ns, 0 | | | | routed layout |
 
@@ -105,10 +105,10 @@ typical and fast no word brought both end bands within 2 %, and the search kept 
 
 With the default word, `make tune` puts band 0 at Vtune 0.8 V at 3.043, 3.088 and 2.981 GHz
 at typical, slow and fast, and band 15 at 0.3 V at 2.743, 2.744 and 2.723 GHz, all on the
-extracted core. Within a band, KVCO is 85 to 115 MHz/V between 0.3 and 0.55 V but falls to
+extracted core. Within a band, KVCO is 95 to 115 MHz/V between 0.3 and 0.55 V but falls to
 -3.4 to 51 MHz/V between 0.55 and 0.8 V, because the varactors reach their depletion floor as
 VBIAS - VTUNE falls. At slow the default word leaves bands 0 and 1 slightly negative there
-(-1.3 and -3.4 MHz/V), which the trimmed word (offset 39) removes. The band step is 10 to 32 MHz
+(-1.3 and -3.4 MHz/V), which the trimmed word (offset 39) removes. The band step at 0.55 V is 8 to 35 MHz
 and uneven from band to band, largest where bit 1 or bit 2 turns on (bands 1 to 2 and 3 to 4).
 With the default word the adjacent bands overlap by 10 to 69 % at typical and 32 to 78 % at
 fast, but at slow, where the untrimmed spans are smallest, bands 0/1, 1/2 and 3/4 leave gaps of
@@ -131,22 +131,23 @@ one of these inside its own run at the corner that it judges:
 | varactor C against VBIAS - VTUNE | the core with EN low, driven differentially at the least and greatest reference amplitude |
 | DAC transfer | operating points of the DAC alone with its 50 Ohm reference source, all 64 codes |
 | buffer's input capacitance | the buffer alone with its latch load, driven the same way |
-| amplitude and running pair's share | the core alone oscillating at bands 3 and 12, Vtune 0.3, 0.55 and 0.8 V |
+| amplitude and running pair's share | the core alone oscillating at bands 3 and 12, Vtune 0.3, 0.55 and 0.8 V, fed as in the whole circuit |
 
 None of these is fitted to the nine points that the bench then checks (bands 0, 7 and 15 at
 0.3, 0.55 and 0.8 V with the default word): the reference oscillations use other bands and the
-core without its DAC, buffer and latch. The model came within 0.18, 0.19 and 0.14 % of the
+core without its DAC, buffer and latch. The model came within 0.20, 0.22 and 0.16 % of the
 whole circuit on transistors at typical, slow and fast, always worst at band 7. The mismatch
 bench (`tcl/model_mc.tcl`) runs the same block runs for one mismatch sample (every bank MIM and
 each varactor is its own instance in the extraction) and gives the least overlap of all 15
 adjacent band pairs. It first trims the word on the model, with the same search, target and
-bounds as the trim bench, because the product always runs trimmed. At that word typical and fast pass (32.8 to 33.4 % and 42.4 to 46.1 % over three samples), but slow
-gives 20.05, 19.39 and 23.74 %, each time at bands 3 and 4. The drawn bank's bits are out of
+bounds as the trim bench, because the product always runs trimmed. At that word typical and
+fast pass (32.8 to 33.4 % and 42.5 to 46.2 % over three samples), but slow gives 20.17, 19.50
+and 23.83 %, each time at bands 3 and 4. The drawn bank's bits are out of
 proportion there (bits 0 and 1 together add 57.2 fF at slow, bit 2 83.2 fF), so the step from
 band 3 to 4 is about twice the one before it, and the trimmed word's DAC code steps on the same
 band. The row stays in `signoff/pending`, and the design notes record the analysis and the
-next attempt. The dummy-in-bit-3 fault patch, applied to a copy, takes the slow figure to about
--33 %, but it cannot be judged while the row misses without it, so it is not yet a [[fault]]
+next attempt. The dummy-in-bit-3 fault patch, applied to a copy, takes the slow figure to -32.3
+to -32.8 %, but it cannot be judged while the row misses without it, so it is not yet a [[fault]]
 entry.
 
 ## The drawn core
@@ -164,8 +165,8 @@ gates (GP, GN), TAIL and the dummy's switch node (SAD) carry labels so that benc
 them. `make core-gds` writes the GDS and the LVS view, `make pex` the project's own
 capacitance-only extraction, in which Magic merges parallel devices (116 instances against the
 545 of sign-off's own), and `make core-png` the picture. Sign-off matches that extraction
-against the schematic before the main configuration simulates it. The extraction puts about
-340 fF of wiring on each of LP and LN, against the 100 fF that the schematic's estimate had,
+against the schematic before the main configuration simulates it. Sign-off's extraction put
+about 340 fF of wiring on each of LP and LN, against the 100 fF of the schematic's estimate,
 so the bank's fixed MIM pair was removed to give the frequency back.
 
 ## Sign-off
