@@ -253,33 +253,32 @@ positive and steps up the code range from it.
 
 A frequency run lasts 56 ns of simulated time at a 4 ps step and averages from 42 ns, once the
 varactor gates have settled. The figures below come from the CI run of `bash .ci/run` on a clean
-clone of commit dbe6c61 (empty HOME, 8 cores), except where the last column says otherwise.
+clone of commit c1a90d9 (empty HOME, 8 cores), except where the last column says otherwise.
 ngspice reports elapsed analysis time, which equals its CPU time while it has a core to itself,
 and CI kept at most eight runs on the eight cores.
 
 | Bench | Runs | tt | slow | fast | Taken from |
 |---|---|---|---|---|---|
-| trim | 28 frequency runs a corner | 838 s | 837 s | 856 s | sum of the runs' analysis times in the CI run |
-| step78 | 4 frequency runs a sample, 5 samples at tt | 635 s | | | the same |
-| noise | 3 frequency runs and two .noise analyses | 82 s | 86 s | 82 s | the same (frequency runs only) |
-| model | block runs, the model in Icarus, 9 frequency runs | 369 s | 367 s | 371 s | the bench's own count of its runs' CPU in the CI run |
-| model_mc | block runs and the model's trim, 3 samples a corner | 214 s | 218 s | 230 s | the same, summed over the samples |
+| trim | 28 frequency runs a corner | 910 s | 916 s | 822 s | sum of the runs' analysis times in the CI run |
+| step78 | 4 frequency runs a sample, 5 samples at tt | 603 s | | | the same |
+| noise | 3 frequency runs and two .noise analyses | 83 s | 85 s | 81 s | the same (frequency runs only) |
+| model | block runs, the model in Icarus, 9 frequency runs | 399 s | 400 s | 387 s | the bench's own count of its runs' CPU in the CI run |
+| model_mc | block runs and the model's trim, 3 samples a corner | 236 s | 213 s | 212 s | the same, summed over the samples |
 | enable | one 150 ns run with the map in d_cosim | 54 s | 53 s | 49 s | user and system CPU of `signoff sim` on the same circuit, beside the other corners and the supply run |
 | supply | one 90 ns run with the map in d_cosim | 63 s | | | the same |
 | map_rtl | the map's bench and reset test in Icarus | 6 s | | | user and system CPU of `signoff sim` |
-| map_flow | the map through the OpenROAD flow, DRC and timing | 276 s | | | the bench's own count of its child processes' CPU in the CI run |
-| core_start (alykvco_core) | one 45 ns run of the extracted core | 194 s for the three corners | | | sign-off's time for its spec check in the CI run |
+| map_flow | the map through the OpenROAD flow, DRC and timing | 280 s | | | the bench's own count of its child processes' CPU in the CI run |
+| core_start (alykvco_core) | one 45 ns run of the extracted core | 177 s for the three corners | | | sign-off's time for its spec check in the CI run |
 | tune (make target, not in CI) | 48 frequency runs a corner | 2362 s | 2598 s | 2189 s | sum of analysis times in `make tune`, with other work sharing the cores |
 
-A frequency run of the trim bench costs about 30 s on average at each corner on the extracted
-core, against the budget of 60 s, and one at slow took 53.6 s in the settle run of `make
-review-runs` while other runs shared the machine. An enable run costs at most 54 s against
-its 4-minute budget. The whole CI run took 23.1 minutes of wall time and 105.1 CPU-minutes (6222 s
-user and 86 s system, `/usr/bin/time` around `.ci/run`), within the 200 CPU-minutes that a
-2-core machine allows in CI's two hours. It ended with `SIGNOFF OPEN` for alykvco (17 of 18 rows
-met, overlap_model on `signoff/pending`), both planted faults of that configuration caught,
-`SIGNOFF PASS` for alykvco_core, and `306 passed, 0 failed`. A second CI run, of commit accf65f
-(the gate probe set from each deck's netlist, the datasheet generator marking missed rows, its
-tests, and documents), gave the same verdicts
-and every figure equal, in 21.1 minutes of wall time and 98.3 CPU-minutes (5823 s user, 77 s
-system), with `308 passed, 0 failed`.
+A frequency run of the trim bench costs about 30 to 33 s on average at each corner on the
+extracted core, against the budget of 60 s, and one at slow took 53.6 s in the settle run of
+`make review-runs` while other runs shared the machine. An enable run costs at most 54 s
+against its 4-minute budget. The whole CI run took 22.9 minutes of wall time and 107.0
+CPU-minutes (6333 s user and 87 s system, `/usr/bin/time` around `.ci/run`), within the 200
+CPU-minutes that a 2-core machine allows in CI's two hours. It ended with `SIGNOFF OPEN` for
+alykvco (17 of 18 rows met, overlap_model on `signoff/pending`), both planted faults of that
+configuration caught, `SIGNOFF PASS` for alykvco_core, and `308 passed, 0 failed`. Two earlier
+CI runs of this circuit, before the model's block runs were fed as in the whole circuit, took
+23.1 and 21.1 minutes and 105.1 and 98.3 CPU-minutes, so the run time varies by about 10 %
+from run to run.

@@ -48,9 +48,12 @@ transistor CML latch input. Their digital inputs are driven through 1 kOhm. The 
 Each figure below is the one that sign-off recorded for the row, at the typical, slow and fast
 corner. The Netlist column tells what was simulated: "schematic" for the schematic leaves,
 "extracted core" for the extracted core with the DAC and the buffer as schematics,
-"extracted" for the extracted core alone, and "model" for the real-number model. A dash
-marks a corner at which the specification does not state the row, or a figure without a unit.
-Sign-off's own verdict on each row is in spec/table.md beside each figure table.
+"extracted" for the extracted core alone, "model" for the real-number model,
+"model against ..." for the model compared with the transistors, "RTL" for the map in Icarus
+and "routed layout" for the map after the OpenROAD flow. A dash marks a corner at which the
+specification does not state the row, or a figure without a unit. A figure beyond its limit is
+marked missed, with the reason that `signoff/pending` gives. Sign-off's own verdict on each row
+is in spec/table.md beside each figure table.
 
 | Row | Description | Limit | tt | slow | fast | Unit | Netlist | Run |
 |---|---|---|---|---|---|---|---|---|
@@ -58,7 +61,7 @@ Sign-off's own verdict on each row is in spec/table.md beside each figure table.
 | range_high | Highest frequency of bands 0 and 15 over Vtune 0.3 to 0.8 V, after trim (transistors) | at least 2.92 | 3.046 | 3.092 | 2.982 | GHz | extracted core | `signoff run signoff/alykvco.toml`, trim bench |
 | overlap_78 | Overlap of bands 7 and 8 over Vtune 0.3 to 0.8 V, after trim (transistors) | at least 20 | 59.94 | 50.78 | 67.85 | % | extracted core | `signoff run signoff/alykvco.toml`, trim bench |
 | overlap_78_mismatch | Overlap of bands 7 and 8 with the default trim word, mismatch samples (transistors) | at least 20 | 45.12 to 46.53 (5 samples) | — | — | % | extracted core | `signoff run signoff/alykvco.toml`, step78 bench |
-| overlap_model | Least overlap of all 15 adjacent band pairs, with bank and varactor mismatch (model) | at least 20 | 32.77 to 33.36 (3 samples) | 19.39 to 23.74 (3 samples), missed | 42.42 to 46.12 (3 samples) | % | model | `signoff run signoff/alykvco.toml`, model_mc bench, missed at slow: at the word that the model trims, typical (32.8 to 33.4 %) and fast (42.4 to 46.1 %) pass, but slow gave 20.05, 19.39 and 23.74 % in its three samples, each at bands 3 and 4, where a DAC code step meets the drawn bank's uneven bit-2 step (extracted, slow: bits 0 and 1 together add 57.2 fF, bit 2 83.2 fF); first attempt recorded in the design notes, the bank's unit sizes per bit are the next |
+| overlap_model | Least overlap of all 15 adjacent band pairs, with bank and varactor mismatch (model) | at least 20 | 32.80 to 33.39 (3 samples) | 19.50 to 23.83 (3 samples), missed | 42.46 to 46.15 (3 samples) | % | model | `signoff run signoff/alykvco.toml`, model_mc bench, missed at slow: at the word that the model trims, typical (32.8 to 33.4 %) and fast (42.5 to 46.2 %) pass, but slow gave 20.17, 19.50 and 23.83 % in its three samples, each at bands 3 and 4, where a DAC code step meets the drawn bank's uneven bit-2 step (extracted, slow: bits 0 and 1 together add 57.2 fF, bit 2 83.2 fF); first attempt recorded in the design notes, the bank's unit sizes per bit are the next |
 | kvco_min | Least centre KVCO of bands 0, 5, 10 and 15, untrimmed and trimmed (transistors) | at least 40 | 72.95 | 62.34 | 78.60 | MHz/V | extracted core | `signoff run signoff/alykvco.toml`, trim bench |
 | kvco_max | Greatest centre KVCO of bands 0, 5, 10 and 15, untrimmed and trimmed (transistors) | at most 120 | 104.7 | 101.2 | 103.1 | MHz/V | extracted core | `signoff run signoff/alykvco.toml`, trim bench |
 | kvco_ratio | Largest over smallest centre KVCO of bands 0, 5, 10 and 15, after trim (transistors) | at most 1.3 | 1.053 | 1.034 | 1.024 | — | extracted core | `signoff run signoff/alykvco.toml`, trim bench |
@@ -68,7 +71,7 @@ Sign-off's own verdict on each row is in spec/table.md beside each figure table.
 | swing | Settled peak differential swing at the buffer output into the CML latch, band 15 (transistors) | at least 300 | 756.4 | 913.5 | 605.3 | mV | extracted core | `signoff run signoff/alykvco.toml`, enable bench |
 | idd | Supply current of the running macro, averaged over settled periods (transistors) | at most 9 | 4.873 | — | — | mA | extracted core | `signoff run signoff/alykvco.toml`, supply bench |
 | main_tt | Frequency of the whole circuit at band 8, Vtune 0.55 V, default trim word, at the buffer output (transistors) | 2.77 to 2.97 | 2.878 | — | — | GHz | extracted core | `signoff run signoff/alykvco.toml`, supply bench |
-| model_error | Largest frequency error of the model against transistors, bands 0, 7 and 15 at Vtune 0.3, 0.55 and 0.8 V | at most 0.5 | 0.1806 | 0.1917 | 0.1445 | % | model against extracted core | `signoff run signoff/alykvco.toml`, model bench |
+| model_error | Largest frequency error of the model against transistors, bands 0, 7 and 15 at Vtune 0.3, 0.55 and 0.8 V | at most 0.5 | 0.1987 | 0.2159 | 0.1578 | % | model against extracted core | `signoff run signoff/alykvco.toml`, model bench |
 | phase_noise | Leeson estimate at 1 MHz offset from tank Q, simulated amplitude and a noise factor from .noise (estimate) | at most -110 (stretch) | -115.9 | -117.2 | -114.6 | dBc/Hz | extracted core | `signoff run signoff/alykvco.toml`, noise bench |
 | map_bench | Mismatches of the self-checking bench of the band-to-bias map | at most 0 | 0 | — | — | — | RTL | `signoff run signoff/alykvco.toml`, map_rtl bench |
 | map_reset | Unknown output bits after reset in the reset test | at most 0 | 0 | — | — | — | RTL | `signoff run signoff/alykvco.toml`, map_rtl bench |
