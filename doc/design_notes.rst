@@ -307,18 +307,36 @@ tripped the model's table-range check. The model waits until the map's outputs a
 
 Uneven bank steps in the drawing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-The model's block runs on the extracted core show the bank's bits out of proportion at slow:
-bits 0 and 1 together add 57.2 fF against 65.3 fF apart, bit 2 adds 83.2 fF and bit 3 147.1 fF
-against about 166 fF for eight units. The step from band 3 to 4 is therefore 26 fF against
-13.3 fF from band 2 to 3, and the transistors agree: with the default word at slow band 3 runs
-2.9847 to 3.0107 GHz and band 4 2.9497 to 2.9775 GHz, a gap of 26 % of a span
-(``results/tune_ss_-20C_1.71V.txt``). At the word that the model's mismatch bench trims, the
-least overlap of all pairs is 32.8 to 33.4 % at typical and 42.5 to 46.2 % at fast, but 20.17,
-19.50 and 23.83 % in the three samples at slow, each at bands 3 and 4, where the trimmed word's
-DAC code also steps (CI run). This is the first recorded attempt at that row. The likely cause is each
-bit's bottom-plate bus, whose capacitance to ground stays in series with an off unit and is not
-scaled with the bit. The next attempt sizes the units of each bit, in the schematic and the
-drawing together, from the model's per-code bank run.
+The model's block runs on the first extracted core showed the bank's bits out of proportion at
+slow: bits 0 and 1 together added 57.2 fF against 65.3 fF apart, bit 2 added 83.2 fF and bit 3
+147.1 fF against about 166 fF for eight units. The step from band 3 to 4 was therefore 26 fF
+against 13.3 fF from band 2 to 3, and the transistors agreed (with the default word at slow, a
+gap of 26 % of a span between bands 3 and 4). At the word that the model's mismatch bench trims,
+the least overlap of all pairs was 32.8 to 33.4 % at typical and 42.5 to 46.2 % at fast, but
+20.17, 19.50 and 23.83 % in the three samples at slow, each at bands 3 and 4 (CI run on the
+first drawing). That was the first recorded attempt at the row, and it blamed each bit's
+bottom-plate bus.
+
+The cause was coupling between the switch nodes of different bits. In the first drawing their
+tracks ran side by side, 0.4 um apart, for 70 to 100 um through each of the three channels of
+the bank rows, and their trunks and buses did the same at 0.8 and 0.5 um. The extraction put
+24 to 43 fF between the nodes of adjacent bits (41 fF from bit 2 to bit 3 on the LP side, 32 fF
+from bit 0 to bit 1). A bit that is on holds its node at AC ground, so the coupling then loads
+its neighbour's off units, and the bits no longer add. A fit of the 16 per-code capacitances to
+one term a bit and one a pair of bits (0.3 fF rms) gave pair terms of 7.3 fF for bits 0 and 1,
+9.7 fF for bits 1 and 2 and 15.7 fF for bits 2 and 3.
+
+The second attempt keeps the bits apart and then sizes them. Two empty tracks between bits in
+each channel, an empty trunk column between bits and a 1.8 um bus pitch bring the coupling
+between adjacent bits down to 14 to 29 fF and their pair terms to 3.4, 4.8 and 9.9 fF. Spacing them
+further gained little, since what is left is spread over many shorter runs. On its own this
+raised the slow figure to 22.6 and 26.9 % (two samples, scratch run). The rest of the
+unevenness was in the single-bit terms: with its own wiring, bit 0 added 16.3 fF against 17.6 fF
+a unit for bit 3. From the fit, the MIMs of bits 0, 1 and 2 are now 4.8, 4.55 and 4.45 um
+square (bit 3 and the dummy stay at 4.5 um), which makes the largest of the 15 steps smallest.
+At slow the steps are then 12.8 to 20.4 fF, and in scratch runs of the mismatch bench (two
+samples each) the model's least overlap came to 41.75 and 42.38 % at slow, 48.85 and 51.95 %
+at typical and 56.42 and 59.02 % at fast.
 
 Map
 ---

@@ -261,15 +261,19 @@ proc trunk {net x {layer m4}} {
     set trunk_layer($net,$x) $layer
 }
 
+# A "-" in the net list leaves that track empty.
 proc channel {pins y0 nets} {
     global track_pitch trunk_x trunk_y trunk_layer
     set k 0
     foreach net $nets {
-        set y [expr {$y0 + 0.35 + $k * $track_pitch}]
-        set track($net) $y
-        set span($net) {}
+        if {$net ne "-"} {
+            set y [expr {$y0 + 0.35 + $k * $track_pitch}]
+            set track($net) $y
+            set span($net) {}
+        }
         incr k
     }
+    set nets [lsearch -all -inline -not -exact $nets -]
     foreach pin $pins {
         lassign $pin net layer x ypin
         if {![info exists track($net)]} { error "net $net has no track" }
@@ -299,7 +303,7 @@ proc channel {pins y0 nets} {
         set y $track($net)
         rect m2 [expr {[lindex $xs 0] - 0.2}] [expr {$y - 0.2}] [expr {[lindex $xs end] + 0.2}] [expr {$y + 0.2}]
     }
-    set top [expr {$y0 + 0.35 + ([llength $nets] - 1) * $track_pitch + 0.35}]
+    set top [expr {$y0 + 0.35 + ($k - 1) * $track_pitch + 0.35}]
     return [list $top [array get track]]
 }
 
@@ -398,15 +402,17 @@ proc resistor_row {ybase resistors bottom_nets top_nets} {
 load alykvco_core_drawn -silent
 box values 0 0 0 0
 
-# Trunks: m4 columns beside the core, m5 tank lines over it
+# Trunks: m4 columns beside the core, m5 tank lines over it. The bank's switch nodes of
+# different bits get empty columns and tracks ("-") between them, because their coupling
+# along the runs made the bits add unevenly.
 set column 0
-foreach net {VSS VDD TAIL IREF NBIAS NG0 NG1 RMID EN ENB CHARGE ATRIM0 A0B ATRIM1 A1B REPLICA SA3 SA2 SA1 SA0 SAD G3 G2 G1 G0 B3 B2 B1 B0} {
-    trunk $net [expr {-62.0 - 1.4 * $column}]
+foreach net {VSS VDD TAIL IREF NBIAS NG0 NG1 RMID EN ENB CHARGE ATRIM0 A0B ATRIM1 A1B REPLICA - SA3 - SA2 - SA1 - SA0 - SAD - G3 G2 G1 G0 B3 B2 B1 B0} {
+    if {$net ne "-"} { trunk $net [expr {-62.0 - 1.4 * $column}] }
     incr column
 }
 set column 0
-foreach net {CHARGE VSS VDD SB3 SB2 SB1 SB0 SBD BN3 BN2 BN1 BN0 VTUNE VBIAS} {
-    trunk $net [expr {62.0 + 1.4 * $column}]
+foreach net {CHARGE VSS VDD - SB3 - SB2 - SB1 - SB0 - SBD - BN3 BN2 BN1 BN0 VTUNE VBIAS} {
+    if {$net ne "-"} { trunk $net [expr {62.0 + 1.4 * $column}] }
     incr column
 }
 set tank_x 37.73
@@ -492,7 +498,7 @@ foreach k $bits {
     lappend devices [list $n01 1 0.15 1 BN$k B$k VSS] [list $n01 1 0.15 1 G$k BN$k VSS]
     lappend devices [list $n01 1 0.15 1 SA$k G$k VSS] [list $n01 1 0.15 1 SB$k G$k VSS]
 }
-lassign [device_row -20 [expr {$y + 1.0}] $devices ptap VSS {VSS B3 B2 B1 B0 BN3 BN2 BN1 BN0 G3 G2 G1 G0 SA3 SA2 SA1 SA0 SB3 SB2 SB1 SB0}] y
+lassign [device_row -20 [expr {$y + 1.0}] $devices ptap VSS {SA3 - - SA2 - - SA1 - - SA0 - - SB3 - - SB2 - - SB1 - - SB0 - VSS B3 B2 B1 B0 BN3 BN2 BN1 BN0 G3 G2 G1 G0}] y
 
 # Bank: switches, A and B of a bit in turn so that each node sees both orientations
 set order {3 3 2 2 3 3 1 1 0 0 D D 2 2 3 3 3 3}
@@ -509,7 +515,7 @@ foreach k $order {
         set side A
     }
 }
-lassign [device_row -39.4 [expr {$y + 1.0}] $devices ptap VSS {VSS G3 G2 G1 G0 SA3 SA2 SA1 SA0 SAD SB3 SB2 SB1 SB0 SBD}] y
+lassign [device_row -39.4 [expr {$y + 1.0}] $devices ptap VSS {SA3 - - SA2 - - SA1 - - SA0 - - SAD - - SB3 - - SB2 - - SB1 - - SB0 - - SBD - VSS G3 G2 G1 G0}] y
 
 # Bank: poly dividers that bias the off switch nodes
 set resistors {}
@@ -522,7 +528,7 @@ foreach k {3 2 1 0 D} {
     }
 }
 lassign [resistor_row [expr {$y + 1.0}] $resistors {VM3 VM2 VM1 VM0 VMD} \
-    {VSS VDD SA3 SA2 SA1 SA0 SAD SB3 SB2 SB1 SB0 SBD BN3 BN2 BN1 BN0}] y
+    {VSS VDD - SA3 - - SA2 - - SA1 - - SA0 - - SAD - - SB3 - - SB2 - - SB1 - - SB0 - - SBD - BN3 BN2 BN1 BN0}] y
 
 # Bank: 4 x 4 common-centroid arrays of unit MIMs, LP on the left and LN mirrored on the right.
 # Bottom plates reach m2 columns through an m3 tab beside the MIM, since via2 may not sit
@@ -533,10 +539,14 @@ set grid {
     {3 1 3 2}
     {D 3 2 3}
 }
+# Bits 0 to 2 differ from the 4.5 um unit so that, with their own wiring, the extracted
+# bits stay binary (sized from the model's per-code bank run at slow).
+array set unit_side {3 4.5 2 4.45 1 4.55 0 4.8 D 4.5}
 set pitch_x 10.0
 set pitch_y 6.4
 set bus_y0 [expr {$y + 1.5}]
-set array_y0 [expr {$bus_y0 + 5 * 0.9 + 4.0}]
+set bus_pitch 1.8
+set array_y0 [expr {$bus_y0 + 5 * $bus_pitch + 4.0}]
 foreach {sign prefix tank} {1 SA LP -1 SB LN} {
     set orient [expr {$sign > 0 ? "" : "h"}]
     foreach k {3 2 1 0 D} { set bus($k) {} }
@@ -552,7 +562,7 @@ foreach {sign prefix tank} {1 SA LP -1 SB LN} {
         for {set r 0} {$r < 4} {incr r} {
             set k [lindex $grid $r $c]
             set cy [expr {$array_y0 + $pitch_y * $r}]
-            set unit [mim 4.5 4.5 $cx $cy $orient]
+            set unit [mim $unit_side($k) $unit_side($k) $cx $cy $orient]
             set slot_x [expr {$cx + $sign * (3.58 + 0.8 * [lsearch $slots $k])}]
             rect m3 [expr {$cx + $sign * 3.0}] [expr {$cy - 2.45}] [expr {$cx + $sign * 5.5}] [expr {$cy + 2.45}]
             via2 $slot_x $cy
@@ -565,14 +575,14 @@ foreach {sign prefix tank} {1 SA LP -1 SB LN} {
         rect m5 [expr {$top_x - 1.0}] [expr {$array_y0 - 1.5}] [expr {$top_x + 1.0}] [expr {$array_y0 + 3 * $pitch_y + 3.8}]
         foreach k $slots {
             set slot_x [expr {$cx + $sign * (3.58 + 0.8 * [lsearch $slots $k])}]
-            set by [expr {$bus_y0 + 0.9 * [lsearch {3 2 1 0 D} $k]}]
+            set by [expr {$bus_y0 + $bus_pitch * [lsearch {3 2 1 0 D} $k]}]
             rect m2 [expr {$slot_x - 0.2}] [expr {$by - 0.2}] [expr {$slot_x + 0.2}] [expr {[dict get $reach $k] + 0.2}]
             via2 $slot_x $by
             lappend bus($k) $slot_x
         }
     }
     foreach k {3 2 1 0 D} {
-        set by [expr {$bus_y0 + 0.9 * [lsearch {3 2 1 0 D} $k]}]
+        set by [expr {$bus_y0 + $bus_pitch * [lsearch {3 2 1 0 D} $k]}]
         set trunk [lindex $trunk_x($prefix$k) 0]
         set xs [lsort -real [concat $bus($k) $trunk]]
         rect m3 [expr {[lindex $xs 0] - 0.25}] [expr {$by - 0.2}] [expr {[lindex $xs end] + 0.25}] [expr {$by + 0.2}]

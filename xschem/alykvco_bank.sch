@@ -132,10 +132,10 @@ T {W 20, nf 5: Ron near 32 Ohm at typical, so the on units cost the tank 4.6% at
 T {the same switch turned round: half of each bit has its drain on the LN side, so LP and LN carry equal diffusion} 1560 -20 0 0 0.2 0.2 {}
 T {W 0.35, L 60: about 60 kOhm (51 at res low), so the off bits load the tank by under 5%} 2060 -20 0 0 0.2 0.2 {}
 T {equal halves: VDD/2 when off keeps the swing between 0 and 1.8 V, 0 when on for full gate drive} 2860 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 200 0 0 {name=CA2[3:0] model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 200 0 0 {name=CA2[3:0] model=cap_mim_m3_1 W=4.45 L=4.45 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 170 0 0 {name=l89 sig_type=std_logic lab=LP}
 C {devices/lab_pin.sym} 0 230 0 0 {name=l90 sig_type=std_logic lab=SA2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 200 0 0 {name=CB2[3:0] model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 200 0 0 {name=CB2[3:0] model=cap_mim_m3_1 W=4.45 L=4.45 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 170 0 0 {name=l91 sig_type=std_logic lab=LN}
 C {devices/lab_pin.sym} 500 230 0 0 {name=l92 sig_type=std_logic lab=SB2}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=MS2A[1:0] L=0.15 W=20 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -164,10 +164,10 @@ C {sky130_fd_pr/res_high_po.sym} 3200 200 0 0 {name=RL2 W=0.35 L=60 model=res_hi
 C {devices/lab_pin.sym} 3200 170 0 0 {name=l110 sig_type=std_logic lab=VM2}
 C {devices/lab_pin.sym} 3200 230 0 0 {name=l111 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3180 200 0 0 {name=l112 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=CA1[1:0] model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=CA1[1:0] model=cap_mim_m3_1 W=4.55 L=4.55 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 370 0 0 {name=l113 sig_type=std_logic lab=LP}
 C {devices/lab_pin.sym} 0 430 0 0 {name=l114 sig_type=std_logic lab=SA1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 400 0 0 {name=CB1[1:0] model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 400 0 0 {name=CB1[1:0] model=cap_mim_m3_1 W=4.55 L=4.55 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 370 0 0 {name=l115 sig_type=std_logic lab=LN}
 C {devices/lab_pin.sym} 500 430 0 0 {name=l116 sig_type=std_logic lab=SB1}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 400 0 0 {name=MS1A L=0.15 W=20 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -196,10 +196,10 @@ C {sky130_fd_pr/res_high_po.sym} 3200 400 0 0 {name=RL1 W=0.35 L=60 model=res_hi
 C {devices/lab_pin.sym} 3200 370 0 0 {name=l134 sig_type=std_logic lab=VM1}
 C {devices/lab_pin.sym} 3200 430 0 0 {name=l135 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3180 400 0 0 {name=l136 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=CA0 model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=CA0 model=cap_mim_m3_1 W=4.8 L=4.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 570 0 0 {name=l137 sig_type=std_logic lab=LP}
 C {devices/lab_pin.sym} 0 630 0 0 {name=l138 sig_type=std_logic lab=SA0}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 600 0 0 {name=CB0 model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 600 0 0 {name=CB0 model=cap_mim_m3_1 W=4.8 L=4.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 570 0 0 {name=l139 sig_type=std_logic lab=LN}
 C {devices/lab_pin.sym} 500 630 0 0 {name=l140 sig_type=std_logic lab=SB0}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 600 0 0 {name=MS0A L=0.15 W=10 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
