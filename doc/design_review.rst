@@ -37,7 +37,7 @@ output is kept under ``results/``.
        and average from 42 ns (at least 32 periods). The extractor refuses a run whose half
        windows differ by more than 0.05 % or whose amplitude moved by more than 2 % across the
        window.
-     - The settle run (``make review-runs``) at slow, band 15, Vtune 0.45 V: the gate sat 1.76 mV
+     - The settle run (``make review-runs``) at slow, band 15, Vtune 0.45 V: the gate sat 1.82 mV
        above VBIAS at the window start and the halves were 0.004 % apart
        (``results/review_settle_slow.txt``). The tcltest suite has a chirped sine that must fail.
    * - DR3
@@ -47,7 +47,7 @@ output is kept under ``results/``.
      - No quiet holds in frequency runs. Band and DAC selects are static inputs at the DC
        operating point, taken from the map RTL in Icarus. The enable and supply benches run the
        map in d_cosim.
-     - The settle run prints its CPU time: 53.6 s for a 56 ns run at slow on the extracted core,
+     - The settle run prints its CPU time: 28 s for a 56 ns run at slow on the extracted core,
        with other runs sharing the machine. The README's run-time
        table gives every bench and the whole CI run (see DR10).
    * - DR4
@@ -101,12 +101,12 @@ output is kept under ``results/``.
        tail current is up (DR11). A trace that never reaches 300 mV voids the enable run, and the
        extractor fails a trace with too few crossings.
      - The enable bench at slow with no seed, 50 uV and 500 uV on the extracted core (``make
-       review-runs``, ``results/review_enable_seed_slow.txt``): the tank passed 5 mV 4.14, 4.10
-       and 3.39 ns after EN and the buffer reached 300 mV after 5.59, 5.55 and 5.17 ns. Ten times
-       the seed moved the tank's 5 mV point by 0.71 ns, which is tau ln 10 for the 0.31 ns growth
+       review-runs``, ``results/review_enable_seed_slow.txt``): the tank passed 5 mV 4.16, 4.11
+       and 3.39 ns after EN and the buffer reached 300 mV after 5.60, 5.56 and 5.17 ns. Ten times
+       the seed moved the tank's 5 mV point by 0.72 ns, which is tau ln 10 for the 0.31 ns growth
        constant that the 50 uV run's envelope shows between 5 and 50 mV. On the schematic the run
        without a seed started 2.9 ns later than the one with 50 uV. On the extraction it starts
-       only 0.04 ns later, so the drawn core's own asymmetry kicks the tank by about as much as
+       only 0.05 ns later, so the drawn core's own asymmetry kicks the tank by about as much as
        the 50 uV seed when EN rises. The first cut's
        text expected tau ln 10 of 2 to 3 ns and named the latch load as the source of an early
        start. Neither held: the growth constant was 0.41 ns in the review's run, and the early
@@ -119,11 +119,11 @@ output is kept under ``results/``.
      - Each bit holds its switch nodes through 60 kOhm res_high_po ties from a divider on the
        inverted bit (VDD/2 off, VSS on), with a W 1 pull-down on each node. The switches are W 20
        in five fingers.
-     - ``make review-runs``: the bank's differential parallel resistance at 2.87 GHz is 35.7, 13.2
-       and 9.3 kOhm at bands 0, 8 and 15 at typical, so it costs the tank at most 4.6 %
+     - ``make review-runs``: the bank's differential parallel resistance at 2.87 GHz is 35.3, 13.1
+       and 9.2 kOhm at bands 0, 8 and 15 at typical, so it costs the tank at most 4.7 %
        (``results/review_bank_rp_tt.txt``). In a running core at fast, band 0, the off nodes
-       stay between 0.47 and 1.36 V (``results/review_bank_swing_fast.txt``). Open at band 15
-       with the MIM high: 7.0 kOhm at slow (6.2 % of the tank) and down to 5.5 kOhm (7.9 %) at the
+       stay between 0.45 and 1.38 V (``results/review_bank_swing_fast.txt``). Open at band 15
+       with the MIM high: 6.9 kOhm at slow (6.3 % of the tank) and down to 5.5 kOhm (7.9 %) at the
        crossed corner ss, 85 C, 1.71 V (``results/review_bank_rp_slow.txt``,
        ``results/crossings.md``). There every unit is in and the loss goes as 1/(w^2 C^2 Rs), so
        the switches' series resistance would have to fall by about 40 %, which costs off

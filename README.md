@@ -13,16 +13,14 @@ drawn in Magic with zero DRC errors and an LVS match. Every row of the main conf
 simulates the extracted core, with the DAC and the output buffer still schematic, and the
 core's own start-up row is judged on the extracted layout alone. The band-to-bias map has a
 self-checking Icarus bench, a reset test and a pass through the kit's stock OpenROAD flow. The
-real-number model and its mismatch run are described under "The model" below, with the rows
-that they still miss. The datasheet (`doc/datasheet.md`), which `make datasheet` generates from
-the figure tables of the CI run, gathers every row with its limit and its figure at each corner.
+real-number model and its mismatch run are described under "The model" below. The datasheet
+(`doc/datasheet.md`), which `make datasheet` generates from the figure tables of the CI run,
+gathers every row with its limit and its figure at each corner.
 
-Three faults are planted by `signoff run` in CI, each in a copy of the project: the output
-buffer's tail multiplier typed as 10 for 1 (the supply current row must fail), a varactor tub
-without its body tie (LVS of the core) and the map without saturation (the map bench). The
-fourth, the bank's dummy unit wired into bit 3, is written (`tests/faults/dummy_in_bit3.patch`)
-but not planted yet, because the model's overlap row that it must move already misses at slow
-without it (`signoff/pending`).
+Four faults are planted by `signoff run` in CI, each in a copy of the project: the output
+buffer's tail multiplier typed as 10 for 1 (the supply current row must fail), the bank's dummy
+unit wired into bit 3 (the model's overlap of adjacent bands), a varactor tub without its body
+tie (LVS of the core) and the map without saturation (the map bench).
 
 ## Block diagram
 
@@ -95,26 +93,25 @@ DC balance point (the NMOS pair 7.4 and the PMOS pair 1.6 times the coil's own n
 everything else under 0.1), and 4.4 more for the tail's noise at 2f0, which only the
 oscillation converts and which the bench estimates as (4/9) gamma gm R. The small-signal factor
 counts the pair at full gain all the time, so the estimate errs high. The FM that the 3 kOhm
-poly bias resistors put on the varactor gates comes to -131.0 dBc/Hz, 15 dB under it
+poly bias resistors put on the varactor gates comes to -131.1 dBc/Hz, 15 dB under it
 (`results/noise_tt.txt`).
 
-The trim search chose offset 37 and slope 4 at typical, 39 and 4 at slow, and 37 and 3 at fast.
+The trim search chose offset 38 and slope 3 at typical, 39 and 4 at slow, and 37 and 3 at fast.
 One DAC code moves band 0's centre KVCO by several per cent near the 100 MHz/V target, so at
 typical and fast no word brought both end bands within 2 %, and the search kept the nearest one
-(4.7 and 3.1 % from the target at the worst end band; 1.2 % at slow).
+(3.0 % from the target at the worst end band at both; 1.3 % at slow).
 
-With the default word, `make tune` puts band 0 at Vtune 0.8 V at 3.043, 3.088 and 2.981 GHz
-at typical, slow and fast, and band 15 at 0.3 V at 2.743, 2.744 and 2.723 GHz, all on the
-extracted core. Within a band, KVCO is 95 to 115 MHz/V between 0.3 and 0.55 V but falls to
--3.4 to 51 MHz/V between 0.55 and 0.8 V, because the varactors reach their depletion floor as
+With the default word, `make tune` puts band 0 at Vtune 0.8 V at 3.030, 3.072 and 2.970 GHz
+at typical, slow and fast, and band 15 at 0.3 V at 2.741, 2.742 and 2.722 GHz, all on the
+extracted core. Within a band, KVCO is 94 to 114 MHz/V between 0.3 and 0.55 V but falls to
+-4.3 to 51 MHz/V between 0.55 and 0.8 V, because the varactors reach their depletion floor as
 VBIAS - VTUNE falls. At slow the default word leaves bands 0 and 1 slightly negative there
-(-1.3 and -3.4 MHz/V), which the trimmed word (offset 39) removes. The band step at 0.55 V is 8 to 35 MHz
-and uneven from band to band, largest where bit 1 or bit 2 turns on (bands 1 to 2 and 3 to 4).
-With the default word the adjacent bands overlap by 10 to 69 % at typical and 32 to 78 % at
-fast, but at slow, where the untrimmed spans are smallest, bands 0/1, 1/2 and 3/4 leave gaps of
-up to 26 % of a span (`results/tune_*.txt`). The specification's overlap rows are judged after
-trim (bands 7 and 8 on transistors) and on the model; the uneven steps are taken up under
-"The model".
+(-2.4 and -4.3 MHz/V), which the trimmed word (offset 39) removes. The band step at 0.55 V is
+9.5 to 27.5 MHz, largest in the upper bands at slow. With the default word the adjacent bands
+overlap by 27 to 66 % at typical and 46 to 75 % at fast, but at slow, where the untrimmed spans
+are smallest, bands 1/2 and 3/4 leave gaps of up to 5 % of a span (`results/tune_*.txt`). The
+specification's overlap rows are judged after trim, on transistors at bands 7 and 8 and on the
+model for every pair.
 
 ## The model
 
@@ -140,27 +137,28 @@ whole circuit on transistors at typical, slow and fast, always worst at band 7. 
 bench (`tcl/model_mc.tcl`) runs the same block runs for one mismatch sample (every bank MIM and
 each varactor is its own instance in the extraction) and gives the least overlap of all 15
 adjacent band pairs. It first trims the word on the model, with the same search, target and
-bounds as the trim bench, because the product always runs trimmed. At that word typical and
-fast pass (32.8 to 33.4 % and 42.5 to 46.2 % over three samples), but slow gives 20.17, 19.50
-and 23.83 %, each time at bands 3 and 4. The drawn bank's bits are out of
-proportion there (bits 0 and 1 together add 57.2 fF at slow, bit 2 83.2 fF), so the step from
-band 3 to 4 is about twice the one before it, and the trimmed word's DAC code steps on the same
-band. The row stays in `signoff/pending`, and the design notes record the analysis and the
-next attempt. The dummy-in-bit-3 fault patch, applied to a copy, takes the slow figure to -32.3
-to -32.8 %, but it cannot be judged while the row misses without it, so it is not yet a [[fault]]
-entry.
+bounds as the trim bench, because the product always runs trimmed. At that word the least
+overlap over three samples is @TT@ % at typical, @SLOW@ % at slow and @FAST@ % at fast. The first
+drawing missed the row at slow (19.50 to 23.83 %, each time at bands 3 and 4), because the switch
+nodes of different bits coupled along their wiring and the bits no longer added; the design
+notes give the cause and the two attempts. With the dummy unit wired into bit 3 (the planted
+fault), the figure at slow falls to -32.17 and -27.22 % (two samples, scratch run on a patched
+copy).
 
 ## The drawn core
 
 ![alykvco_core layout](doc/core_layout.png)
 
-`layout/core.tcl` draws alykvco_core (182 x 417 um) with Magic's own device generators and its
+`layout/core.tcl` draws alykvco_core (199 x 464 um) with Magic's own device generators and its
 own wires. The PMOS and NMOS pairs are interdigitated with dummies at the row ends, the NMOS pair
 sits in an isolated p-well (body on TAIL) in its own deep n-well tub, and the two varactors share
 a second tub (body on VTUNE) with their 32 x 32 um blocking MIMs mirrored about the LP/LN axis.
 The tail mirror is a common-centroid array of 72 units with its reference in the middle. The bank
 is two 4 x 4 arrays of unit MIMs, LP's on the left and LN's mirrored on the right, with bit 3 on a
-checkerboard and bit 0 and the dummy on opposite corners. LP and LN run on metal 5. The varactor
+checkerboard and bit 0 and the dummy on opposite corners. The switch nodes of different bits
+are kept apart, with empty tracks, trunk columns and bus pitches between them, and the MIMs of
+bits 0, 1 and 2 are 4.8, 4.55 and 4.45 um square against the 4.5 um unit, so that the bits stay
+binary with their wiring (see the design notes). LP and LN run on metal 5. The varactor
 gates (GP, GN), TAIL and the dummy's switch node (SAD) carry labels so that benches can probe
 them. `make core-gds` writes the GDS and the LVS view, `make pex` the project's own
 capacitance-only extraction, in which Magic merges parallel devices (116 instances against the
@@ -221,13 +219,13 @@ ngspice lowercases the path to the map's compiled RTL.
 The map has clk, rst_n, band[3:0], offset[5:0] and slope[5:0] in, and band_q[3:0], code[5:0],
 row[7:0] and column[7:0] out, with code = clamp(offset + round(slope x band / 8), 0, 63) and
 code = 8 x row + column. The default word, offset 33 and slope 3, is kept in
-`tb/trim_default.spice`. On the extracted core it gives a centre KVCO of 73 to 82 MHz/V at typical, 62 to 70 at slow and 79 to 88 at fast.
+`tb/trim_default.spice`. On the extracted core it gives a centre KVCO of 71 to 81 MHz/V at typical, 60 to 69 at slow and 77 to 88 at fast.
 
 A legal trim word keeps every band's code at 32 or more: offset at least 32, and for a negative
 slope, offset + round(15 x slope / 8) at least 32. Below that the varactors work on their
 depletion branch, where the tuning slope turns over and KVCO goes negative. On the extracted
-core at slow, band 15 reads -1.1 MHz/V at code 28 and 27.1 MHz/V at code 32, and band 0 18.5 and
-54.3 MHz/V; at fast both end bands are positive from code 24 (`results/review_turnover_*.txt`).
+core at slow, band 15 reads -1.5 MHz/V at code 28 and 26.7 MHz/V at code 32, and band 0 17.1 and
+52.2 MHz/V; at fast both end bands are positive from code 24 (`results/review_turnover_*.txt`).
 The map itself still saturates at 0, so the trim search refuses any point whose KVCO is not
 positive and steps up the code range from it.
 
