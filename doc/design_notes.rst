@@ -328,15 +328,17 @@ one term a bit and one a pair of bits (0.3 fF rms) gave pair terms of 7.3 fF for
 
 The second attempt keeps the bits apart and then sizes them. Two empty tracks between bits in
 each channel, an empty trunk column between bits and a 1.8 um bus pitch bring the coupling
-between adjacent bits down to 14 to 29 fF and their pair terms to 3.4, 4.8 and 9.9 fF. Spacing them
-further gained little, since what is left is spread over many shorter runs. On its own this
+between adjacent bits down to 14 to 29 fF and their pair terms to 3.4, 4.8 and 9.9 fF. Spacing
+them further gained little, since what is left is spread over many shorter runs. On its own this
 raised the slow figure to 22.6 and 26.9 % (two samples, scratch run). The rest of the
 unevenness was in the single-bit terms: with its own wiring, bit 0 added 16.3 fF against 17.6 fF
 a unit for bit 3. From the fit, the MIMs of bits 0, 1 and 2 are now 4.8, 4.55 and 4.45 um
 square (bit 3 and the dummy stay at 4.5 um), which makes the largest of the 15 steps smallest.
-At slow the steps are then 12.8 to 20.4 fF, and in scratch runs of the mismatch bench (two
-samples each) the model's least overlap came to 41.75 and 42.38 % at slow, 48.85 and 51.95 %
-at typical and 56.42 and 59.02 % at fast.
+At slow the steps are then 12.8 to 20.4 fF. In the CI run on commit 277ce61 the model's least
+overlap over three samples is 48.60 to 51.95 % at typical, 41.75 to 42.38 % at slow and 56.42
+to 59.02 % at fast, so the row is met, and the transistors' overlap of bands 7 and 8 after trim
+is 53.4, 44.4 and 61.3 %. The spacing grew the core from 182 x 417 um to 199 x 464 um. With the
+dummy unit wired into bit 3, the planted fault, all nine samples fall to -32.55 to 13.65 %.
 
 Map
 ---

@@ -144,7 +144,8 @@ output is kept under ``results/``.
      - Start-up from a seed: the seed arrived at the EN edge and rang down before the tail was up,
        and the bank switches' diffusion imbalance kicked the tank at EN.
      - Half of each bit's switches are turned round and every switch has five fingers, so C(LP)
-       and C(LN) agree within 0.01 fF at every band. The enable bench seeds 2 ns after EN.
+       and C(LN) agree within 0.03 fF at bands 0, 8 and 15 at every corner (bank_rp runs of
+       ``make review-runs``). The enable bench seeds 2 ns after EN.
      - The enable bench at slow with no seed, 50 and 500 uV, as under DR8.
    * - DR12
      - moderate

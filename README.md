@@ -57,22 +57,22 @@ word. The runs that made each row are named under the table, and their logs are 
 
 | Row (specification) | Limit | tt | slow | fast | Unit | Netlist |
 |---|---|---|---|---|---|---|
-| Lowest f of bands 0 and 15, Vtune 0.3 to 0.8 V, after trim | at most 2.82 | 2.730 | 2.728 | 2.715 | GHz | extracted |
-| Highest f of bands 0 and 15, Vtune 0.3 to 0.8 V, after trim | at least 2.92 | 3.046 | 3.092 | 2.982 | GHz | extracted |
-| Overlap of bands 7 and 8, after trim | at least 20 | 59.9 | 50.8 | 67.9 | % | extracted |
-| Overlap of bands 7 and 8, default word, 5 mismatch samples | at least 20 | 45.1 to 46.5 | | | % | extracted |
-| Least centre KVCO, bands 0, 5, 10, 15, untrimmed and trimmed | at least 40 | 73.0 | 62.3 | 78.6 | MHz/V | extracted |
-| Greatest centre KVCO, same points | at most 120 | 104.7 | 101.2 | 103.1 | MHz/V | extracted |
-| KVCO largest over smallest, after trim | at most 1.3 | 1.053 | 1.034 | 1.024 | | extracted |
-| KVCO largest over smallest, default word (printed) | none | 1.119 | 1.116 | 1.124 | | extracted |
-| EN to 300 mV peak differential at the buffer, band 15 | at most 200 | 4.69 | 5.55 | 3.88 | ns | extracted |
+| Lowest f of bands 0 and 15, Vtune 0.3 to 0.8 V, after trim | at most 2.82 | 2.730 | 2.726 | 2.713 | GHz | extracted |
+| Highest f of bands 0 and 15, Vtune 0.3 to 0.8 V, after trim | at least 2.92 | 3.032 | 3.076 | 2.971 | GHz | extracted |
+| Overlap of bands 7 and 8, after trim | at least 20 | 53.4 | 44.4 | 61.3 | % | extracted |
+| Overlap of bands 7 and 8, default word, 5 mismatch samples | at least 20 | 36.5 to 38.4 | | | % | extracted |
+| Least centre KVCO, bands 0, 5, 10, 15, untrimmed and trimmed | at least 40 | 71.2 | 60.3 | 77.3 | MHz/V | extracted |
+| Greatest centre KVCO, same points | at most 120 | 103.0 | 99.7 | 103.0 | MHz/V | extracted |
+| KVCO largest over smallest, after trim | at most 1.3 | 1.019 | 1.024 | 1.029 | | extracted |
+| KVCO largest over smallest, default word (printed) | none | 1.141 | 1.145 | 1.142 | | extracted |
+| EN to 300 mV peak differential at the buffer, band 15 | at most 200 | 4.70 | 5.56 | 3.89 | ns | extracted |
 | Settled buffer swing into the latch, band 15 | at least 300 | 756 | 913 | 605 | mV | extracted |
 | Supply current, band 8, 0.55 V, default word | at most 9 | 4.87 | | | mA | extracted |
-| Frequency at the buffer, band 8, 0.55 V, default word | 2.77 to 2.97 | 2.8782 | | | GHz | extracted |
-| Phase noise at 1 MHz, Leeson estimate (stretch) | at most -110 | -115.9 (estimate) | -117.2 (estimate) | -114.6 (estimate) | dBc/Hz | extracted |
-| Core alone with its coil, EN to 300 mV across LP and LN | at most 200 | 4.18 | 5.98 | 3.59 | ns | extracted (sign-off's) |
-| Model against transistors, bands 0, 7, 15 | at most 0.5 | 0.20 | 0.22 | 0.16 | % | model against extracted |
-| Least overlap of all band pairs, model with mismatch, 3 samples | at least 20 | 32.8 to 33.4 | 19.5 to 23.8 (missed) | 42.5 to 46.2 | % | model |
+| Frequency at the buffer, band 8, 0.55 V, default word | 2.77 to 2.97 | 2.8731 | | | GHz | extracted |
+| Phase noise at 1 MHz, Leeson estimate (stretch) | at most -110 | -116.0 (estimate) | -117.2 (estimate) | -114.6 (estimate) | dBc/Hz | extracted |
+| Core alone with its coil, EN to 300 mV across LP and LN | at most 200 | 4.19 | 6.30 | 3.60 | ns | extracted (sign-off's) |
+| Model against transistors, bands 0, 7, 15 | at most 0.5 | 0.18 | 0.20 | 0.15 | % | model against extracted |
+| Least overlap of all band pairs, model with mismatch, 3 samples | at least 20 | 48.6 to 52.0 | 41.8 to 42.4 | 56.4 to 59.0 | % | model |
 | Map bench failures, unknown bits after reset | 0, 0 | 0, 0 | | | | RTL in Icarus |
 | Map worst slack at its slow and fast corners, routing and DRC violations | at least 0, 0 | 0.379 ns, 0 | | | | routed layout |
 
@@ -83,9 +83,10 @@ overlap from `signoff sim signoff/alykvco.toml step78 --corner tt --samples 5`
 supply` and `... noise` at typical (the phase noise at slow and fast from the CI run). The
 core's start-up comes from `signoff run signoff/alykvco_core.toml` (`results/core_signoff.txt`).
 The map's figures come from `signoff sim ... map_rtl` and `... map_flow`
-(`results/map_*.txt`), the model's from `signoff sim ... model` at each corner (at slow through
-`make model-check`, `results/model_ss_-20C_1.71V.txt`) and `signoff sim ... model_mc --samples
-3`. The same rows run in CI through `make test`, which gave the same figures (see "Run time").
+(`results/map_*.txt`), the model's error from `make model-check` at slow
+(`results/model_ss_-20C_1.71V.txt`) and from the CI run at typical and fast, and the model's
+overlap from the CI run. The same rows run in CI through `make test`, which gave the same
+figures where both ran (see "Run time").
 
 The phase-noise figure is a Leeson estimate, since ngspice has no periodic noise analysis. It
 takes the coil's Q of 8, the simulated swing, the noise factor of 10.1 that .noise gives at the
@@ -132,18 +133,18 @@ one of these inside its own run at the corner that it judges:
 
 None of these is fitted to the nine points that the bench then checks (bands 0, 7 and 15 at
 0.3, 0.55 and 0.8 V with the default word): the reference oscillations use other bands and the
-core without its DAC, buffer and latch. The model came within 0.20, 0.22 and 0.16 % of the
+core without its DAC, buffer and latch. The model came within 0.18, 0.20 and 0.15 % of the
 whole circuit on transistors at typical, slow and fast, always worst at band 7. The mismatch
 bench (`tcl/model_mc.tcl`) runs the same block runs for one mismatch sample (every bank MIM and
 each varactor is its own instance in the extraction) and gives the least overlap of all 15
 adjacent band pairs. It first trims the word on the model, with the same search, target and
 bounds as the trim bench, because the product always runs trimmed. At that word the least
-overlap over three samples is @TT@ % at typical, @SLOW@ % at slow and @FAST@ % at fast. The first
-drawing missed the row at slow (19.50 to 23.83 %, each time at bands 3 and 4), because the switch
-nodes of different bits coupled along their wiring and the bits no longer added; the design
-notes give the cause and the two attempts. With the dummy unit wired into bit 3 (the planted
-fault), the figure at slow falls to -32.17 and -27.22 % (two samples, scratch run on a patched
-copy).
+overlap over three samples is 48.6 to 52.0 % at typical, 41.8 to 42.4 % at slow and 56.4 to
+59.0 % at fast. The first drawing missed the row at slow (19.50 to 23.83 %, each time at bands
+3 and 4), because the switch nodes of different bits coupled along their wiring and the bits no
+longer added. The design notes give the cause and the two attempts. With the dummy unit wired
+into bit 3 (the planted fault), CI's run on a patched copy put all nine samples of the three
+corners below the limit, at -32.55 to 13.65 %.
 
 ## The drawn core
 
@@ -162,7 +163,7 @@ binary with their wiring (see the design notes). LP and LN run on metal 5. The v
 gates (GP, GN), TAIL and the dummy's switch node (SAD) carry labels so that benches can probe
 them. `make core-gds` writes the GDS and the LVS view, `make pex` the project's own
 capacitance-only extraction, in which Magic merges parallel devices (116 instances against the
-545 of sign-off's own), and `make core-png` the picture. Sign-off matches that extraction
+543 of sign-off's own), and `make core-png` the picture. Sign-off matches that extraction
 against the schematic before the main configuration simulates it. Sign-off's extraction put
 about 340 fF of wiring on each of LP and LN, against the 100 fF of the schematic's estimate,
 so the bank's fixed MIM pair was removed to give the frequency back.
@@ -251,32 +252,32 @@ positive and steps up the code range from it.
 
 A frequency run lasts 56 ns of simulated time at a 4 ps step and averages from 42 ns, once the
 varactor gates have settled. The figures below come from the CI run of `bash .ci/run` on a clean
-clone of commit c1a90d9 (empty HOME, 8 cores), except where the last column says otherwise.
+clone of commit 277ce61 (empty HOME, 8 cores), except where the last column says otherwise.
 ngspice reports elapsed analysis time, which equals its CPU time while it has a core to itself,
 and CI kept at most eight runs on the eight cores.
 
 | Bench | Runs | tt | slow | fast | Taken from |
 |---|---|---|---|---|---|
-| trim | 28 frequency runs a corner | 910 s | 916 s | 822 s | sum of the runs' analysis times in the CI run |
-| step78 | 4 frequency runs a sample, 5 samples at tt | 603 s | | | the same |
-| noise | 3 frequency runs and two .noise analyses | 83 s | 85 s | 81 s | the same (frequency runs only) |
-| model | block runs, the model in Icarus, 9 frequency runs | 399 s | 400 s | 387 s | the bench's own count of its runs' CPU in the CI run |
-| model_mc | block runs and the model's trim, 3 samples a corner | 236 s | 213 s | 212 s | the same, summed over the samples |
-| enable | one 150 ns run with the map in d_cosim | 54 s | 53 s | 49 s | user and system CPU of `signoff sim` on the same circuit, beside the other corners and the supply run |
-| supply | one 90 ns run with the map in d_cosim | 63 s | | | the same |
-| map_rtl | the map's bench and reset test in Icarus | 6 s | | | user and system CPU of `signoff sim` |
-| map_flow | the map through the OpenROAD flow, DRC and timing | 280 s | | | the bench's own count of its child processes' CPU in the CI run |
-| core_start (alykvco_core) | one 45 ns run of the extracted core | 177 s for the three corners | | | sign-off's time for its spec check in the CI run |
-| tune (make target, not in CI) | 48 frequency runs a corner | 2362 s | 2598 s | 2189 s | sum of analysis times in `make tune`, with other work sharing the cores |
+| trim | 28 frequency runs a corner | 1030 s | 1028 s | 1055 s | sum of the runs' analysis times in the CI run |
+| step78 | 4 frequency runs a sample, 5 samples at tt | 742 s | | | the same |
+| noise | 3 frequency runs and two .noise analyses | 131 s | 142 s | 102 s | the same (frequency runs only) |
+| model | block runs, the model in Icarus, 9 frequency runs | 398 s | 419 s | 598 s | the bench's own count of its runs' CPU in the CI run |
+| model_mc | block runs and the model's trim, 3 samples a corner | 303 s | 259 s | 252 s | the same, summed over the samples |
+| enable | one 150 ns run with the map in d_cosim | 88 s | 73 s | 72 s | user and system CPU of `signoff sim` on the same circuit, beside the other corners and the supply run |
+| supply | one 90 ns run with the map in d_cosim | 89 s | | | the same |
+| map_rtl | the map's bench and reset test in Icarus | 7 s | | | user and system CPU of `signoff sim` |
+| map_flow | the map through the OpenROAD flow, DRC and timing | 343 s | | | the bench's own count of its child processes' CPU in the CI run |
+| core_start (alykvco_core) | one 45 ns run of the extracted core | 172 s for the three corners | | | sign-off's time for its spec check in the CI run |
+| tune (make target, not in CI) | 48 frequency runs a corner | 1705 s | 1726 s | 1936 s | sum of analysis times in `make tune`, with other work sharing the cores |
 
-A frequency run of the trim bench costs about 30 to 33 s on average at each corner on the
-extracted core, against the budget of 60 s, and one at slow took 53.6 s in the settle run of
-`make review-runs` while other runs shared the machine. An enable run costs at most 54 s
-against its 4-minute budget. The whole CI run took 22.9 minutes of wall time and 107.0
-CPU-minutes (6333 s user and 87 s system, `/usr/bin/time` around `.ci/run`), within the 200
-CPU-minutes that a 2-core machine allows in CI's two hours. It ended with `SIGNOFF OPEN` for
-alykvco (17 of 18 rows met, overlap_model on `signoff/pending`), both planted faults of that
-configuration caught, `SIGNOFF PASS` for alykvco_core, and `308 passed, 0 failed`. Two earlier
-CI runs of this circuit, before the model's block runs were fed as in the whole circuit, took
-23.1 and 21.1 minutes and 105.1 and 98.3 CPU-minutes, so the run time varies by about 10 %
-from run to run.
+A frequency run of the trim bench costs about 37 s on average at each corner on the extracted
+core, against the budget of 60 s, and one at slow took 28 s in the settle run of `make
+review-runs`. An enable run costs at most 88 s against its 4-minute budget, and 75 s of wall
+time alone at slow. The whole CI run took 29.9 minutes of wall time and 140.8 CPU-minutes
+(8320 s user and 126 s system, `/usr/bin/time` around `.ci/run`), within the 200 CPU-minutes
+that a 2-core machine allows in CI's two hours. It ended with `SIGNOFF PASS` for alykvco (18 of
+18 rows met, its three planted faults caught), `SIGNOFF PASS` for alykvco_core, an empty
+`signoff/pending`, and `308 passed, 0 failed`. The CI run of the first bank (commit c1a90d9)
+took 22.9 minutes and 107.0 CPU-minutes. The dummy-in-bit-3 fault, new since then, reruns the
+model's mismatch bench at every corner on a patched copy, about 14 CPU-minutes by the bench's
+sample times, and the trim bench's frequency runs averaged 37 s against 30 to 33 s then.

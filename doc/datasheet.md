@@ -57,27 +57,27 @@ is in spec/table.md beside each figure table.
 
 | Row | Description | Limit | tt | slow | fast | Unit | Netlist | Run |
 |---|---|---|---|---|---|---|---|---|
-| range_low | Lowest frequency of bands 0 and 15 over Vtune 0.3 to 0.8 V, after trim (transistors) | at most 2.82 | 2.730 | 2.728 | 2.715 | GHz | extracted core | `signoff run signoff/alykvco.toml`, trim bench |
-| range_high | Highest frequency of bands 0 and 15 over Vtune 0.3 to 0.8 V, after trim (transistors) | at least 2.92 | 3.046 | 3.092 | 2.982 | GHz | extracted core | `signoff run signoff/alykvco.toml`, trim bench |
-| overlap_78 | Overlap of bands 7 and 8 over Vtune 0.3 to 0.8 V, after trim (transistors) | at least 20 | 59.94 | 50.78 | 67.85 | % | extracted core | `signoff run signoff/alykvco.toml`, trim bench |
-| overlap_78_mismatch | Overlap of bands 7 and 8 with the default trim word, mismatch samples (transistors) | at least 20 | 45.12 to 46.53 (5 samples) | — | — | % | extracted core | `signoff run signoff/alykvco.toml`, step78 bench |
-| overlap_model | Least overlap of all 15 adjacent band pairs, with bank and varactor mismatch (model) | at least 20 | 32.80 to 33.39 (3 samples) | 19.50 to 23.83 (3 samples), missed | 42.46 to 46.15 (3 samples) | % | model | `signoff run signoff/alykvco.toml`, model_mc bench, missed at slow: at the word that the model trims, typical (32.8 to 33.4 %) and fast (42.5 to 46.2 %) pass, but slow gave 20.17, 19.50 and 23.83 % in its three samples, each at bands 3 and 4, where a DAC code step meets the drawn bank's uneven bit-2 step (extracted, slow: bits 0 and 1 together add 57.2 fF, bit 2 83.2 fF); first attempt recorded in the design notes, the bank's unit sizes per bit are the next |
-| kvco_min | Least centre KVCO of bands 0, 5, 10 and 15, untrimmed and trimmed (transistors) | at least 40 | 72.95 | 62.34 | 78.60 | MHz/V | extracted core | `signoff run signoff/alykvco.toml`, trim bench |
-| kvco_max | Greatest centre KVCO of bands 0, 5, 10 and 15, untrimmed and trimmed (transistors) | at most 120 | 104.7 | 101.2 | 103.1 | MHz/V | extracted core | `signoff run signoff/alykvco.toml`, trim bench |
-| kvco_ratio | Largest over smallest centre KVCO of bands 0, 5, 10 and 15, after trim (transistors) | at most 1.3 | 1.053 | 1.034 | 1.024 | — | extracted core | `signoff run signoff/alykvco.toml`, trim bench |
-| kvco_ratio_untrimmed | Largest over smallest centre KVCO of bands 0, 5, 10 and 15, default trim word (transistors), printed | none, printed | 1.119 | 1.116 | 1.124 | — | extracted core | `signoff run signoff/alykvco.toml`, trim bench |
-| buffer_start | Time from EN to 300 mV peak differential at the buffer output, into the CML latch (transistors) | at most 200 | — | 5.549 | — | ns | extracted core | `signoff run signoff/alykvco.toml`, enable bench |
-| startup | Start-up of the cross-coupled core and buffer from EN, at every corner (transistors) | at most 200 | 4.688 | 5.549 | 3.879 | ns | extracted core | `signoff run signoff/alykvco.toml`, enable bench |
-| swing | Settled peak differential swing at the buffer output into the CML latch, band 15 (transistors) | at least 300 | 756.4 | 913.5 | 605.3 | mV | extracted core | `signoff run signoff/alykvco.toml`, enable bench |
+| range_low | Lowest frequency of bands 0 and 15 over Vtune 0.3 to 0.8 V, after trim (transistors) | at most 2.82 | 2.730 | 2.726 | 2.713 | GHz | extracted core | `signoff run signoff/alykvco.toml`, trim bench |
+| range_high | Highest frequency of bands 0 and 15 over Vtune 0.3 to 0.8 V, after trim (transistors) | at least 2.92 | 3.032 | 3.076 | 2.971 | GHz | extracted core | `signoff run signoff/alykvco.toml`, trim bench |
+| overlap_78 | Overlap of bands 7 and 8 over Vtune 0.3 to 0.8 V, after trim (transistors) | at least 20 | 53.40 | 44.38 | 61.34 | % | extracted core | `signoff run signoff/alykvco.toml`, trim bench |
+| overlap_78_mismatch | Overlap of bands 7 and 8 with the default trim word, mismatch samples (transistors) | at least 20 | 36.48 to 38.40 (5 samples) | — | — | % | extracted core | `signoff run signoff/alykvco.toml`, step78 bench |
+| overlap_model | Least overlap of all 15 adjacent band pairs, with bank and varactor mismatch (model) | at least 20 | 48.60 to 51.95 (3 samples) | 41.75 to 42.38 (3 samples) | 56.42 to 59.02 (3 samples) | % | model | `signoff run signoff/alykvco.toml`, model_mc bench |
+| kvco_min | Least centre KVCO of bands 0, 5, 10 and 15, untrimmed and trimmed (transistors) | at least 40 | 71.22 | 60.28 | 77.28 | MHz/V | extracted core | `signoff run signoff/alykvco.toml`, trim bench |
+| kvco_max | Greatest centre KVCO of bands 0, 5, 10 and 15, untrimmed and trimmed (transistors) | at most 120 | 103.0 | 99.74 | 103.0 | MHz/V | extracted core | `signoff run signoff/alykvco.toml`, trim bench |
+| kvco_ratio | Largest over smallest centre KVCO of bands 0, 5, 10 and 15, after trim (transistors) | at most 1.3 | 1.019 | 1.024 | 1.029 | — | extracted core | `signoff run signoff/alykvco.toml`, trim bench |
+| kvco_ratio_untrimmed | Largest over smallest centre KVCO of bands 0, 5, 10 and 15, default trim word (transistors), printed | none, printed | 1.141 | 1.145 | 1.142 | — | extracted core | `signoff run signoff/alykvco.toml`, trim bench |
+| buffer_start | Time from EN to 300 mV peak differential at the buffer output, into the CML latch (transistors) | at most 200 | — | 5.558 | — | ns | extracted core | `signoff run signoff/alykvco.toml`, enable bench |
+| startup | Start-up of the cross-coupled core and buffer from EN, at every corner (transistors) | at most 200 | 4.699 | 5.558 | 3.888 | ns | extracted core | `signoff run signoff/alykvco.toml`, enable bench |
+| swing | Settled peak differential swing at the buffer output into the CML latch, band 15 (transistors) | at least 300 | 756.5 | 913.3 | 605.4 | mV | extracted core | `signoff run signoff/alykvco.toml`, enable bench |
 | idd | Supply current of the running macro, averaged over settled periods (transistors) | at most 9 | 4.873 | — | — | mA | extracted core | `signoff run signoff/alykvco.toml`, supply bench |
-| main_tt | Frequency of the whole circuit at band 8, Vtune 0.55 V, default trim word, at the buffer output (transistors) | 2.77 to 2.97 | 2.878 | — | — | GHz | extracted core | `signoff run signoff/alykvco.toml`, supply bench |
-| model_error | Largest frequency error of the model against transistors, bands 0, 7 and 15 at Vtune 0.3, 0.55 and 0.8 V | at most 0.5 | 0.1987 | 0.2159 | 0.1578 | % | model against extracted core | `signoff run signoff/alykvco.toml`, model bench |
-| phase_noise | Leeson estimate at 1 MHz offset from tank Q, simulated amplitude and a noise factor from .noise (estimate) | at most -110 (stretch) | -115.9 | -117.2 | -114.6 | dBc/Hz | extracted core | `signoff run signoff/alykvco.toml`, noise bench |
+| main_tt | Frequency of the whole circuit at band 8, Vtune 0.55 V, default trim word, at the buffer output (transistors) | 2.77 to 2.97 | 2.873 | — | — | GHz | extracted core | `signoff run signoff/alykvco.toml`, supply bench |
+| model_error | Largest frequency error of the model against transistors, bands 0, 7 and 15 at Vtune 0.3, 0.55 and 0.8 V | at most 0.5 | 0.1847 | 0.2001 | 0.1460 | % | model against extracted core | `signoff run signoff/alykvco.toml`, model bench |
+| phase_noise | Leeson estimate at 1 MHz offset from tank Q, simulated amplitude and a noise factor from .noise (estimate) | at most -110 (stretch) | -116.0 | -117.2 | -114.6 | dBc/Hz | extracted core | `signoff run signoff/alykvco.toml`, noise bench |
 | map_bench | Mismatches of the self-checking bench of the band-to-bias map | at most 0 | 0 | — | — | — | RTL | `signoff run signoff/alykvco.toml`, map_rtl bench |
 | map_reset | Unknown output bits after reset in the reset test | at most 0 | 0 | — | — | — | RTL | `signoff run signoff/alykvco.toml`, map_rtl bench |
 | map_slack | Worst setup and hold slack of the routed map at slow and fast, 5% derate | at least 0 | 0.3787 | — | — | ns | routed layout | `signoff run signoff/alykvco.toml`, map_flow bench |
 | map_route | Routing and DRC violations of the routed map | at most 0 | 0 | — | — | — | routed layout | `signoff run signoff/alykvco.toml`, map_flow bench |
-| core_startup | Time from EN to 300 mV peak differential across LP and LN of the extracted core with its coil alone, band 15, VBIAS and VTUNE from the bench | at most 200 | 4.183 | 5.985 | 3.593 | ns | extracted | `signoff run signoff/alykvco_core.toml`, core_start bench |
+| core_startup | Time from EN to 300 mV peak differential across LP and LN of the extracted core with its coil alone, band 15, VBIAS and VTUNE from the bench | at most 200 | 4.191 | 6.303 | 3.600 | ns | extracted | `signoff run signoff/alykvco_core.toml`, core_start bench |
 
 ## Frequency against VTUNE
 
