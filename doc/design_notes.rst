@@ -225,19 +225,23 @@ to VDD, 45 fF to TAIL and 39 fF between them) against the schematic's 100 fF. A 
 the settle deck on that extraction put band 0 at 0.8 V at fast at 2.808 GHz, under the 2.92 GHz
 range limit, against 3.035 GHz on the schematic. The fixed 5.8 um MIM pair across the tank has
 been removed from the bank's schematic and from the drawing, which gives back most of it. On the
-extracted core the trimmed bands 0 and 15 now reach 2.715 to 2.982 GHz at fast and 2.728 to
-3.092 GHz at slow (``make trim``, ``results/trim_*``).
+extracted core the trimmed bands 0 and 15 then reached 2.715 to 2.982 GHz at fast and 2.728 to
+3.092 GHz at slow (``make trim``), and with the resized bank they reach 2.713 to 2.971 GHz and
+2.726 to 3.076 GHz (``results/trim_*``).
 
 Unmerged extraction four times slower
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-Sign-off's extraction lists every finger and unit as its own transistor (545 devices), and a
+Sign-off's extraction lists every finger and unit as its own transistor (543 devices now), and a
 frequency run on it cost about four times a schematic run. ``make pex`` now writes the project's
 own extraction, in which Magic merges parallel devices into one instance with ``m`` (116
 devices, all of Magic's capacitance). Sign-off takes it as the core's extracted netlist after
-matching it against the schematic. A frequency run costs about 30 s at each corner in the CI run, and 46 to
-55 s at slow while other runs shared the machine. Note that the
-merged switches of one bank bit share a single mismatch draw sized for one finger, which
-overstates their spread, while every MIM unit and each varactor keeps its own draw.
+matching it against the schematic. A frequency run costs 30 to 37 s at each corner in the CI
+runs, and 46 to 55 s at slow while other runs shared the machine. Note that the kit's mismatch
+scales with the model's mult parameter, not with the instance's m, so the merged switches of one
+bank bit share a single draw sized for one finger, which overstates their spread (twelve draws of
+a W 6, L 0.8 device at 0.6 V gate gave a drain-current spread of 7.9 % with m=10 and 2.4 % with
+mult=10). Each of the two varactors likewise keeps one draw, sized for one of its ten fingers,
+and every MIM unit keeps its own.
 
 Probed nets without names in the extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -268,8 +272,9 @@ against 26 to 31 MHz (slow, default word). The worst error at slow was 0.42 % on
 (0.77 % on the schematic). The core alone now oscillates at bands 3 and 12 at Vtune 0.3, 0.55
 and 0.8 V. These reference runs give the tank amplitude and the running pair's share of the
 capacitance, and the varactor table is taken at the least and greatest reference amplitude and
-read at the amplitude that the model predicts for each point. The worst error is now 0.16 to
-0.22 % at the three corners, always at band 7 (``make model-check``, ``signoff sim ... model``).
+read at the amplitude that the model predicts for each point. The worst error came to 0.16 to
+0.22 % at the three corners, always at band 7 (``make model-check``, ``signoff sim ... model``),
+and is 0.15 to 0.20 % on the resized bank (CI run on commit 277ce61).
 
 Pure-sine drive of the running core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -26,9 +26,9 @@ output is kept under ``results/``.
        about 85 MHz/V at typical on the schematic, apart from the 100 MHz/V trim target.
      - Rows kvco_min and kvco_max judge the untrimmed KVCO at every corner in the trim bench.
        ``make trim`` at each corner gave an untrimmed centre KVCO of bands 0, 5, 10 and 15 of
-       73.0 to 81.7 MHz/V at typical, 62.3 to 69.6 at slow and 78.6 to 88.4 at fast on the
-       extracted core (``results/trim_*``). ``make tune`` with the default word is recorded at all three
-       corners (``results/tune_*``).
+       71.2 to 81.2 MHz/V at typical, 60.3 to 69.0 at slow and 77.3 to 88.3 at fast on the
+       extracted core (``results/trim_*``). ``make tune`` with the default word is recorded at
+       all three corners (``results/tune_*``).
    * - DR2
      - serious
      - A frequency run that raises EN after a quiet hold drags the varactor gates through the
@@ -58,9 +58,9 @@ output is kept under ``results/``.
        every hand figure must use the lossy-tank form.
      - The model (``model/alykvco_vco.sv``) solves the lossy-tank form, and
        ``tests/model_tank.test`` checks its tank against a hand-solved series RLC tightly enough
-       to catch a dropped Rs^2/L^2 term. The model bench put the model within 0.20, 0.22 and
-       0.16 % of the transistors at typical, slow and fast (bands 0, 7, 15 at 0.3, 0.55 and
-       0.8 V, extracted core).
+       to catch a dropped Rs^2/L^2 term. The model bench put the model within 0.18, 0.20 and
+       0.15 % of the transistors at typical, slow and fast (bands 0, 7, 15 at 0.3, 0.55 and
+       0.8 V, extracted core, CI run on commit 277ce61).
    * - DR5
      - serious
      - A doubled tail leg takes the supply to about 7 mA, under 9 mA, so the planted fault would
@@ -157,9 +157,9 @@ output is kept under ``results/``.
        Balancing gmn and gmp is left as it is.
      - ``signoff sim signoff/alykvco.toml noise --corner tt`` (``results/noise_tt.txt``, extracted
        core, its devices grouped by their nets): noise factor 10.1 (NMOS pair 7.38, PMOS pair
-       1.60, coil 1, bank 0.03, bias resistors 0.06, the rest under 0.02), tail at 2f0 4.38 (gm
-       34.1 mS, Rp 434 Ohm), Leeson estimate -115.9 dBc/Hz at 1 MHz. tcltests check the breakdown, the MOS totals and the tail term
-       with known answers (``tests/leeson.test``).
+       1.60, coil 1, bank 0.02, bias resistors 0.06, the rest under 0.02), tail at 2f0 4.38 (gm
+       34.1 mS, Rp 433 Ohm), Leeson estimate -116.0 dBc/Hz at 1 MHz. tcltests check the
+       breakdown, the MOS totals and the tail term with known answers (``tests/leeson.test``).
    * - DR13
      - serious
      - The drawn core needs two isolated p-wells in two deep n-well tubs whose capacitance lands

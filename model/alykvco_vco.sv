@@ -6,7 +6,9 @@
 // varactor table), the bank's added capacitance per band and the buffer's capacitance. The core
 // alone oscillating at two reference bands gives the amplitude and the running pair's share
 // against Vtune, linear in band. Their sum C sets the lossy tank's frequency,
-// w^2 = 1/(L C) - Rs^2/L^2.
+// w^2 = 1/(L C) - Rs^2/L^2. The switches' series loss is inside the bank's measured
+// capacitance; the bank's parallel conductance is left out, because it does not move the
+// frequency at which the tank's admittance is real.
 module alykvco_vco #(
   parameter string PARAMETERS = "alykvco_vco_parameters.txt"
 ) (

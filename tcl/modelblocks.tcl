@@ -423,7 +423,9 @@ proc modelblocks::measure {settings codes workers {vtunes ""} {groups 2}} {
             lappend decks model_oscillation_${band}_$vtune [oscillation_deck $settings $band $vbias $vtune]
         }
     }
-    lappend decks model_dac [dac_deck $settings] model_bank [bank_deck $settings $vbias $reference_vtune]
+    # the bank runs at the VBIAS of the last reference band
+    set bankVbias [dict get $references [lindex $reference_bands end] [lindex $vtunes 0] vbias]
+    lappend decks model_dac [dac_deck $settings] model_bank [bank_deck $settings $bankVbias $reference_vtune]
     set logs [run $dir $decks $workers]
     set dac [dac_table [dict get $logs model_dac]]
     set bank [bank_table [dict get $logs model_bank]]

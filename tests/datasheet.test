@@ -252,7 +252,6 @@ test datasheet-6.2 {unknown option fails} -body {
     datasheet::main {-value x.csv}
 } -returnCodes error -match glob -result {datasheet: unknown option -value, *}
 
-file delete -force $scratch
 # Tags of the logic and model rows
 
 test datasheet-7.1 {the logic's commands are tagged by what they ran, the model rows as model} -body {
@@ -276,4 +275,5 @@ idd,tt,9.5,mA,schematic
     file delete -force [file join [temporaryDirectory] missed]
 } -result {{2.830, missed} 2.700 {9.500, missed} 1}
 
+file delete -force $scratch
 cleanupTests

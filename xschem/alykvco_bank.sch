@@ -128,9 +128,9 @@ C {devices/lab_pin.sym} 3200 -30 0 0 {name=l86 sig_type=std_logic lab=VM3}
 C {devices/lab_pin.sym} 3200 30 0 0 {name=l87 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3180 0 0 0 {name=l88 sig_type=std_logic lab=VSS}
 T {4.5 x 4.5 um, 44 fF a side, so a unit steps the tank by about 18 fF differential and a band by 9 to 28 MHz on the extracted core} 60 -20 0 0 0.2 0.2 {}
-T {4.45 um: with their wiring, bit 2's four units add four times bit 0 on the extraction} 60 180 0 0 0.2 0.2 {}
-T {4.55 um: twice bit 0 with its wiring} 60 380 0 0 0.2 0.2 {}
-T {4.8 um: bit 0's wiring loads its off unit as much as a large bit's, so its one unit is larger} 60 580 0 0 0.2 0.2 {}
+T {4.45 um: with their wiring, bit 2's four units add about four times bit 0 on the extraction} 60 180 0 0 0.2 0.2 {}
+T {4.55 um: about twice bit 0 with its wiring} 60 380 0 0 0.2 0.2 {}
+T {4.8 um: bit 0's wiring is as long as bit 3's, so its off unit holds back more of its step, which a larger unit makes up} 60 580 0 0 0.2 0.2 {}
 T {W 20, nf 5: Ron near 32 Ohm at typical, so the on units cost the tank 4.7% at band 15 there (6.3% at slow)} 1060 -20 0 0 0.2 0.2 {}
 T {the same switch turned round: half of each bit has its drain on the LN side, so LP and LN carry equal diffusion} 1560 -20 0 0 0.2 0.2 {}
 T {W 0.35, L 60: about 60 kOhm (51 at res low), so the off bits load the tank by under 5%} 2060 -20 0 0 0.2 0.2 {}

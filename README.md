@@ -10,7 +10,7 @@ read by the project's own Tcl extractor, and never one pair of zero crossings.
 
 All six leaf cells are transistor schematics, and the core (pair, tail, bank and varactors) is
 drawn in Magic with zero DRC errors and an LVS match. Every row of the main configuration
-simulates the extracted core, with the DAC and the output buffer still schematic, and the
+simulates the extracted core, with the DAC and the output buffer as schematics, and the
 core's own start-up row is judged on the extracted layout alone. The band-to-bias map has a
 self-checking Icarus bench, a reset test and a pass through the kit's stock OpenROAD flow. The
 real-number model and its mismatch run are described under "The model" below. The datasheet
@@ -135,9 +135,11 @@ None of these is fitted to the nine points that the bench then checks (bands 0, 
 0.3, 0.55 and 0.8 V with the default word): the reference oscillations use other bands and the
 core without its DAC, buffer and latch. The model came within 0.18, 0.20 and 0.15 % of the
 whole circuit on transistors at typical, slow and fast, always worst at band 7. The mismatch
-bench (`tcl/model_mc.tcl`) runs the same block runs for one mismatch sample (every bank MIM and
-each varactor is its own instance in the extraction) and gives the least overlap of all 15
-adjacent band pairs. It first trims the word on the model, with the same search, target and
+bench (`tcl/model_mc.tcl`) runs the same block runs for one mismatch sample, with the reference
+oscillations at Vtune 0.3 and 0.8 V only and the varactor table at their mean amplitude, and
+gives the least overlap of all 15 adjacent band pairs. Every bank MIM is its own instance in the
+extraction, and each varactor one instance whose single draw is sized for one of its ten
+fingers, which overstates its spread (see the design notes). It first trims the word on the model, with the same search, target and
 bounds as the trim bench, because the product always runs trimmed. At that word the least
 overlap over three samples is 48.6 to 52.0 % at typical, 41.8 to 42.4 % at slow and 56.4 to
 59.0 % at fast. The first drawing missed the row at slow (19.50 to 23.83 %, each time at bands
@@ -197,8 +199,8 @@ plots from the last `make test` and the records.
 
 The machine needs ngspice 45 with XSPICE d_cosim, Icarus Verilog, xschem, Magic, Netgen,
 KLayout, OpenROAD and Yosys with OpenROAD-flow-scripts under `FLOW_HOME`, tclsh 8.6 and the
-SKY130 kit under `PDK_ROOT`. `make datasheet` also needs gnuplot (Debian's gnuplot-nox). `.ci/run` installs tclsh and make where they are missing and stops
-on any other missing tool. The project's path must be free of capital letters, because
+SKY130 kit under `PDK_ROOT`. `make datasheet` also needs gnuplot (Debian's gnuplot-nox).
+`.ci/run` installs tclsh and make where they are missing and stops on any other missing tool. The project's path must be free of capital letters, because
 ngspice lowercases the path to the map's compiled RTL.
 
 ## Pins
@@ -220,7 +222,8 @@ ngspice lowercases the path to the map's compiled RTL.
 The map has clk, rst_n, band[3:0], offset[5:0] and slope[5:0] in, and band_q[3:0], code[5:0],
 row[7:0] and column[7:0] out, with code = clamp(offset + round(slope x band / 8), 0, 63) and
 code = 8 x row + column. The default word, offset 33 and slope 3, is kept in
-`tb/trim_default.spice`. On the extracted core it gives a centre KVCO of 71 to 81 MHz/V at typical, 60 to 69 at slow and 77 to 88 at fast.
+`tb/trim_default.spice`. On the extracted core it gives a centre KVCO of 71 to 81 MHz/V at
+typical, 60 to 69 at slow and 77 to 88 at fast.
 
 A legal trim word keeps every band's code at 32 or more: offset at least 32, and for a negative
 slope, offset + round(15 x slope / 8) at least 32. Below that the varactors work on their
@@ -244,7 +247,7 @@ positive and steps up the code range from it.
 | tcl/ | raw-file reader, frequency extractor, run scheduler, the trim, sweep, noise, model, map and datasheet commands |
 | tests/ | the tcltest suite (`tclsh tests/all.tcl`), with its inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the two configurations, the copies of the locked limits, and the pending list |
-| review/ | the crossed corners, a configuration for `signoff sim` only |
+| review/ | configurations for `signoff sim` only: the crossed corners and the review runs on leaf schematics |
 | doc/ | the datasheet with its plots, design notes, the design-review table and the layout picture |
 | results/ | recorded runs |
 
