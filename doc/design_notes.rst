@@ -235,7 +235,7 @@ Sign-off's extraction lists every finger and unit as its own transistor (543 dev
 frequency run on it cost about four times a schematic run. ``make pex`` now writes the project's
 own extraction, in which Magic merges parallel devices into one instance with ``m`` (116
 devices, all of Magic's capacitance). Sign-off takes it as the core's extracted netlist after
-matching it against the schematic. A frequency run costs 30 to 37 s at each corner in the CI
+matching it against the schematic. A frequency run costs 30 to 39 s at each corner in the CI
 runs, and 46 to 55 s at slow while other runs shared the machine. Note that the kit's mismatch
 scales with the model's mult parameter, not with the instance's m, so the merged switches of one
 bank bit share a single draw sized for one finger, which overstates their spread (twelve draws of

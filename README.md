@@ -255,32 +255,34 @@ positive and steps up the code range from it.
 
 A frequency run lasts 56 ns of simulated time at a 4 ps step and averages from 42 ns, once the
 varactor gates have settled. The figures below come from the CI run of `bash .ci/run` on a clean
-clone of commit 277ce61 (empty HOME, 8 cores), except where the last column says otherwise.
+clone of commit aa1c242 (empty HOME, 8 cores), except where the last column says otherwise.
 ngspice reports elapsed analysis time, which equals its CPU time while it has a core to itself,
 and CI kept at most eight runs on the eight cores.
 
 | Bench | Runs | tt | slow | fast | Taken from |
 |---|---|---|---|---|---|
-| trim | 28 frequency runs a corner | 1030 s | 1028 s | 1055 s | sum of the runs' analysis times in the CI run |
-| step78 | 4 frequency runs a sample, 5 samples at tt | 742 s | | | the same |
-| noise | 3 frequency runs and two .noise analyses | 131 s | 142 s | 102 s | the same (frequency runs only) |
-| model | block runs, the model in Icarus, 9 frequency runs | 398 s | 419 s | 598 s | the bench's own count of its runs' CPU in the CI run |
-| model_mc | block runs and the model's trim, 3 samples a corner | 303 s | 259 s | 252 s | the same, summed over the samples |
+| trim | 28 frequency runs a corner | 1104 s | 1095 s | 1027 s | sum of the runs' analysis times in the CI run |
+| step78 | 4 frequency runs a sample, 5 samples at tt | 769 s | | | the same |
+| noise | 3 frequency runs and two .noise analyses | 130 s | 133 s | 122 s | the same (frequency runs only) |
+| model | block runs, the model in Icarus, 9 frequency runs | 498 s | 515 s | 572 s | the bench's own count of its runs' CPU in the CI run |
+| model_mc | block runs and the model's trim, 3 samples a corner | 280 s | 273 s | 238 s | the same, summed over the samples |
 | enable | one 150 ns run with the map in d_cosim | 88 s | 73 s | 72 s | user and system CPU of `signoff sim` on the same circuit, beside the other corners and the supply run |
 | supply | one 90 ns run with the map in d_cosim | 89 s | | | the same |
 | map_rtl | the map's bench and reset test in Icarus | 7 s | | | user and system CPU of `signoff sim` |
-| map_flow | the map through the OpenROAD flow, DRC and timing | 343 s | | | the bench's own count of its child processes' CPU in the CI run |
-| core_start (alykvco_core) | one 45 ns run of the extracted core | 172 s for the three corners | | | sign-off's time for its spec check in the CI run |
+| map_flow | the map through the OpenROAD flow, DRC and timing | 390 s | | | the bench's own count of its child processes' CPU in the CI run |
+| core_start (alykvco_core) | one 45 ns run of the extracted core | 218 s for the three corners | | | sign-off's time for its spec check in the CI run |
 | tune (make target, not in CI) | 48 frequency runs a corner | 1705 s | 1726 s | 1936 s | sum of analysis times in `make tune`, with other work sharing the cores |
 
-A frequency run of the trim bench costs about 37 s on average at each corner on the extracted
-core, against the budget of 60 s, and one at slow took 28 s in the settle run of `make
+A frequency run of the trim bench costs about 37 to 39 s on average at each corner on the
+extracted core, against the budget of 60 s, and one at slow took 28 s in the settle run of `make
 review-runs`. An enable run costs at most 88 s against its 4-minute budget, and 75 s of wall
-time alone at slow. The whole CI run took 29.9 minutes of wall time and 140.8 CPU-minutes
-(8320 s user and 126 s system, `/usr/bin/time` around `.ci/run`), within the 200 CPU-minutes
+time alone at slow. The whole CI run took 33.4 minutes of wall time and 151.2 CPU-minutes
+(8939 s user and 134 s system, `/usr/bin/time` around `.ci/run`), within the 200 CPU-minutes
 that a 2-core machine allows in CI's two hours. It ended with `SIGNOFF PASS` for alykvco (18 of
 18 rows met, its three planted faults caught), `SIGNOFF PASS` for alykvco_core, an empty
-`signoff/pending`, and `308 passed, 0 failed`. The CI run of the first bank (commit c1a90d9)
-took 22.9 minutes and 107.0 CPU-minutes. The dummy-in-bit-3 fault, new since then, reruns the
-model's mismatch bench at every corner on a patched copy, about 14 CPU-minutes by the bench's
-sample times, and the trim bench's frequency runs averaged 37 s against 30 to 33 s then.
+`signoff/pending`, and `308 passed, 0 failed`. The run before it, on commit 277ce61 with the same
+circuit and figures, took 29.9 minutes and 140.8 CPU-minutes, so the time varies by about 8 %
+from run to run. The CI run of the first bank (commit c1a90d9) took 22.9 minutes and 107.0
+CPU-minutes. The dummy-in-bit-3 fault, new since then, reruns the model's mismatch bench at every
+corner on a patched copy, about 14 CPU-minutes by the bench's sample times, and the trim bench's
+frequency runs averaged 37 to 39 s against 30 to 33 s then.

@@ -122,4 +122,5 @@ From `signoff sim signoff/alykvco.toml enable --corner slow` (`build/signoff/rec
 
 The core (pair, tail, bank and varactors) is drawn by `layout/core.tcl` in Magic and is judged
 by `signoff run signoff/alykvco_core.toml`, which checks DRC and LVS and simulates the extracted
-core. The DAC and the buffer are not drawn yet.
+core. The DAC and the buffer, which the specification does not ask to be drawn, are simulated as
+schematics.
