@@ -80,11 +80,12 @@ map-flow:
 	tclsh tcl/map_flow.tcl $(BUILD)/map-flow
 
 # signoff sim prints only when the bench ends, so the bench's own log is followed to show each
-# run as it finishes. The record is that log with sign-off's summary after it.
+# run as it finishes. The record is that log with sign-off's summary after it. The second
+# argument names the record and the run folder, and the third adds options to signoff sim.
 define sweep
 	@mkdir -p results
-	@out=$(BUILD)/signoff/$(1)-$(CORNER); record=results/$(1)_$(CORNER)_$(TEMP)C_$(VDD)V.txt; rm -rf $$out; \
-	signoff sim $(CONFIG) $(1) --out $$out --corner $(SIM_CORNER) --at temp=$(TEMP) --at vdd=$(VDD) \
+	@out=$(BUILD)/signoff/$(1)$(2)-$(CORNER); record=results/$(1)$(2)_$(CORNER)_$(TEMP)C_$(VDD)V.txt; rm -rf $$out; \
+	signoff sim $(CONFIG) $(1) --out $$out --corner $(SIM_CORNER) --at temp=$(TEMP) --at vdd=$(VDD) $(3) \
 	  > $$out.summary 2>&1 & sim=$$!; \
 	until ls $$out/spec/$(1)/*/command.log > /dev/null 2>&1 || ! kill -0 $$sim 2> /dev/null; do sleep 2; done; \
 	tail --pid=$$sim -n +1 -f $$out/spec/$(1)/*/command.log 2> /dev/null; \
@@ -95,8 +96,11 @@ endef
 tune: build
 	$(call sweep,tune)
 
+# make trim CORNER=ss START=56/-8 starts the search from that word instead of the default word
+# and records it as results/trim_from_56_m8_ss_-20C_1.71V.txt.
+START ?=
 trim: build
-	$(call sweep,trim)
+	$(call sweep,trim,$(if $(START),_from_$(subst /,_,$(subst -,m,$(START)))),$(if $(START),--at start=$(START)))
 
 # design-review runs, each recorded under results/. Those that probe or load a leaf of the core
 # run on the leaf schematics, through a configuration of their own.

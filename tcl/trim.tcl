@@ -80,22 +80,29 @@ proc trim::end_bands {settings offset slope} {
 }
 
 set settings [freqrun::environment]
+if {[info exists ::env(TRIM_WORKERS)]} {
+    set freqrun::workers $::env(TRIM_WORKERS)
+}
 set tag [freqrun::tag $settings]
-lassign [freqrun::default_word] offset slope
+set default [freqrun::default_word]
+set start $default
+if {[info exists ::env(SIGNOFF_START)] && $::env(SIGNOFF_START) ne ""} {
+    set start [trimfit::parse_word $::env(SIGNOFF_START)]
+}
 puts "trim at [dict get $settings corner] ([dict get $settings vdd] V, [dict get $settings temp] C), $tag"
-puts "default word: offset $offset, slope $slope"
+puts "default word: offset [lindex $default 0], slope [lindex $default 1]"
+puts "start word: offset [lindex $start 0], slope [lindex $start 1]"
 
-# untrimmed KVCO of every band, and the first step up for the search, in one batch
-set default [list $offset $slope]
-set step [list [trimfit::clamp [expr {$offset + $trim::probe}] 0 63] $slope]
+# Untrimmed KVCO of every band, and the end bands of the start word, in one batch. The search's
+# first step waits for the start word, because its direction follows the sign of each band's error.
 set requests [list $default $trim::bands]
-if {$step ne $default} {
-    lappend requests $step {0 15}
+if {$start ne $default} {
+    lappend requests $start {0 15}
 }
 trim::measure_words $settings $requests
 
 # search
-set result [trimfit::search [list trim::end_bands $settings] $offset $slope $trim::target \
+set result [trimfit::search [list trim::end_bands $settings] {*}$start $trim::target \
                 -tolerance $trim::tolerance -rounds $trim::rounds -probe $trim::probe]
 set trimmedWord [list [dict get $result offset] [dict get $result slope]]
 puts "trimmed word: offset [lindex $trimmedWord 0], slope [lindex $trimmedWord 1],\

@@ -5,7 +5,7 @@ namespace eval trimfit {
     # centre KVCO that a trim aims both end bands at, MHz/V, and how near it must come
     variable target 100.0
     variable tolerance 0.02
-    # first step of a band up the code range, LSB
+    # first step of a band, LSB
     variable probe 6
     variable rounds 6
 }
@@ -29,6 +29,16 @@ proc trimfit::word {code0 code15} {
     list [clamp $code0 0 63] $slope
 }
 
+# A word written as OFFSET/SLOPE, as make trim START=56/-8 gives it
+proc trimfit::parse_word {text} {
+    if {![regexp {^([0-9]+)/(-?[0-9]+)$} $text -> offset slope]
+            || [scan $offset %d offset] != 1 || [scan $slope %d slope] != 1
+            || $offset > 63 || $slope < -32 || $slope > 31} {
+        error "trimfit: word '$text' is not OFFSET/SLOPE with an offset of 0 to 63 and a slope of -32 to 31"
+    }
+    list $offset $slope
+}
+
 # Centre KVCO of each band, MHz/V, from runs at 0.45 and 0.65 V. Each band needs both.
 proc trimfit::kvco {measured} {
     set points [dict create]
@@ -47,15 +57,14 @@ proc trimfit::kvco {measured} {
     return $result
 }
 
-# Secant search for the word that puts the centre KVCO of bands 0 and 15 on the target.
+# Search for the word that puts the centre KVCO of bands 0 and 15 on the target.
 # measure is a command prefix called with an offset and a slope. It returns, for bands 0 and
 # 15, the code that the map gave and the KVCO measured there, as {0 {code kvco} 15 {code kvco}}.
-# A point whose KVCO is not positive lies on the varactor's depletion branch, where the slope
-# turns over, so it never enters a secant, and the search steps that band up the code range
-# instead. One code moves KVCO by several percent, so the search also ends when the fit comes
-# back to a word it has measured. The result is the best word measured (the least worst error
-# of the two bands), whether it is within the tolerance, the rounds taken, every point, and
-# why the search stopped short when it did.
+# Each band moves on its own branch of KVCO against code (see NextCode), and the word is formed
+# from the two codes. One code moves KVCO by several percent, so the search also ends when it
+# comes back to a word it has measured. The result is the best word measured (the least worst
+# error of the two bands), whether it is within the tolerance, the rounds taken, every point,
+# and why the search stopped short when it did.
 proc trimfit::search {measure offset slope target args} {
     set options [dict create -tolerance 0.02 -rounds 6 -probe 6]
     foreach {option value} $args {
@@ -78,8 +87,7 @@ proc trimfit::search {measure offset slope target args} {
         foreach band {0 15} {
             lassign [dict get $measured $band] code kvco
             dict lappend points $band [list $code $kvco]
-            set error [expr {$kvco > 0 ? abs($kvco / $target - 1) : Inf}]
-            set worst [expr {max($worst, $error)}]
+            set worst [expr {max($worst, [Error $kvco $target])}]
         }
         dict set words [list $offset $slope] [list $worst $measured]
         if {$worst <= $tolerance} {
@@ -93,12 +101,22 @@ proc trimfit::search {measure offset slope target args} {
 
         # next code for each end band
         set next [dict create]
+        set notes {}
         foreach band {0 15} {
-            dict set next $band [NextCode [dict get $points $band] $target $probe]
+            set step [NextCode [dict get $points $band] $target $probe $tolerance]
+            dict set next $band [dict get $step code]
+            if {[dict get $step note] ne ""} {
+                lappend notes "band $band [dict get $step note]"
+            }
         }
         lassign [word [dict get $next 0] [dict get $next 15]] offset slope
         if {[dict exists $words [list $offset $slope]]} {
-            set reason "the fit came back to word $offset/$slope, so no code nearer the target is on the secant"
+            set reason "the search came back to word $offset/$slope"
+            if {[llength $notes]} {
+                append reason ": [join $notes {; }]"
+            } else {
+                append reason " (codes [dict get $next 0] and [dict get $next 15] asked for)"
+            }
             break
         }
     }
@@ -116,45 +134,147 @@ proc trimfit::search {measure offset slope target args} {
         within [expr {$worst <= $tolerance}] rounds $round points $points reason $reason
 }
 
-# The next code for one band. While fewer than two codes have a positive KVCO, a step up from the
-# highest code measured. Else the secant through the two codes that bracket the target most
-# closely, or through the two nearest the target when none bracket it. A code measured twice
-# counts once, with its latest KVCO.
-proc trimfit::NextCode {points target probe} {
+# Relative error of a KVCO, infinite where it is not positive
+proc trimfit::Error {kvco target} {
+    expr {$kvco > 0 ? abs($kvco / $target - 1) : Inf}
+}
+
+# The next code for one band, as {code CODE note NOTE}. The note says why a band has no code
+# left to try, and is empty otherwise.
+#
+# KVCO rises with code from the varactor's depletion branch (KVCO not positive) through the
+# target to a peak, and falls beyond it. A point is past the peak when a lower code read a higher,
+# positive KVCO. Depletion points and rising points under the target bound the code from below,
+# rising points at or over the target and points past the peak bound it from above. The next code
+# lies between the two bounds, and only a rising bound may be asked for again. Only rising points
+# enter a secant:
+# - rising points on both sides of the target: the secant between the nearest two
+# - a depletion point or a point past the peak as the near bound on one side, with rising
+#   points only on the other side: halfway between the bounds
+# - two rising points on one side: the secant through the two nearest the target, at most
+#   twice the probe beyond the nearer one, because the curve bends over towards the peak and
+#   turns over towards depletion
+# - one rising point: the probe, up when its KVCO is under the target and down when over it
+# - depletion points only: the probe, up from the highest
+# A rising point within the tolerance keeps its code. A code measured twice counts once, with
+# its latest KVCO.
+proc trimfit::NextCode {points target probe tolerance} {
     set byCode [dict create]
     foreach point $points {
         dict set byCode {*}$point
     }
-    set usable [dict filter $byCode script {code kvco} {expr {$kvco > 0}}]
-    if {[dict size $usable] < 2} {
-        set highest [tcl::mathfunc::max {*}[dict keys $byCode]]
-        return [clamp [expr {$highest + $probe}] 0 63]
-    }
 
+    # branches
+    set depleted {}
+    set rising {}
+    set falling {}
+    set highest ""
+    foreach code [lsort -integer [dict keys $byCode]] {
+        set kvco [dict get $byCode $code]
+        if {$highest ne "" && $kvco < $highest} {
+            lappend falling $code
+        } elseif {$kvco > 0} {
+            lappend rising $code
+            set highest $kvco
+        } else {
+            lappend depleted $code
+        }
+    }
     set below {}
     set above {}
-    dict for {code kvco} $usable {
-        if {$kvco < $target && ($below eq "" || $kvco > [lindex $below 1])} {
-            set below [list $code $kvco]
-        }
-        if {$kvco >= $target && ($above eq "" || $kvco < [lindex $above 1])} {
-            set above [list $code $kvco]
+    foreach code $rising {
+        if {[dict get $byCode $code] < $target} {
+            lappend below $code
+        } else {
+            lappend above $code
         }
     }
-    if {$below ne "" && $above ne ""} {
-        set pair [list $below $above]
+
+    # a rising point within the tolerance
+    set nearest ""
+    foreach code $rising {
+        set error [Error [dict get $byCode $code] $target]
+        if {$error <= $tolerance && ($nearest eq "" || $error < [Error [dict get $byCode $nearest] $target])} {
+            set nearest $code
+        }
+    }
+    if {$nearest ne ""} {
+        return [dict create code $nearest note ""]
+    }
+
+    # bounds, exclusive
+    set low [tcl::mathfunc::max -1 {*}$depleted {*}$below]
+    set high [tcl::mathfunc::min 64 {*}$falling {*}$above]
+    if {$high - $low <= 1} {
+        return [Closed $byCode $low $high $falling $target]
+    }
+
+    if {[llength $below] && [llength $above]} {
+        set code [Secant $byCode [lindex $below end] [lindex $above 0] $target]
+    } elseif {([llength $above] && $low in $depleted) || ([llength $below] && $high in $falling)} {
+        set code [expr {($low + $high) / 2}]
+    } elseif {[llength $below] >= 2 || [llength $above] >= 2} {
+        if {[llength $below]} {
+            lassign [lrange $below end-1 end] far near
+        } else {
+            lassign [lrange $above 0 1] near far
+        }
+        if {[dict get $byCode $near] == [dict get $byCode $far]} {
+            set code [Step $near [dict get $byCode $near] $target $probe]
+        } else {
+            set code [clamp [Secant $byCode $near $far $target] \
+                          [expr {$near - 2 * $probe}] [expr {$near + 2 * $probe}]]
+        }
+    } elseif {[llength $rising]} {
+        set code [Step $rising [dict get $byCode $rising] $target $probe]
     } else {
-        set nearest [lsort -real -index 1 [lmap {code kvco} $usable {
-            list $code $kvco [expr {abs($kvco - $target)}]
-        }]]
-        set pair [lrange [lsort -real -index 2 $nearest] 0 1]
+        set code [expr {[lindex $depleted end] + $probe}]
     }
-    lassign $pair first second
-    lassign $first code1 kvco1
-    lassign $second code2 kvco2
-    if {$kvco1 == $kvco2} {
-        set highest [tcl::mathfunc::max {*}[dict keys $byCode]]
-        return [clamp [expr {$highest + $probe}] 0 63]
+
+    # A rising bound may be asked for again, which ends the search when neither band moves.
+    set first [expr {$low in $rising ? $low : $low + 1}]
+    set last [expr {$high in $rising ? $high : $high - 1}]
+    dict create code [clamp $code $first $last] note ""
+}
+
+proc trimfit::Secant {byCode code1 code2 target} {
+    code $code1 [dict get $byCode $code1] $code2 [dict get $byCode $code2] $target
+}
+
+proc trimfit::Step {code kvco target probe} {
+    expr {$kvco < $target ? $code + $probe : $code - $probe}
+}
+
+# A band whose bounds leave no code between them: the measured bound nearest the target, and
+# what stopped the band
+proc trimfit::Closed {byCode low high falling target} {
+    set ends {}
+    foreach code [list $low $high] {
+        if {[dict exists $byCode $code]} {
+            lappend ends $code
+        }
     }
-    code $code1 $kvco1 $code2 $kvco2 $target
+    set best [lindex $ends 0]
+    foreach code $ends {
+        if {[Error [dict get $byCode $code] $target] < [Error [dict get $byCode $best] $target]} {
+            set best $code
+        }
+    }
+
+    if {$high > 63 && [dict get $byCode $low] <= 0} {
+        set note "has no positive KVCO up to [Describe $byCode $low]"
+    } elseif {$high > 63} {
+        set note "stays under the target up to [Describe $byCode $low]"
+    } elseif {$low < 0} {
+        set note "stays over the target down to [Describe $byCode $high]"
+    } elseif {$high in $falling} {
+        set note "peaks under the target, at [Describe $byCode $low] with [Describe $byCode $high] past the peak"
+    } else {
+        set note "has no code between [Describe $byCode $low] and [Describe $byCode $high]"
+    }
+    dict create code $best note $note
+}
+
+proc trimfit::Describe {byCode code} {
+    format "code %d (%.1f MHz/V)" $code [dict get $byCode $code]
 }
