@@ -83,7 +83,7 @@ map-flow:
 # run as it finishes. The record is that log with sign-off's summary after it. The second
 # argument names the record and the run folder, and the third adds options to signoff sim.
 define sweep
-	@mkdir -p results
+	@mkdir -p results $(BUILD)/signoff
 	@out=$(BUILD)/signoff/$(1)$(2)-$(CORNER); record=results/$(1)$(2)_$(CORNER)_$(TEMP)C_$(VDD)V.txt; rm -rf $$out; \
 	signoff sim $(CONFIG) $(1) --out $$out --corner $(SIM_CORNER) --at temp=$(TEMP) --at vdd=$(VDD) $(3) \
 	  > $$out.summary 2>&1 & sim=$$!; \

@@ -141,6 +141,151 @@ test trimfit-4.7 {a code measured at two words does not send the search up the r
         [expr {[lsearch -exact $calls {45 1}] < 0}] [llength $calls]
 } -result {36 5 1 3}
 
+# KVCO against code with a turnover and a peak: a cubic in (top - code) that is 0 at zero, kvco1
+# at code1 and peak at top, where it has its maximum. It falls above top.
+proc hump {zero code1 kvco1 top peak code} {
+    set d0 [expr {double($top - $zero)}]
+    set d1 [expr {double($top - $code1)}]
+    set drop1 [expr {$peak - $kvco1}]
+    set determinant [expr {$d0**2 * $d1**3 - $d1**2 * $d0**3}]
+    set a [expr {($peak * $d1**3 - $drop1 * $d0**3) / $determinant}]
+    set b [expr {($d0**2 * $drop1 - $d1**2 * $peak) / $determinant}]
+    set d [expr {$top - $code}]
+    expr {$peak - $a * $d**2 - $b * $d**3}
+}
+
+proc humps {log curve0 curve15 offset slope} {
+    upvar #0 $log calls
+    lassign [mapCodes $offset $slope] code0 code15
+    lappend calls [list $offset $slope]
+    dict create 0 [list $code0 [hump {*}$curve0 $code0]] 15 [list $code15 [hump {*}$curve15 $code15]]
+}
+
+# band 0 crosses 100 MHz/V at code 40 and peaks at 136 at 57, band 15 at 48 and 112 at 60
+set band0 {28 40 100.0 57 136.0}
+set band15 {28 48 100.0 60 112.0}
+
+proc codes0 {calls} {
+    lmap call $calls {lindex [mapCodes {*}$call] 0}
+}
+
+test trimfit-5.1 {the synthetic curves turn over near 28 and peak near 57 and 60} -body {
+    lmap code {20 28 40 57 63} {format %.1f [hump {*}$band0 $code]}
+} -result {-119.3 0.0 100.0 136.0 134.1}
+
+test trimfit-5.2 {from 56/-8, near the peak, band 0 steps down and the search lands on the target} -body {
+    set calls {}
+    set result [trimfit::search [list humps calls $band0 $band15] 56 -8 100.0]
+    list [dict get $result offset] [dict get $result slope] [dict get $result within] \
+        [lindex $calls 1] [tcl::mathfunc::max {*}[codes0 $calls]] [llength $calls]
+} -result {40 4 1 {50 -2} 56 5}
+
+test trimfit-5.3 {from 63/0, past the peak at both end bands, the search comes down to the target} -body {
+    set calls {}
+    set result [trimfit::search [list humps calls $band0 $band15] 63 0 100.0]
+    list [dict get $result offset] [dict get $result slope] [dict get $result within] [codes0 $calls]
+} -result {40 4 1 {63 57 51 39 41 40}}
+
+test trimfit-5.4 {from over the target on the rising branch, both end bands step down first} -body {
+    # 46/2: band 0 at code 46, 123.0 MHz/V; band 15 at 50, 105.5 MHz/V
+    set calls {}
+    set result [trimfit::search [list humps calls $band0 $band15] 46 2 100.0]
+    list [dict get $result offset] [dict get $result slope] [dict get $result within] \
+        [lmap call [lrange $calls 0 1] {mapCodes {*}$call}]
+} -result {40 4 1 {{46 50} {40 44}}}
+
+test trimfit-5.5 {from under the turnover, both end bands step up to the target} -body {
+    set calls {}
+    set result [trimfit::search [list humps calls $band0 $band15] 20 0 100.0]
+    list [dict get $result offset] [dict get $result slope] [dict get $result within] [codes0 $calls]
+} -result {40 4 1 {20 26 32 38 39 40}}
+
+test trimfit-5.6 {a band that peaks under the target stops the search with the reason} -body {
+    # band 15 peaks at 90 MHz/V at code 60
+    set calls {}
+    set result [trimfit::search [list humps calls $band0 {28 48 80.0 60 90.0}] 56 -8 100.0]
+    list [dict get $result within] [dict get $result reason]
+} -result {0 {the search came back to word 40/12: band 15 stays under the target up to code 63 (89.5 MHz/V)}}
+
+# Recorded centre KVCO at slow, extracted: the turnover run, the trim from the default word and the
+# trim from 56/-8 that ended at 63/-9 (band 0 at 56, 62 and 63, band 15 at 41 and 46). Band 0 at
+# 45 and 50 and band 15 above 47 are filled in for the test.
+set slow0 {16 -79.7 20 -53.2 24 -19.8 28 17.1 32 52.2 33 60.3 39 98.7 45 119.0 50 130.0 56 136.3 62 136.0 63 135.5}
+set slow15 {16 -69.9 20 -52.0 24 -28.8 28 -1.5 32 26.7 39 69.0 41 78.4 45 93.4 46 96.4 47 99.2 52 110.0 56 115.0 63 117.0}
+
+test trimfit-5.7 {on the slow points from 56/-8, the search goes down the range, not to 63/-9} -body {
+    set calls {}
+    set result [trimfit::search [list tabled calls $slow0 $slow15] 56 -8 100.0]
+    list [dict get $result offset] [dict get $result slope] [format %.3f [dict get $result worst]] \
+        [tcl::mathfunc::max {*}[codes0 $calls]] [dict get $result reason]
+} -result {40 4 0.021 56 {the search came back to word 40/4 (codes 40 and 47 asked for)}}
+
+test trimfit-5.8 {on the slow points from the default word, the search takes the same words as before} -body {
+    set calls {}
+    set result [trimfit::search [list tabled calls $slow0 $slow15] 33 3 100.0]
+    list [dict get $result offset] [dict get $result slope] $calls
+} -result {39 4 {{33 3} {39 3} {39 4}}}
+
+# one band's next code
+
+test trimfit-6.1 {one point over the target steps down by the probe, one under it steps up} -body {
+    list [dict get [trimfit::NextCode {{56 136.3}} 100.0 6 0.02] code] \
+        [dict get [trimfit::NextCode {{41 78.4}} 100.0 6 0.02] code]
+} -result {50 47}
+
+test trimfit-6.2 {a point past the peak never enters the secant} -body {
+    # the secant from 38 to 63 would give 44
+    trimfit::NextCode {{38 88.8} {57 136.0} {63 134.1}} 100.0 6 0.02
+} -result {code 43 note {}}
+
+test trimfit-6.3 {a point past the peak steps the band down from the peak} -body {
+    dict get [trimfit::NextCode {{63 134.1} {57 136.0}} 100.0 6 0.02] code
+} -result 51
+
+test trimfit-6.4 {two points over the target reach at most twice the probe below the nearer} -body {
+    # the secant gives 8
+    dict get [trimfit::NextCode {{50 131.4} {56 135.9}} 100.0 6 0.02] code
+} -result 38
+
+test trimfit-6.5 {a depletion point under rising points over the target halves the gap} -body {
+    dict get [trimfit::NextCode {{20 -50.0} {50 131.4} {56 135.9}} 100.0 6 0.02] code
+} -result 35
+
+test trimfit-6.6 {depletion points alone step up from the highest} -body {
+    dict get [trimfit::NextCode {{22 -30.0} {16 -80.0}} 100.0 6 0.02] code
+} -result 28
+
+test trimfit-6.7 {a point within the tolerance keeps its code} -body {
+    trimfit::NextCode {{34 70.0} {40 99.0} {46 120.0}} 100.0 6 0.02
+} -result {code 40 note {}}
+
+test trimfit-6.8 {adjacent codes on both sides of the target keep the nearer and say so} -body {
+    list [trimfit::NextCode {{35 104.3} {34 97.0}} 100.0 6 0.02] \
+        [dict get [trimfit::NextCode {{34 95.0} {35 104.3}} 100.0 6 0.02] code]
+} -result {{code 34 note {has no code between code 34 (97.0 MHz/V) and code 35 (104.3 MHz/V)}} 35}
+
+test trimfit-6.9 {the ends of the code range} -body {
+    list [trimfit::NextCode {{57 90.0} {63 95.0}} 100.0 6 0.02] \
+        [trimfit::NextCode {{57 -5.0} {63 -1.0}} 100.0 6 0.02]
+} -result {{code 63 note {stays under the target up to code 63 (95.0 MHz/V)}} {code 63 note {has no positive KVCO up to code 63 (-1.0 MHz/V)}}}
+
+test trimfit-6.10 {a peak under the target} -body {
+    list [dict get [trimfit::NextCode {{54 88.0} {60 90.0} {63 89.0}} 100.0 6 0.02] code] \
+        [trimfit::NextCode {{54 88.0} {60 90.0} {61 89.8} {63 89.0}} 100.0 6 0.02]
+} -result {61 {code 60 note {peaks under the target, at code 60 (90.0 MHz/V) with code 61 (89.8 MHz/V) past the peak}}}
+
+# start word
+
+test trimfit-7.1 {a start word as OFFSET/SLOPE} -body {
+    list [trimfit::parse_word 56/-8] [trimfit::parse_word 33/3] [trimfit::parse_word 0/31] [trimfit::parse_word 63/-32]
+} -result {{56 -8} {33 3} {0 31} {63 -32}}
+
+test trimfit-7.2 {a garbled or out-of-range start word fails} -body {
+    lmap text {56 56/ /-8 56/-8/1 64/0 56/-33 56/32 -1/3 {56 -8} 56/-8x {}} {
+        expr {[catch {trimfit::parse_word $text} message] && [string match "trimfit: word *" $message]}
+    }
+} -result {1 1 1 1 1 1 1 1 1 1 1}
+
 test trimfit-4.5 {a failed measurement stops the search} -body {
     trimfit::search {apply {{offset slope} {error "ngspice failed"}}} 31 4 100.0
 } -returnCodes error -result {ngspice failed}
