@@ -159,6 +159,15 @@ test modeltrim-3.3 {a model with no positive KVCO at any word fails} -body {
     modeltrim::search 33 3
 } -output * -match glob -returnCodes error -result {modeltrim: no word gave bands 0 and 15 a positive centre KVCO*}
 
+test modeltrim-3.5 {started past the peak of KVCO against code, the search comes down to the target} -body {
+    # KVCO crosses 100 MHz/V at code 40, peaks at 136 at 57 and falls above it
+    set ::kvcoOfCode {apply {code {expr {136.0 - 0.0719 * (57 - $code)**2 - 0.0031 * (57 - $code)**3}}}}
+    sample
+    set result [modeltrim::search 63 -8]
+    list [dict get $result offset] [dict get $result slope] [dict get $result within] \
+        [lsort -integer -unique [lmap point [dict get $result points 0] {lindex $point 0}]]
+} -output * -match glob -result {40 0 1 {39 40 41 51 57 63}}
+
 test modeltrim-3.4 {each word is run on the model once} -body {
     set ::kvcoOfCode {apply {code {expr {40.0 + 5.0 * ($code - 24)}}}}
     sample

@@ -187,7 +187,7 @@ test trimfit-5.3 {from 63/0, past the peak at both end bands, the search comes d
 } -result {40 4 1 {63 57 51 39 41 40}}
 
 test trimfit-5.4 {from over the target on the rising branch, both end bands step down first} -body {
-    # 46/2: band 0 at code 46, 123.0 MHz/V; band 15 at 50, 105.5 MHz/V
+    # 46/2: band 0 at code 46 reads 123.2 MHz/V and band 15 at code 50 reads 103.9
     set calls {}
     set result [trimfit::search [list humps calls $band0 $band15] 46 2 100.0]
     list [dict get $result offset] [dict get $result slope] [dict get $result within] \
@@ -220,11 +220,18 @@ test trimfit-5.7 {on the slow points from 56/-8, the search goes down the range,
         [tcl::mathfunc::max {*}[codes0 $calls]] [dict get $result reason]
 } -result {40 4 0.021 56 {the search came back to word 40/4 (codes 40 and 47 asked for)}}
 
-test trimfit-5.8 {on the slow points from the default word, the search takes the same words as before} -body {
-    set calls {}
-    set result [trimfit::search [list tabled calls $slow0 $slow15] 33 3 100.0]
-    list [dict get $result offset] [dict get $result slope] $calls
-} -result {39 4 {{33 3} {39 3} {39 4}}}
+test trimfit-5.8 {from the default word, the recorded words of each corner come back in the same order} -body {
+    # typical and fast: the trim from the default word, extracted, with straight lines beyond
+    set typical0 {0 -200.0 33 71.2 38 103.0 39 108.1 63 150.0}
+    set typical15 {0 -200.0 39 81.2 44 101.3 45 104.3 63 150.0}
+    set fast0 {0 -200.0 33 77.3 37 100.1 39 109.6 63 150.0}
+    set fast15 {0 -200.0 39 88.3 43 103.0 45 108.8 63 150.0}
+    lmap {table0 table15} [list $slow0 $slow15 $typical0 $typical15 $fast0 $fast15] {
+        set calls {}
+        trimfit::search [list tabled calls $table0 $table15] 33 3 100.0
+        set calls
+    }
+} -result {{{33 3} {39 3} {39 4}} {{33 3} {39 3} {38 3}} {{33 3} {39 3} {37 3}}}
 
 # one band's next code
 
