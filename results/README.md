@@ -12,6 +12,7 @@ were made on 2026-12-20, with the circuit of the commit that added or last chang
 |---|---|
 | tune_tt_27C_1.8V.txt, tune_ss_-20C_1.71V.txt, tune_ff_85C_1.89V.txt | `make tune` at typical, `make tune CORNER=ss TEMP=-20 VDD=1.71`, `make tune CORNER=ff TEMP=85 VDD=1.89`: every band at Vtune 0.3, 0.55 and 0.8 V with the default word |
 | trim_tt_27C_1.8V.txt, trim_ss_-20C_1.71V.txt, trim_ff_85C_1.89V.txt | `make trim` at the same three corners: the trim search and the trim bench's rows |
+| trim_from_56_m8_ss_-20C_1.71V.txt | `make trim CORNER=ss START=56/-8` with two ngspice workers (`TRIM_WORKERS=2`): the trim search from word 56/-8, with the untrimmed rows still at the default word |
 | step78_tt.txt | `signoff sim signoff/alykvco.toml step78 --corner tt --samples 5`, the bench's log for each mismatch sample and sign-off's summary |
 | enable_tt.txt, enable_slow.txt, enable_fast.txt | `signoff sim signoff/alykvco.toml enable --corner tt` (and slow, fast) |
 | supply_tt.txt | `signoff sim signoff/alykvco.toml supply --corner tt` |
