@@ -225,13 +225,18 @@ code = 8 x row + column. The default word, offset 33 and slope 3, is kept in
 `tb/trim_default.spice`. On the extracted core it gives a centre KVCO of 71 to 81 MHz/V at
 typical, 60 to 69 at slow and 77 to 88 at fast.
 
-A legal trim word keeps every band's code at 32 or more: offset at least 32, and for a negative
-slope, offset + round(15 x slope / 8) at least 32. Below that the varactors work on their
-depletion branch, where the tuning slope turns over and KVCO goes negative. On the extracted
-core at slow, band 15 reads -1.5 MHz/V at code 28 and 26.7 MHz/V at code 32, and band 0 17.1 and
-52.2 MHz/V; at fast both end bands are positive from code 24 (`results/review_turnover_*.txt`).
-The map itself still saturates at 0, so the trim search refuses any point whose KVCO is not
-positive and steps up the code range from it.
+A legal trim word keeps every band's code from 32 to 56. Bands 0 and 15 have the lowest and
+highest codes, so the offset and offset + round(15 x slope / 8) must both lie in that range (33/3
+gives codes 33 to 39, and 56/-8 gives 56 down to 41). Below code 32 the varactors work on their
+depletion branch, where the tuning slope turns over and KVCO goes negative. On the extracted core
+at slow, band 15 reads -1.5 MHz/V at code 28 and 26.7 MHz/V at code 32, and band 0 17.1 and 52.2
+MHz/V. At fast both end bands are positive from code 24 (`results/review_turnover_*.txt`). Above
+code 56, KVCO passes its peak and falls as the code rises. At slow, band 0 reads 131.2 MHz/V at
+code 50 and 136.3 MHz/V at code 56 (`results/trim_from_56_m8_ss_-20C_1.71V.txt`), and 136.0 and
+135.5 MHz/V at codes 62 and 63 (design review, DR18). No run has gone above code 45 at typical or
+fast, so the upper bound rests on slow alone. The map still saturates at 0 and 63, so the trim
+search steps a band up from any point whose KVCO is not positive and down from any point past
+the peak.
 
 ## Layout of the repository
 
