@@ -412,3 +412,28 @@ The map rounds slope x band / 8, so one slope step moves band 15's code by two, 
 of end-band codes cannot be reached. The search can then return to a measured word that is
 farther from the target than a neighbour (the model's trim stopped at 37/4, 5.1 % off, where
 37/3 was nearer). The transistor trim shares the search and can stop the same way.
+
+Trim search from the top of the word range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Centre KVCO rises with the DAC code from the depletion branch up to a peak and falls beyond it.
+On the extracted core at slow, band 0 reads 131.2 MHz/V at code 50 and 136.3 at code 56
+(``results/trim_from_56_m8_ss_-20C_1.71V.txt``). The first search knew only the depletion
+branch, so every band stepped up the code range until it had two positive points. Started from
+56/-8 at slow, a legal word by the rule of the time, band 0 went up to code 62 (136.0 MHz/V) and
+63 (135.5), the secant over the flat top clamped at 63, and the search stopped at 63/-9 with a
+kvco_max of 136.3 MHz/V against 120 and a trimmed ratio of 1.405 against 1.3 (design review,
+DR18).
+
+Each band's first step now follows the sign of its error, down when KVCO is over the target and
+up when under it. A point is past the peak once a lower code of the same band has read a higher
+KVCO. Such a point bounds the band from above and never enters a secant, just as a depletion
+point bounds it from below. Two points on the same side of the target may extrapolate at most
+twice the probe (12 codes), because the secant through codes 50 and 56 at slow points to code
+13, on the depletion branch. With a depletion point or a point past the peak as the near bound,
+the search halves the gap instead. When a band runs out of codes, the search says why (two
+adjacent codes on either side of the target, under the target at code 63, or a peak under the
+target). From 56/-8 at slow it now goes through 50/-2, 38/5 and 40/4 to 39/4, the word that the
+default start gives, in four rounds and 40 frequency runs (same record). Replayed on the
+recorded points of each corner in the test suite, the default start takes the same words as
+before, so CI still makes 28 frequency runs a corner. The legal word range in the README now
+also stops at code 56.
