@@ -77,6 +77,8 @@ proc portlabel {name layer x y w h index} {
 proc device_cell {device params {wires {}}} {
     set name [string map {. p} "[string map {sky130_fd_pr__ {}} $device]_[join $params _]"]
     if {[lsearch [cellname list allcells] $name] < 0} {
+        # A placed instance stays selected, and then names itself as the edit cell.
+        select clear
         set here [cellname list self]
         load $name -silent
         box values 0 0 0 0
@@ -387,8 +389,8 @@ proc resistor_row {ybase resistors bottom_nets top_nets} {
         lassign [resistor $device $w $l $x $cy $top_net $bottom_net] top_pin bottom_pin
         lappend top_pins $top_pin
         lappend bottom_pins $bottom_pin
-        set x1 [expr {min($x1, $x - 1.6)}]
-        set x2 [expr {max($x2, $x + 1.6)}]
+        set x1 [expr {min($x1, $x - $w / 2.0 - 1.425)}]
+        set x2 [expr {max($x2, $x + $w / 2.0 + 1.425)}]
     }
     set ring_y2 [expr {$cy + $lmax / 2.0 + 2.3 + 0.8}]
     lappend top_pins {*}[ptap_ring $x1 $ring_y1 $x2 $ring_y2 VSS]
@@ -406,12 +408,12 @@ box values 0 0 0 0
 # different bits get empty columns and tracks ("-") between them, because their coupling
 # along the runs made the bits add unevenly.
 set column 0
-foreach net {VSS VDD TAIL IREF NBIAS NG0 NG1 RMID EN ENB CHARGE ATRIM0 A0B ATRIM1 A1B REPLICA - SA3 - SA2 - SA1 - SA0 - SAD - G3 G2 G1 G0 B3 B2 B1 B0} {
+foreach net {VSS VDD TAIL IREF NBIAS NG0 NG1 RMID EN ENB ED ATRIM0 A0B ATRIM1 A1B REPLICA TD CASC VC VCS CASCF BYP NREF PD ST ST0 ST1 SR SN SB - SA3 - SA2 - SA1 - SA0 - SAD - G3 G2 G1 G0 B3 B2 B1 B0} {
     if {$net ne "-"} { trunk $net [expr {-62.0 - 1.4 * $column}] }
     incr column
 }
 set column 0
-foreach net {CHARGE VSS VDD - SB3 - SB2 - SB1 - SB0 - SBD - BN3 BN2 BN1 BN0 VTUNE VBIAS} {
+foreach net {ED VSS VDD - SB3 - SB2 - SB1 - SB0 - SBD - BN3 BN2 BN1 BN0 VTUNE VBIAS} {
     if {$net ne "-"} { trunk $net [expr {62.0 + 1.4 * $column}] }
     incr column
 }
@@ -426,61 +428,122 @@ set plvt sky130_fd_pr__pfet_01v8_lvt
 set hpo35 sky130_fd_pr__res_high_po_0p35
 set hpo69 sky130_fd_pr__res_high_po_0p69
 
-# Tail: precharge MIM. It is mirrored so that its bottom-plate strip, which is on m4 too,
-# faces away from the CHARGE bar.
+# Tail: delay capacitor of the bypass. It is mirrored so that its bottom-plate strip, which is
+# on m4 too, faces away from the ED bar.
 set y 0.0
-set precharge [mim 27 27 30 [expr {$y + 14.0}] h]
-lassign [dict get $precharge top] x1 y1 x2 y2
-rect m4 [expr {max($x1, $x2) - 0.3}] [expr {$y + 13.0}] [lindex $trunk_x(CHARGE) 1] [expr {$y + 15.0}]
-attach CHARGE [lindex $trunk_x(CHARGE) 1] [expr {$y + 14.0}]
-lassign [dict get $precharge bottom] x1 y1 x2 y2
+set delay_cap [mim 27 27 30 [expr {$y + 14.0}] h]
+lassign [dict get $delay_cap top] x1 y1 x2 y2
+rect m4 [expr {max($x1, $x2) - 0.3}] [expr {$y + 13.0}] [lindex $trunk_x(ED) 1] [expr {$y + 15.0}]
+attach ED [lindex $trunk_x(ED) 1] [expr {$y + 14.0}]
+lassign [dict get $delay_cap bottom] x1 y1 x2 y2
 rect m3 $x2 [expr {$y + 1.0}] [expr {[lindex $trunk_x(VSS) 1] + 0.25}] [expr {$y + 3.0}]
 via3 [lindex $trunk_x(VSS) 1] [expr {$y + 2.0}]
 attach VSS [lindex $trunk_x(VSS) 1] [expr {$y + 2.0}]
 set y [expr {$y + 31.0}]
 
-# Tail: enable, trim and reference transistors
+# Tail: reference, cascode bias, enable, bypass and trim switches
 set devices [list \
     [list $nlvt 5 0.15 4 IREF REPLICA RMID] \
     [list $n01 0.5 0.15 1 ENB EN VSS] \
-    [list $nlvt 5 0.15 2 NBIAS EN CHARGE] \
-    [list $nlvt 5 0.15 4 NBIAS EN IREF] \
-    [list $n01 1 0.15 1 NBIAS ENB VSS] \
+    [list $nlvt 5 0.15 6 VC VC VCS] \
+    [list $nlvt 5 0.15 4 CASC EN CASCF] \
+    [list $nlvt 5 0.15 1 CASCF BYP VC] \
+    [list $n01 1 0.15 1 CASC ENB VSS] \
+    [list $nlvt 5 0.15 4 NBIAS BYP NREF] \
+    [list $n01 0.5 0.15 1 BYP ED VSS] \
     [list $n01 0.5 0.15 1 A0B ATRIM0 VSS] \
-    [list $nlvt 5 0.15 1 NG0 ATRIM0 NBIAS] \
+    [list $nlvt 5 0.15 4 NG0 ATRIM0 NBIAS] \
     [list $n01 1 0.15 1 NG0 A0B VSS] \
     [list $n01 0.5 0.15 1 A1B ATRIM1 VSS] \
-    [list $nlvt 5 0.15 1 NG1 ATRIM1 NBIAS] \
+    [list $nlvt 5 0.15 4 NG1 ATRIM1 NBIAS] \
     [list $n01 1 0.15 1 NG1 A1B VSS]]
-lassign [device_row -30 $y $devices ptap VSS {VSS IREF REPLICA RMID ENB EN NBIAS CHARGE A0B ATRIM0 NG0 A1B ATRIM1 NG1}] top
+lassign [device_row -45 $y $devices ptap VSS {VSS IREF REPLICA RMID ENB EN VC VCS CASCF CASC NBIAS BYP NREF ED A0B ATRIM0 NG0 A1B ATRIM1 NG1}] y
 set devices [list \
     [list $plvt 5 0.35 1 REPLICA REPLICA VDD] \
+    [list $plvt 5 0.35 6 VC REPLICA VDD] \
     [list $p01 1 0.15 1 ENB EN VDD] \
-    [list $p01 2 0.15 1 CHARGE EN VDD] \
+    [list $p01 1 0.15 1 BYP ED VDD] \
     [list $p01 1 0.15 1 A0B ATRIM0 VDD] \
-    [list $p01 1 0.15 1 A1B ATRIM1 VDD]]
-lassign [device_row -30 [expr {$top + 1.0}] $devices nwell VDD {VDD REPLICA ENB EN CHARGE A0B ATRIM0 A1B ATRIM1}] top_p
-lassign [resistor_row $y [list [list $hpo35 0.35 34 30 REPLICA VSS]] {VSS} {REPLICA}] top_r
-set y [expr {max($top_p, $top_r) + 1.5}]
+    [list $p01 1 0.15 1 A1B ATRIM1 VDD] \
+    [list $p01 10 1 2 PD PD VDD] \
+    [list $p01 10 1 20 NREF PD VDD]]
+lassign [device_row -45 [expr {$y + 1.0}] $devices nwell VDD {VDD REPLICA VC ENB EN BYP ED A0B ATRIM0 A1B ATRIM1 PD NREF}] y
 
-# Tail mirror: 72 units of two 6 um fingers in common centroid, the reference in the
-# middle. The upper two rows are the lower two turned about the centre.
-proc mirror_row {t1 t0 r} {
-    set row {}
-    for {set c 0} {$c < 18} {incr c} {
-        if {$c in $t1} { lappend row T1 } elseif {$c in $t0} { lappend row T0 } elseif {$c in $r} { lappend row R } else { lappend row T }
+# Tail: replica and cascode-bias resistors, the bypass delay, and the filters of the cascode
+# and of the tail gates. Each filter's sections alternate their joints between the channels
+# below and above.
+set resistors [list \
+    [list $hpo35 0.35 34 -33 REPLICA VSS] \
+    [list $hpo69 0.69 2 -30.5 VCS VSS] \
+    [list $hpo35 0.35 40 -28 D1 EN] \
+    [list $hpo35 0.35 40 -26 D1 D2] \
+    [list $hpo35 0.35 40 -24 ED D2]]
+set x -21.0
+foreach chain [list {VC C1 C2 C3 CASCF} [concat NREF [lmap k {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23} {string cat F $k}] NBIAS]] {
+    for {set k 0} {$k < [llength $chain] - 1} {incr k} {
+        set a [lindex $chain $k]
+        set b [lindex $chain [expr {$k + 1}]]
+        if {$k % 2} { lappend resistors [list $hpo35 0.35 50 $x $a $b] } else { lappend resistors [list $hpo35 0.35 50 $x $b $a] }
+        set x [expr {$x + 2.0}]
     }
-    return $row
+    set x [expr {$x + 1.0}]
 }
-set row0 [mirror_row {0 4 7 9 15} {2 13} {}]
-set row1 [mirror_row {1 5 7 11 15} {3 9 13} {8}]
-set rows [list $row0 $row1 [lreverse $row1] [lreverse $row0]]
-array set unit_nets {T {TAIL NBIAS VSS} T0 {TAIL NG0 VSS} T1 {TAIL NG1 VSS} R {RMID IREF VSS} D {VSS VSS VSS}}
+set below {VSS EN D2 VC C2 CASCF NREF F2 F4 F6 F8 F10 F12 F14 F16 F18 F20 F22 NBIAS}
+set above {VSS REPLICA VCS D1 ED C1 C3 F1 F3 F5 F7 F9 F11 F13 F15 F17 F19 F21 F23}
+lassign [resistor_row [expr {$y + 1.0}] $resistors $below $above] y
 
+# Tail: source degeneration, one part in each leg of the mirror, sized by its current
+set gpo sky130_fd_pr__res_generic_po
+set resistors {}
+set x -40.0
+foreach {w net} {20 ST 10 ST1 5 ST0 10 SB 1 SR 1 SN} {
+    set x [expr {$x + $w / 2.0 + 1.5}]
+    lappend resistors [list $gpo $w 8.2 $x $net VSS]
+    set x [expr {$x + $w / 2.0 + 1.5}]
+}
+lassign [resistor_row [expr {$y + 1.0}] $resistors {VSS} {VSS ST ST1 ST0 SB SR SN}] y
+
+# Tail: gate capacitors of the two filters, four units on the cascode and nineteen on the
+# tail gates, in rows of three
+set units [concat [lrepeat 4 CASCF] [lrepeat 19 NBIAS]]
+while {[llength $units]} {
+    set devices [lmap net [lrange $units 0 2] {list $n01 7 8 4 VSS $net VSS}]
+    set units [lrange $units 3 end]
+    lassign [device_row -55 [expr {$y + 0.6}] $devices ptap VSS {VSS CASCF NBIAS}] y
+}
+
+# Tail cascode: 40 units of the reference cascode in two rows
+foreach row {0 1} {
+    set devices [lrepeat 20 [list $nlvt 5 0.15 4 TAIL CASC TD]]
+    lassign [device_row -35 [expr {$y + 0.6}] $devices ptap VSS {VSS TAIL CASC TD}] y
+}
+set y [expr {$y + 0.6}]
+
+# Tail mirror: 48 places of four 24 um fingers, L 2, turned about the centre in pairs: the
+# tail legs (T, T0, T1), the 1 mA reference (B), the input unit (R) opposite its copy for
+# the PMOS mirror (N), and one spare (D) opposite an ATRIM0 unit.
+set upper {
+    {T B T1 T T T1 B T}
+    {B T T0 T T1 T T0 B}
+    {T1 T B R T0 T T1 T}
+}
+set rows $upper
+foreach units [lreverse $upper] {
+    set turned [lreverse $units]
+    if {"R" in $turned} {
+        set turned [lreplace $turned 3 3 D]
+        set turned [lreplace $turned [lsearch $turned R] [lsearch $turned R] N]
+    }
+    lappend rows $turned
+}
+array set unit_nets {
+    T {TD NBIAS ST} T0 {TD NG0 ST0} T1 {TD NG1 ST1} B {NREF NREF SB}
+    R {RMID IREF SR} N {PD IREF SN} D {VSS VSS VSS}
+}
 foreach units $rows {
     set devices {}
-    foreach unit [concat D $units D] { lappend devices [concat [list $n01 6 0.5 2] $unit_nets($unit)] }
-    lassign [device_row -31 $y $devices ptap VSS {VSS TAIL NBIAS NG0 NG1 IREF RMID}] y
+    foreach unit [concat D $units D] { lappend devices [concat [list $n01 24 2 4] $unit_nets($unit)] }
+    lassign [device_row -55 $y $devices ptap VSS {VSS TD NBIAS NG0 NG1 IREF RMID PD NREF ST ST0 ST1 SR SN SB}] y
     set y [expr {$y + 0.6}]
 }
 set tail_top $y
@@ -661,7 +724,7 @@ foreach net {VDD VSS LP LN VTUNE VBIAS IREF EN ATRIM1 ATRIM0 B3 B2 B1 B0 NBIAS} 
 }
 
 # Inner nets that the benches probe, labelled but not ports
-foreach net {GP GN TAIL SAD} {
+foreach net {GP GN TAIL SAD TD CASC NREF ED} {
     set x [lindex $trunk_x($net) 0]
     set y [lindex [lsort -real $trunk_y($net,$x)] 0]
     box values [u $x] [u $y] [u $x] [u $y]

@@ -31,10 +31,10 @@ ratrim0 high atrim0 1k
 ven en_source 0 pwl(0 0 {t_en} 0 {t_en+100p} {vdd})
 ren en_source en 1k
 
-* the core, its coil, and the buffer's tail gate as the load on NBIAS
+* the core, its coil, and the buffer's tail gates as the load on IREF
 xdut vdd 0 lp ln vtune vbias iref en atrim1 atrim0 b3 b2 b1 b0 nbias alykvco_core
 xcoil lp ln alykvco_coil
-cnbias nbias 0 1p
+ciref iref 0 2p
 
 * seed once the tail current is up
 iseed lp ln pwl(0 0 {t_seed} 0 {t_seed+10p} {seed_i} {t_seed+20p} 0)

@@ -124,7 +124,7 @@ proc modelblocks::Level {bit} {
 
 # Supply, reference current and the core's static inputs, ATRIM at its default of 1. As in the
 # whole circuit, the logic inputs arrive through 1 kOhm, VBIAS through the DAC's output
-# resistance, VTUNE through the loop filter, and NBIAS carries the buffer's tail gate.
+# resistance, VTUNE through the loop filter, and IREF carries the buffer's tail gates.
 proc modelblocks::CoreSources {band en vbias vtune} {
     variable iref_ua
     variable root
@@ -139,7 +139,7 @@ proc modelblocks::CoreSources {band en vbias vtune} {
     lappend lines "vvbias vbias_source 0 $vbias" "rvbias vbias_source vbias 250"
     lappend lines "vvtune ctl 0 $vtune" "xfilter ctl vtune 0 alykvco_loop_filter"
     lappend lines "xcore vdd 0 lp ln vtune vbias iref en atrim1 atrim0 b3 b2 b1 b0 nbias alykvco_core"
-    lappend lines "cnbias nbias 0 1p"
+    lappend lines "ciref iref 0 2p"
     return $lines
 }
 
@@ -265,8 +265,8 @@ proc modelblocks::freq_step {} {
     return 4
 }
 
-# The buffer alone with its latch load, driven at the tank amplitude. NBIAS comes from a
-# diode of the tail's reference size at IREF, in place of the core.
+# The buffer alone with its latch load, driven at the tank amplitude. Its bias comes from a
+# diode of the tail's reference unit with its degeneration, in place of the core.
 proc modelblocks::buffer_deck {settings amplitude} {
     variable root
     variable iref_ua
@@ -275,7 +275,8 @@ proc modelblocks::buffer_deck {settings amplitude} {
     lappend lines ".include [file join $root tb latch.spice]" ".param vref=[dict get $settings vref]" ""
     lappend lines "vsupply vdd 0 {vdd}" "ven en 0 {vdd}"
     lappend lines "inbias vdd nbias ${iref_ua}u"
-    lappend lines "xnbias nbias nbias 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=24 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74"
+    lappend lines "xnbias nbias nbias nbias_source 0 sky130_fd_pr__nfet_01v8 L=2 W=96 nf=4 ad=13.92 as=20.88 pd=97.16 ps=145.74"
+    lappend lines "xnbias_source nbias_source 0 sky130_fd_pr__res_generic_po W=1 L=8.2"
     lappend lines {*}[DriveSources $amplitude]
     lappend lines "xbuffer vdd 0 lp ln outp outn nbias en alykvco_buffer"
     lappend lines "vload vdd_load 0 {vdd}" "ilatch vdd_load latch_bias 100u"
@@ -295,6 +296,8 @@ proc modelblocks::oscillation_deck {settings band vbias vtune} {
     lappend lines {*}[CoreSources $band 1 $vbias $vtune]
     lappend lines "xcoil lp ln alykvco_coil"
     lappend lines "iseed lp ln pwl(0 0 10p 5u 20p 0)"
+    set delay [expr {[defines [dict get $settings netlist] alykvco_core] ? "xcore.ed" : "xcore.xtail.ed"}]
+    lappend lines "" "* bypass of the tail's gate filter on through the run, as in the frequency runs" ".ic v($delay)=0"
     lappend lines "" ".control" "save v(lp) v(ln)" "tran 1p ${stop}n 0 ${step}p" "rusage time"
     lappend lines "write run.raw v(lp) v(ln)" ".endc" ".end"
     join $lines \n

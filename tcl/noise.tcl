@@ -55,8 +55,8 @@ if {[freqrun::tag $settings] eq "extracted"} {
         }
         dict lappend members $block $name
         lassign [dict get $device nets] drain gate source
-        if {$block eq "tail" && [string match -nocase *nfet_01v8 $model] && $gate ne "TAIL"
-                && "TAIL" in [list $drain $source]} {
+        if {$block eq "tail" && [string match -nocase *nfet_01v8 $model] && $gate ne "TD"
+                && "TD" in [list $drain $source]} {
             lappend tailLegs $name
         }
     }

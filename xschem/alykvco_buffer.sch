@@ -50,15 +50,26 @@ C {devices/lab_pin.sym} 420 -430 0 1 {name=p29 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 420 -370 0 1 {name=p30 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 380 -400 0 0 {name=p31 sig_type=std_logic lab=GATE_N}
 C {devices/lab_pin.sym} 420 -400 0 1 {name=p32 sig_type=std_logic lab=VSS}
-T {tail, 20 units of the W 24 L 0.5 mirror, 2.0 mA} 310 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 250 -100 0 0 {name=MT L=0.5 W=480 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 270 -130 0 1 {name=p33 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 270 -70 0 1 {name=p34 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 230 -100 0 0 {name=p35 sig_type=std_logic lab=TAIL_GATE}
+T {tail, 2.0 mA at typical from the core's reference gate (IREF), through 20 Ohm.
+L 0.5 keeps its gate small, so its kicks on IREF settle within a few ns; being
+shorter than the reference, its current moves by about 15 % over the corners.
+Its gates sit on IREF at all times and EN switches its drain, so enabling the
+buffer takes no charge from the reference} 310 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 250 -100 0 0 {name=MT L=0.5 W=24 nf=4 mult=28 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 270 -130 0 1 {name=p33 sig_type=std_logic lab=BTD}
+C {devices/lab_pin.sym} 270 -70 0 1 {name=p34 sig_type=std_logic lab=BTS}
+C {devices/lab_pin.sym} 230 -100 0 0 {name=p35 sig_type=std_logic lab=NBIAS}
 C {devices/lab_pin.sym} 270 -100 0 1 {name=p36 sig_type=std_logic lab=VSS}
-T {Low-Vt transmission gate: NBIAS sits near 0.8 V,
-where regular-Vt pass devices have little overdrive at slow.
-NMOS W 10, so the tail gate follows NBIAS within 30 ns of start-up.} -300 400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_po.sym} 250 50 0 0 {name=RTS W=20 L=8.2 model=res_generic_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 250 20 0 1 {name=p75 sig_type=std_logic lab=BTS}
+C {devices/lab_pin.sym} 250 80 0 1 {name=p76 sig_type=std_logic lab=VSS}
+T {20 Ohm, as in the core's base leg} 310 30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 250 -250 0 0 {name=MSW L=0.15 W=20 nf=4 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 270 -280 0 1 {name=p77 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 270 -220 0 1 {name=p78 sig_type=std_logic lab=BTD}
+C {devices/lab_pin.sym} 230 -250 0 0 {name=p79 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 270 -250 0 1 {name=p80 sig_type=std_logic lab=VSS}
+T {enable, about 5 Ohm} 310 -270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -300 200 0 0 {name=MPEN L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -280 170 0 1 {name=p37 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -280 230 0 1 {name=p38 sig_type=std_logic lab=EN_B}
@@ -69,21 +80,6 @@ C {devices/lab_pin.sym} -280 270 0 1 {name=p41 sig_type=std_logic lab=EN_B}
 C {devices/lab_pin.sym} -280 330 0 1 {name=p42 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -320 300 0 0 {name=p43 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} -280 300 0 1 {name=p44 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 200 0 0 {name=MGN L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 120 170 0 1 {name=p45 sig_type=std_logic lab=TAIL_GATE}
-C {devices/lab_pin.sym} 120 230 0 1 {name=p46 sig_type=std_logic lab=NBIAS}
-C {devices/lab_pin.sym} 80 200 0 0 {name=p47 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} 120 200 0 1 {name=p48 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 200 0 0 {name=MGP L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 320 170 0 1 {name=p49 sig_type=std_logic lab=NBIAS}
-C {devices/lab_pin.sym} 320 230 0 1 {name=p50 sig_type=std_logic lab=TAIL_GATE}
-C {devices/lab_pin.sym} 280 200 0 0 {name=p51 sig_type=std_logic lab=EN_B}
-C {devices/lab_pin.sym} 320 200 0 1 {name=p52 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 500 200 0 0 {name=MOFF L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 520 170 0 1 {name=p53 sig_type=std_logic lab=TAIL_GATE}
-C {devices/lab_pin.sym} 520 230 0 1 {name=p54 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 480 200 0 0 {name=p55 sig_type=std_logic lab=EN_B}
-C {devices/lab_pin.sym} 520 200 0 1 {name=p56 sig_type=std_logic lab=VSS}
 T {Gate bias near 0.72 VDD, about 45 uA, off with EN low} 1000 -800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -700 0 0 {name=MB L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 -730 0 1 {name=p57 sig_type=std_logic lab=VDD}
