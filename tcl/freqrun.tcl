@@ -17,8 +17,14 @@ namespace eval freqrun {
     variable iref_ua 100
 
     # sign-off runs two commands at once (make test), so each takes half of the cores. It sets
-    # OMP_NUM_THREADS to 1, which plain nproc obeys.
+    # OMP_NUM_THREADS to 1, which plain nproc obeys. FREQRUN_WORKERS caps it on a shared machine.
     variable workers [expr {max(1, [exec nproc --all] / 2)}]
+    if {[info exists ::env(FREQRUN_WORKERS)] && $::env(FREQRUN_WORKERS) ne ""} {
+        if {![string is integer -strict $::env(FREQRUN_WORKERS)] || $::env(FREQRUN_WORKERS) < 1} {
+            error "freqrun: FREQRUN_WORKERS must be a positive integer, not \"$::env(FREQRUN_WORKERS)\""
+        }
+        set workers $::env(FREQRUN_WORKERS)
+    }
 
     # DAC row and column of each code that the map has given, from freqrun::codes
     variable selects [dict create]
@@ -91,7 +97,8 @@ proc freqrun::Level {bit} {
 }
 
 # One run: dict with name, band, vtune, code, and optionally atrim (default 1), step_ps and
-# control, more .control lines after the transient. The DAC's row and column come from the map's run
+# control, more .control lines after the transient. Optional elements (more netlist lines),
+# save (more vectors for run.raw) and stop_ns serve the phase-noise bench. The DAC's row and column come from the map's run
 # that gave the code (freqrun::codes), or from the run's own row and column.
 proc freqrun::deck {settings run} {
     variable root
@@ -171,11 +178,19 @@ proc freqrun::deck {settings run} {
     lappend lines "xload outp outn vdd_load 0 latch_bias alykvco_latch_load"
     lappend lines "" "* seed of [format %.3g $charge] C, [format %g $seed_uv] uV on $tank_pf pF"
     lappend lines "iseed lp ln pwl(0 0 10p [format %.4g $peak] 20p 0)"
+    if {[dict exists $run elements]} {
+        lappend lines "" {*}[dict get $run elements]
+    }
+    set vectors "v(lp) v(ln) v(outp) v(outn) v(xdut.vbias) $gate_probe i(vsupply)"
+    if {[dict exists $run save]} {
+        append vectors " " [join [dict get $run save]]
+    }
+    set stop [expr {[dict exists $run stop_ns] ? [dict get $run stop_ns] : $stop_ns}]
     lappend lines "" ".control"
-    lappend lines "save v(lp) v(ln) v(outp) v(outn) v(xdut.vbias) $gate_probe i(vsupply)"
-    lappend lines "tran 1p ${stop_ns}n 0 ${step_ps}p"
+    lappend lines "save $vectors"
+    lappend lines "tran 1p ${stop}n 0 ${step_ps}p"
     lappend lines "rusage time"
-    lappend lines "write run.raw v(lp) v(ln) v(outp) v(outn) v(xdut.vbias) $gate_probe i(vsupply)"
+    lappend lines "write run.raw $vectors"
     if {[dict exists $run control]} {
         lappend lines {*}[dict get $run control]
     }

@@ -110,6 +110,14 @@ test freqrun-3.8 {an extracted core in the netlist keeps the project's own level
         [freqrun::tag [dict replace $settings netlist $extracted]] [freqrun::tag [dict replace $settings netlist $leaves]]
 } -result {0 1 extracted schematic}
 
+test freqrun-3.9 {extra elements, vectors and run length} -body {
+    set deck [freqrun::deck $settings [dict create name x band 0 vtune 0.8 code 0 row 0 column 0 \
+        elements {"ipush xdut.xcore.tail 0 dc 20u"} save {@m.xdut.xcore.x9.msky130_fd_pr__nfet_01v8[gm]} stop_ns 141]]
+    list [regexp -line {^ipush xdut.xcore.tail 0 dc 20u$} $deck] [regexp -line {^tran 1p 141n 0 \d+p$} $deck] \
+        [regexp -line {^save .* i\(vsupply\) @m\.xdut\.xcore\.x9\.msky130_fd_pr__nfet_01v8\[gm\]$} $deck] \
+        [regexp -line {^write run\.raw .*\[gm\]$} $deck] [expr {[string first ipush $deck] < [string first .control $deck]}]
+} -result {1 1 1 1 1}
+
 # run log and environment
 
 test freqrun-4.1 {analysis seconds read from the log} -body {
@@ -126,5 +134,21 @@ test freqrun-4.3 {outside sign-off the environment is refused} -body {
     }
     freqrun::environment
 } -returnCodes error -result {freqrun: SIGNOFF_HEADER is not set; run this through signoff}
+
+test freqrun-4.4 {FREQRUN_WORKERS caps the workers} -body {
+    set script "source [list [file join $root tcl freqrun.tcl]]; puts \$freqrun::workers"
+    set env(FREQRUN_WORKERS) 2
+    exec [info nameofexecutable] << $script
+} -cleanup {
+    unset -nocomplain env(FREQRUN_WORKERS)
+} -result 2
+
+test freqrun-4.5 {a FREQRUN_WORKERS that is not a count fails} -body {
+    set script "source [list [file join $root tcl freqrun.tcl]]"
+    set env(FREQRUN_WORKERS) two
+    exec [info nameofexecutable] << $script
+} -cleanup {
+    unset -nocomplain env(FREQRUN_WORKERS)
+} -returnCodes error -match glob -result {freqrun: FREQRUN_WORKERS must be a positive integer, not "two"*}
 
 cleanupTests
