@@ -25,7 +25,7 @@ TEMP ?= $(DEFAULT_TEMP_$(CORNER))
 VDD ?= $(DEFAULT_VDD_$(CORNER))
 SIM_CORNER = $(or $(SIGNOFF_CORNER_$(CORNER)),$(error CORNER must be tt, ss or ff, not $(CORNER)))
 
-.PHONY: all build netlist map-cosim map-rtl map-flow test test-tcl signoff tune trim review-runs core-gds pex core-png model-check model-records datasheet clean
+.PHONY: all build netlist map-cosim map-rtl map-flow test test-tcl signoff tune trim phase-noise review-runs core-gds pex core-png model-check model-records datasheet clean
 all: build
 
 build: netlist map-cosim core-gds pex
@@ -97,6 +97,17 @@ tune: build
 
 trim: build
 	$(call sweep,trim)
+
+# Phase noise at 1 MHz by the impulse sensitivity function at typical, and the pushing bench
+# (pushing and the 1/f terms, no impulse runs) at slow and fast. PHASE_NOISE_BENCH=isf_step
+# repeats the check of the impulse runs' time step. FREQRUN_WORKERS=2 keeps it to two ngspice runs.
+PHASE_NOISE_BENCH_tt := phase_noise
+PHASE_NOISE_BENCH_ss := pushing
+PHASE_NOISE_BENCH_ff := pushing
+PHASE_NOISE_BENCH ?= $(PHASE_NOISE_BENCH_$(CORNER))
+
+phase-noise: build
+	$(call sweep,$(PHASE_NOISE_BENCH))
 
 # design-review runs, each recorded under results/. Those that probe or load a leaf of the core
 # run on the leaf schematics, through a configuration of their own.
