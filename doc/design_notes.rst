@@ -396,6 +396,19 @@ command now asks for ``save all`` before its two .noise analyses. ngspice names 
 .noise plot noise2, not noise3, with one summary point a plot, and the gate's print is taken
 from noise2.
 
+Impulses that stopped the transient
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first impulse runs of the phase-noise bench used a PWL current triangle 10 ps either side of
+each impulse. Where a corner of the PWL fell between the 4 ps steps (39.99 ns, 40.106 ns), ngspice
+stopped with "timestep too small" at that corner, in the unperturbed run with zero amplitude as
+well, while corners on the step grid ran. The impulses are now Gaussian pulses (sigma 5 ps) in one
+behavioural current source, which sets no breakpoints, so the unperturbed run needs no source at
+all and keeps the same steps up to the first impulse. Crossings are placed by a cubic through four
+samples, because in the first runs a straight line between two left a ripple of about 0.1 mrad in
+the phase difference that beat with the step. At 8 ps the phase steps agree with 1 ps runs within
+0.32 % of the largest (``make phase-noise PHASE_NOISE_BENCH=isf_step`` at typical), and in a
+scratch run of the same check at 16 ps they were 12.6 % off the 8 ps ones.
+
 Latch load outside the model's range at fast
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 At ff and 85 C the latch load's input devices (nfet_01v8, W 6 in two 3 um fingers, L 0.15) fall
