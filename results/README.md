@@ -16,6 +16,9 @@ were made on 2026-12-20, with the circuit of the commit that added or last chang
 | enable_tt.txt, enable_slow.txt, enable_fast.txt | `signoff sim signoff/alykvco.toml enable --corner tt` (and slow, fast) |
 | supply_tt.txt | `signoff sim signoff/alykvco.toml supply --corner tt` |
 | noise_tt.txt | `signoff sim signoff/alykvco.toml noise --corner tt`, the bench's log with its breakdown and sign-off's summary |
+| phase_noise_unfiltered_tail_tt_27C_1.8V.txt | `make phase-noise CORNER=tt` on the core with the tail bias as first drawn (no filter): the impulse sensitivity function of six injection points at 12 phases, the pushing of a +/-20 uA tail step, and the phase noise at 1 MHz by source, an estimate by the impulse sensitivity function |
+| isf_step_tt_27C_1.8V.txt | `make phase-noise CORNER=tt PHASE_NOISE_BENCH=isf_step`: the phase steps of 10 fC impulses at three phases across LP and LN and three into TAIL, at 8, 4 and 1 ps |
+| pushing_ss_-20C_1.71V.txt, pushing_ff_85C_1.89V.txt | `make phase-noise CORNER=ss TEMP=-20 VDD=1.71` (and ff): the pushing of the tail step and the 1/f terms of the tail bias and legs through it, no impulse runs |
 | model_ss_-20C_1.71V.txt | `make model-check CORNER=ss`: the model bench's block runs, the model and the transistors at bands 0, 7 and 15 and Vtune 0.3, 0.55 and 0.8 V, side by side |
 | model_records_ss_-20C_1.71V.txt | `make model-records CORNER=ss`: from that run's parameter file, the model's f against Vtune in 10 mV steps for every band and each pair's overlap, default word (model) |
 | map_rtl.txt | `signoff sim signoff/alykvco.toml map_rtl`, the map's Icarus bench and reset test |
