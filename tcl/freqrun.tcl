@@ -98,8 +98,9 @@ proc freqrun::Level {bit} {
 
 # One run: dict with name, band, vtune, code, and optionally atrim (default 1), step_ps and
 # control, more .control lines after the transient. Optional elements (more netlist lines),
-# save (more vectors for run.raw) and stop_ns serve the phase-noise bench. The DAC's row and column come from the map's run
-# that gave the code (freqrun::codes), or from the run's own row and column.
+# save (more vectors for run.raw) and stop_ns serve the phase-noise bench. The DAC's row and
+# column come from the map's run that gave the code (freqrun::codes), or from the run's own row
+# and column.
 proc freqrun::deck {settings run} {
     variable root
     variable selects
