@@ -1,4 +1,4 @@
-* alykvco_core operating point at each ATRIM code: tail voltage against Vdsat, tail current
+* alykvco_core operating point at each ATRIM code: the tail legs and their cascode against Vdsat, tail current
 
 .include tb/coil.spice
 
@@ -44,12 +44,17 @@ foreach code 0 1 2 3
   op
   let itail = i(vmeter) * 1e3
   let vtail = v(tail)
+  let vdrain = v(xtail.td)
+  let vsource = v(xtail.st)
   let vdsat = @m.xtail.xmt.msky130_fd_pr__nfet_01v8[vdsat]
-  let margin = (vtail - vdsat) * 1e3
+  let vdsat_cascode = @m.xtail.xmc.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let margin = (vdrain - vsource - vdsat) * 1e3
+  let margin_cascode = (vtail - vdrain - vdsat_cascode) * 1e3
   let iset = 2.0 + 0.5 * $code
   let error = (itail / iset - 1) * 100
-  echo "atrim $code: V(TAIL) $&vtail V, Vdsat $&vdsat V, tail $&itail mA against $&iset mA"
+  echo "atrim $code: V(TAIL) $&vtail V, V(TD) $&vdrain V, legs' source $&vsource V, Vdsat $&vdsat V and $&vdsat_cascode V, tail $&itail mA against $&iset mA"
   echo "margin_mv_atrim$code = $&margin"
+  echo "cascode_margin_mv_atrim$code = $&margin_cascode"
   echo "error_pct_atrim$code = $&error"
   destroy all
 end

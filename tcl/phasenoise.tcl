@@ -99,7 +99,7 @@ proc phasenoise::devices {settings} {
                 set point [dict get {{LP VDD} pmos_lp {LN VDD} pmos_ln} $diffusion]
             }
             tail {
-                if {[string match *nfet_01v8 $model] && [string toupper $gate] ne "TAIL" && "TAIL" in $diffusion} {
+                if {[string match *nfet_01v8 $model] && [string toupper $gate] ne "TD" && "TD" in $diffusion} {
                     set point tail
                 }
             }

@@ -50,12 +50,12 @@ C {devices/lab_pin.sym} 420 -430 0 1 {name=p29 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 420 -370 0 1 {name=p30 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 380 -400 0 0 {name=p31 sig_type=std_logic lab=GATE_N}
 C {devices/lab_pin.sym} 420 -400 0 1 {name=p32 sig_type=std_logic lab=VSS}
-T {tail, 2.0 mA at typical from the core's reference gate (IREF), through 20 Ohm.
-L 0.5 keeps its gate small, so its kicks on IREF settle within a few ns; being
-shorter than the reference, its current moves by about 15 % over the corners.
-Its gates sit on IREF at all times and EN switches its drain, so enabling the
-buffer takes no charge from the reference} 310 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 250 -100 0 0 {name=MT L=0.5 W=24 nf=4 mult=28 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {tail, 2.0 mA from the core's reference gate (IREF), through 20 Ohm. L 0.5
+keeps its gate small, so its kicks on IREF settle within a few ns, and the
+degeneration holds its current within a few per cent over the corners although
+it is shorter than the reference unit. Its gates sit on IREF at all times and EN
+switches its drain, so enabling the buffer takes no charge from the reference} 310 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 250 -100 0 0 {name=MT L=0.5 W=24 nf=4 mult=48 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 270 -130 0 1 {name=p33 sig_type=std_logic lab=BTD}
 C {devices/lab_pin.sym} 270 -70 0 1 {name=p34 sig_type=std_logic lab=BTS}
 C {devices/lab_pin.sym} 230 -100 0 0 {name=p35 sig_type=std_logic lab=NBIAS}
