@@ -498,7 +498,7 @@ set resistors {}
 set x -40.0
 foreach {w net} {20 ST 10 ST1 5 ST0 10 SB 1 SR 1 SN} {
     set x [expr {$x + $w / 2.0 + 1.5}]
-    lappend resistors [list $gpo $w 8.2 $x $net VSS]
+    lappend resistors [list $gpo $w 12.3 $x $net VSS]
     set x [expr {$x + $w / 2.0 + 1.5}]
 }
 lassign [resistor_row [expr {$y + 1.0}] $resistors {VSS} {VSS ST ST1 ST0 SB SR SN}] y

@@ -9,7 +9,7 @@ Vdd_buffer vdd_buffer 0 {vdd}
 * tail reference as in the tail cell, 100 uA into one mirror unit with its degeneration
 Iref vdd nbias 100u
 xreference nbias nbias nbias_source 0 sky130_fd_pr__nfet_01v8 L=2 W=96 nf=4 ad=13.92 as=20.88 pd=97.16 ps=145.74 nrd=0.003 nrs=0.003 sa=0 sb=0 sd=0 mult=1 m=1
-xreference_source nbias_source 0 sky130_fd_pr__res_generic_po W=1 L=8.2
+xreference_source nbias_source 0 sky130_fd_pr__res_generic_po W=1 L=12.3
 
 * the latch's own bias, 100 uA into a W=4 L=0.5 diode
 Ilatch vdd latch_bias 100u

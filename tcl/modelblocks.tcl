@@ -276,7 +276,7 @@ proc modelblocks::buffer_deck {settings amplitude} {
     lappend lines "vsupply vdd 0 {vdd}" "ven en 0 {vdd}"
     lappend lines "inbias vdd nbias ${iref_ua}u"
     lappend lines "xnbias nbias nbias nbias_source 0 sky130_fd_pr__nfet_01v8 L=2 W=96 nf=4 ad=13.92 as=20.88 pd=97.16 ps=145.74"
-    lappend lines "xnbias_source nbias_source 0 sky130_fd_pr__res_generic_po W=1 L=8.2"
+    lappend lines "xnbias_source nbias_source 0 sky130_fd_pr__res_generic_po W=1 L=12.3"
     lappend lines {*}[DriveSources $amplitude]
     lappend lines "xbuffer vdd 0 lp ln outp outn nbias en alykvco_buffer"
     lappend lines "vload vdd_load 0 {vdd}" "ilatch vdd_load latch_bias 100u"

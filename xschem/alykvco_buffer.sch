@@ -50,7 +50,7 @@ C {devices/lab_pin.sym} 420 -430 0 1 {name=p29 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 420 -370 0 1 {name=p30 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 380 -400 0 0 {name=p31 sig_type=std_logic lab=GATE_N}
 C {devices/lab_pin.sym} 420 -400 0 1 {name=p32 sig_type=std_logic lab=VSS}
-T {tail, 2.0 mA from the core's reference gate (IREF), through 20 Ohm. L 0.5
+T {tail, 2.0 mA from the core's reference gate (IREF), through 30 Ohm. L 0.5
 keeps its gate small, so its kicks on IREF settle within a few ns, and the
 degeneration holds its current within a few per cent over the corners although
 it is shorter than the reference unit. Its gates sit on IREF at all times and EN
@@ -60,10 +60,10 @@ C {devices/lab_pin.sym} 270 -130 0 1 {name=p33 sig_type=std_logic lab=BTD}
 C {devices/lab_pin.sym} 270 -70 0 1 {name=p34 sig_type=std_logic lab=BTS}
 C {devices/lab_pin.sym} 230 -100 0 0 {name=p35 sig_type=std_logic lab=NBIAS}
 C {devices/lab_pin.sym} 270 -100 0 1 {name=p36 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_generic_po.sym} 250 50 0 0 {name=RTS W=20 L=8.2 model=res_generic_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_generic_po.sym} 250 50 0 0 {name=RTS W=20 L=12.3 model=res_generic_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 250 20 0 1 {name=p75 sig_type=std_logic lab=BTS}
 C {devices/lab_pin.sym} 250 80 0 1 {name=p76 sig_type=std_logic lab=VSS}
-T {20 Ohm, as in the core's base leg} 310 30 0 0 0.2 0.2 {}
+T {30 Ohm, 60 mV, as in the core's legs} 310 30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 250 -250 0 0 {name=MSW L=0.15 W=20 nf=4 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 270 -280 0 1 {name=p77 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 270 -220 0 1 {name=p78 sig_type=std_logic lab=BTD}

@@ -42,18 +42,20 @@ by about 11 dB against L 0.5, and W/L 48 leaves a Vdsat
 near 0.13 V, so that with its degeneration it stays
 saturated under the cascode at slow before the tank
 starts} 60 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_po.sym} 0 0 0 0 {name=RSR W=1 L=8.2 model=res_generic_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_generic_po.sym} 0 0 0 0 {name=RSR W=1 L=12.3 model=res_generic_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -30 0 1 {name=l16 sig_type=std_logic lab=SR}
 C {devices/lab_pin.sym} 0 30 0 1 {name=l17 sig_type=std_logic lab=VSS}
-T {400 Ohm, 40 mV: the degeneration of one unit.
-Every unit has its share, so the ratios hold} 60 -20 0 0 0.2 0.2 {}
+T {600 Ohm, 60 mV: the degeneration of one unit, as
+much as leaves the units saturated under the
+cascode at slow. Every leg has its share, so the
+ratios hold} 60 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -150 0 0 {name=MN2 L=2 W=96 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -180 0 0 {name=l18 sig_type=std_logic lab=PD}
 C {devices/lab_pin.sym} 320 -120 0 0 {name=l19 sig_type=std_logic lab=SN}
 C {devices/lab_pin.sym} 280 -150 0 0 {name=l20 sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 320 -150 0 0 {name=l21 sig_type=std_logic lab=VSS}
 T {copy of the reference for the PMOS mirror} 360 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_po.sym} 300 0 0 0 {name=RSN W=1 L=8.2 model=res_generic_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_generic_po.sym} 300 0 0 0 {name=RSN W=1 L=12.3 model=res_generic_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 -30 0 1 {name=l22 sig_type=std_logic lab=SN}
 C {devices/lab_pin.sym} 300 30 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=MP1 L=1 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -75,7 +77,7 @@ C {devices/lab_pin.sym} 620 -150 0 0 {name=l35 sig_type=std_logic lab=VSS}
 T {ten units at 1 mA: NREF sits at the unit's gate
 voltage behind about 150 Ohm, so the bypass settles
 the filtered gates within about 10 ns} 660 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_po.sym} 600 0 0 0 {name=RSB W=10 L=8.2 model=res_generic_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_generic_po.sym} 600 0 0 0 {name=RSB W=10 L=12.3 model=res_generic_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 -30 0 1 {name=l36 sig_type=std_logic lab=SB}
 C {devices/lab_pin.sym} 600 30 0 1 {name=l37 sig_type=std_logic lab=VSS}
 T {cascode bias and enable} 1000 -720 0 0 0.3 0.3 {}
@@ -345,7 +347,7 @@ C {devices/lab_pin.sym} 20 530 0 0 {name=l217 sig_type=std_logic lab=ST}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l218 sig_type=std_logic lab=NBIAS}
 C {devices/lab_pin.sym} 20 500 0 0 {name=l219 sig_type=std_logic lab=VSS}
 T {base leg, 2.0 mA} 60 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_po.sym} 0 650 0 0 {name=RST W=20 L=8.2 model=res_generic_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_generic_po.sym} 0 650 0 0 {name=RST W=20 L=12.3 model=res_generic_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 620 0 1 {name=l220 sig_type=std_logic lab=ST}
 C {devices/lab_pin.sym} 0 680 0 1 {name=l221 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 600 500 0 0 {name=MT0 L=2 W=96 nf=4 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -354,7 +356,7 @@ C {devices/lab_pin.sym} 620 530 0 0 {name=l223 sig_type=std_logic lab=ST0}
 C {devices/lab_pin.sym} 580 500 0 0 {name=l224 sig_type=std_logic lab=NG0}
 C {devices/lab_pin.sym} 620 500 0 0 {name=l225 sig_type=std_logic lab=VSS}
 T {ATRIM0 leg, 0.5 mA} 660 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_po.sym} 600 650 0 0 {name=RST0 W=5 L=8.2 model=res_generic_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_generic_po.sym} 600 650 0 0 {name=RST0 W=5 L=12.3 model=res_generic_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 620 0 1 {name=l226 sig_type=std_logic lab=ST0}
 C {devices/lab_pin.sym} 600 680 0 1 {name=l227 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 500 0 0 {name=MT1 L=2 W=96 nf=4 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -363,7 +365,7 @@ C {devices/lab_pin.sym} 1220 530 0 0 {name=l229 sig_type=std_logic lab=ST1}
 C {devices/lab_pin.sym} 1180 500 0 0 {name=l230 sig_type=std_logic lab=NG1}
 C {devices/lab_pin.sym} 1220 500 0 0 {name=l231 sig_type=std_logic lab=VSS}
 T {ATRIM1 leg, 1.0 mA} 1260 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_po.sym} 1200 650 0 0 {name=RST1 W=10 L=8.2 model=res_generic_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_generic_po.sym} 1200 650 0 0 {name=RST1 W=10 L=12.3 model=res_generic_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 620 0 1 {name=l232 sig_type=std_logic lab=ST1}
 C {devices/lab_pin.sym} 1200 680 0 1 {name=l233 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 500 0 0 {name=MC L=0.15 W=20 nf=4 mult=40 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}

@@ -18,7 +18,7 @@ real-number model and its mismatch run are described under "The model" below. Th
 gathers every row with its limit and its figure at each corner.
 
 Four faults are planted by `signoff run` in CI, each in a copy of the project: the output
-buffer's tail multiplier typed as 10 for 1 (the supply current row must fail), the bank's dummy
+buffer's tail multiplier typed as 480 for 48 (the supply current row must fail), the bank's dummy
 unit wired into bit 3 (the model's overlap of adjacent bands), a varactor tub without its body
 tie (LVS of the core) and the map without saturation (the map bench).
 
@@ -26,7 +26,7 @@ tie (LVS of the core) and the map without saturation (the map bench).
 
 ```
  IREF, EN, ATRIM ──► alykvco_tail ──TAIL──► alykvco_pair ──┐
-                          │ NBIAS                          │
+                          │ IREF (reference gate)          │
                           │           alykvco_bank ────────┤◄── B3..B0 (band_q)
                           │           alykvco_varactor ────┤◄── VTUNE (1 kOhm, 20 pF)
                           │                 ▲ VBIAS        ├── LP, LN ══ coil 3 nH, Q 8
@@ -148,24 +148,45 @@ longer added. The design notes give the cause and the two attempts. With the dum
 into bit 3 (the planted fault), CI's run on a patched copy put all nine samples of the three
 corners below the limit, at -32.55 to 13.65 %.
 
+## The tail and its bias
+
+The tail current is mirrored from a 100 uA reference, and any noise that it carries at 1 MHz
+moves f through the pushing (about 110 kHz/uA at typical), so the tail is built for low noise
+at low frequency. Its units are nfet_01v8 at L 2 (W 96) with 400 Ohm of poly degeneration per
+100 uA, and a low-Vt cascode (TD to TAIL) holds their drains while TAIL rises by about 0.25 V as
+the tank starts. The cascode is also the enable: EN low pulls its gate down, and the unit gates
+stay biased. The legs give 2.0 mA, and ATRIM adds 0.5 and 1.0 mA.
+
+The gates (NBIAS) come from a 1 mA copy of the reference (NREF) through a 1.27 MOhm poly filter
+onto about 45 pF (the gates and 30 pF of MOS capacitance), a corner near 3 kHz. The cascode's
+bias has its own 210 kOhm, 6 pF filter. A bypass shorts both filters while EN is low and for
+110 to 130 ns after it rises (a poly and MIM delay into an inverter), so that NBIAS settles to
+NREF within a few ns of any kick at start-up. The filters carry no DC current, so the bias
+after the bypass opens is the one that the bypass held. The frequency runs start with the
+bypass's delay capacitor empty, as just after EN, and end before it opens. The buffer's tail
+sits on IREF, the reference's own gate, so its kicks never reach NBIAS.
+
 ## The drawn core
 
 ![alykvco_core layout](doc/core_layout.png)
 
-`layout/core.tcl` draws alykvco_core (199 x 464 um) with Magic's own device generators and its
+`layout/core.tcl` draws alykvco_core (218 x 891 um) with Magic's own device generators and its
 own wires. The PMOS and NMOS pairs are interdigitated with dummies at the row ends, the NMOS pair
 sits in an isolated p-well (body on TAIL) in its own deep n-well tub, and the two varactors share
 a second tub (body on VTUNE) with their 32 x 32 um blocking MIMs mirrored about the LP/LN axis.
-The tail mirror is a common-centroid array of 72 units with its reference in the middle. The bank
+The tail's 48 mirror units (the legs, the 1 mA reference, the input unit and its copy) stand
+in six rows turned about their centre, with the cascode, the filters' resistors and MOS
+capacitors and the degeneration below them. The bank
 is two 4 x 4 arrays of unit MIMs, LP's on the left and LN's mirrored on the right, with bit 3 on a
 checkerboard and bit 0 and the dummy on opposite corners. The switch nodes of different bits
 are kept apart, with empty tracks, trunk columns and bus pitches between them, and the MIMs of
 bits 0, 1 and 2 are 4.8, 4.55 and 4.45 um square against the 4.5 um unit, so that the bits stay
 binary with their wiring (see the design notes). LP and LN run on metal 5. The varactor
-gates (GP, GN), TAIL and the dummy's switch node (SAD) carry labels so that benches can probe
-them. `make core-gds` writes the GDS and the LVS view, `make pex` the project's own
-capacitance-only extraction, in which Magic merges parallel devices (116 instances against the
-543 of sign-off's own), and `make core-png` the picture. Sign-off matches that extraction
+gates (GP, GN), TAIL, the dummy's switch node (SAD), the tail's drain (TD), its cascode gate
+(CASC), the 1 mA reference (NREF) and the bypass's delay node (ED) carry labels so that benches
+can probe them. `make core-gds` writes the GDS and the LVS view, `make pex` the project's own
+capacitance-only extraction, in which Magic merges parallel devices (165 instances against the
+SIGNOFFCOUNT of sign-off's own), and `make core-png` the picture. Sign-off matches that extraction
 against the schematic before the main configuration simulates it. Sign-off's extraction put
 about 340 fF of wiring on each of LP and LN, against the 100 fF of the schematic's estimate,
 so the bank's fixed MIM pair was removed to give the frequency back.
