@@ -135,3 +135,70 @@ proc netgroups::classify {devices} {
     }
     return $groups
 }
+
+# Pair devices and tail legs, each a dict of name, point, model, path and gm vector. point is the
+# noise point that the device drives: nmos_lp, nmos_ln, pmos_lp, pmos_ln or tail. The tail legs are
+# the regular nfet_01v8 devices on TD, under the cascode. On an extracted core the devices are
+# found by their nets, on the schematic in the pair's and the tail's own subcircuits.
+proc netgroups::noise_devices {netlist extracted} {
+    if {$extracted} {
+        set list [devices $netlist alykvco_core]
+        set blocks [classify $list]
+    } else {
+        set list {}
+        set blocks [dict create]
+        foreach {subckt instance} {alykvco_pair xpair alykvco_tail xtail} {
+            foreach device [devices $netlist $subckt] {
+                dict set device name $instance.[dict get $device name]
+                lappend list $device
+                set model [dict get $device model]
+                if {$instance eq "xpair"} {
+                    dict set blocks [dict get $device name] \
+                        [expr {[string match -nocase *nfet* $model] ? "NMOS pair" : "PMOS pair"}]
+                } else {
+                    dict set blocks [dict get $device name] tail
+                }
+            }
+        }
+    }
+
+    set found {}
+    foreach device $list {
+        set name [dict get $device name]
+        set model [string tolower [dict get $device model]]
+        lassign [lmap net [dict get $device nets] {string toupper $net}] drain gate source
+        set diffusion [lsort [list $drain $source]]
+        set point ""
+        switch -- [dict get $blocks $name] {
+            "NMOS pair" {
+                set point [dict get {{LP TAIL} nmos_lp {LN TAIL} nmos_ln} $diffusion]
+            }
+            "PMOS pair" {
+                set point [dict get {{LP VDD} pmos_lp {LN VDD} pmos_ln} $diffusion]
+            }
+            tail {
+                if {[string match *nfet_01v8 $model] && $gate ne "TD" && "TD" in $diffusion} {
+                    set point tail
+                }
+            }
+        }
+        if {$point ne ""} {
+            set path "xdut.xcore.$name.m$model"
+            lappend found [dict create name $name point $point model $model path $path gm "@m.$path\[gm\]"]
+        }
+    }
+    foreach point {nmos_lp nmos_ln pmos_lp pmos_ln tail} {
+        if {[llength [at_point $found $point]] == 0} {
+            error "netgroups: no device of the $point point in $netlist"
+        }
+    }
+    return $found
+}
+
+# Devices of noise_devices at one point
+proc netgroups::at_point {devices point} {
+    lmap device $devices {
+        if {[dict get $device point] ne $point} continue
+        set device
+    }
+}

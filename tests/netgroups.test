@@ -60,4 +60,37 @@ test netgroups-2.3 {a device that joins two blocks fails} -body {
     grouped $path
 } -returnCodes error -match glob -result {*is in both*}
 
+# Pair devices and tail legs
+
+proc points {devices} {
+    lmap device $devices {list [dict get $device name] [dict get $device point]}
+}
+
+test netgroups-3.1 {extracted core: the pair by its nets, the legs on TD under the cascode} -body {
+    set devices [netgroups::noise_devices [file join $root tests cases core_cascode.spice] 1]
+    list [points $devices] [lmap device [netgroups::at_point $devices tail] {dict get $device name}] \
+        [dict get [lindex $devices 4] path] [dict get [lindex $devices 4] gm]
+} -result {{{x0 pmos_lp} {x1 pmos_ln} {x2 nmos_ln} {x3 nmos_lp} {x5 tail} {x6 tail} {x7 tail}} {x5 x6 x7} xdut.xcore.x5.msky130_fd_pr__nfet_01v8 {@m.xdut.xcore.x5.msky130_fd_pr__nfet_01v8[gm]}}
+
+test netgroups-3.2 {schematic: the pair's and the tail's own subcircuits} -body {
+    set devices [netgroups::noise_devices [file join $root tests cases leaves_cascode.spice] 0]
+    list [points $devices] [dict get [lindex $devices end] path]
+} -result {{{xpair.xmp1 pmos_lp} {xpair.xmp2 pmos_ln} {xpair.xmn1 nmos_lp} {xpair.xmn2 nmos_ln} {xtail.xmt tail} {xtail.xmt0 tail}} xdut.xcore.xtail.xmt0.msky130_fd_pr__nfet_01v8}
+
+test netgroups-3.3 {a tail without legs on TD fails} -body {
+    set path [write_case uncascoded.spice ".subckt alykvco_core VDD VSS LP LN NBIAS
+X0 LP LN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35
+X1 LN LP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35
+X2 LP LN TAIL TAIL sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+X3 LN LP TAIL TAIL sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+X4 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=2
+.ends
+"]
+    netgroups::noise_devices $path 1
+} -returnCodes error -match glob -result {netgroups: no device of the tail point in */uncascoded.spice}
+
+test netgroups-3.4 {a schematic netlist without the tail's subcircuit fails} -body {
+    netgroups::noise_devices $core 0
+} -returnCodes error -match glob -result {*has no subcircuit alykvco_pair}
+
 cleanupTests
