@@ -2,17 +2,12 @@
 # Phase noise at 1 MHz by the impulse sensitivity function, band 8, Vtune 0.55 V, default trim word
 
 source [file join [file dirname [file normalize [info script]]] freqrun.tcl]
-source [file join $freqrun::root tcl isf.tcl]
-source [file join $freqrun::root tcl leeson.tcl]
-source [file join $freqrun::root tcl netgroups.tcl]
+source [file join $freqrun::root tcl pushing.tcl]
 
 namespace eval phasenoise {
     variable band 8
     variable vtune 0.55
     variable offset_hz 1e6
-
-    # tail-current step of the pushing runs
-    variable step_ua 20
 
     # impulses: charge, Gaussian width, phases a point, and the chain's timing
     variable charge 10e-15
@@ -60,63 +55,6 @@ namespace eval phasenoise {
     variable cpu 0.0
 }
 
-# Pair devices and tail legs: dicts of name, point, model and gm vector. On the extracted core the
-# devices are found by their nets, on the schematic by their instance names.
-proc phasenoise::devices {settings} {
-    set netlist [dict get $settings netlist]
-    set found {}
-    if {[freqrun::tag $settings] eq "extracted"} {
-        set list [netgroups::devices $netlist alykvco_core]
-        set blocks [netgroups::classify $list]
-    } else {
-        set list {}
-        set blocks [dict create]
-        foreach {subckt instance} {alykvco_pair xpair alykvco_tail xtail} {
-            foreach device [netgroups::devices $netlist $subckt] {
-                dict set device name $instance.[dict get $device name]
-                lappend list $device
-                set model [dict get $device model]
-                if {$instance eq "xpair"} {
-                    dict set blocks [dict get $device name] \
-                        [expr {[string match -nocase *nfet* $model] ? "NMOS pair" : "PMOS pair"}]
-                } else {
-                    dict set blocks [dict get $device name] tail
-                }
-            }
-        }
-    }
-    foreach device $list {
-        set name [dict get $device name]
-        set model [string tolower [dict get $device model]]
-        lassign [dict get $device nets] drain gate source
-        set diffusion [lsort [list [string toupper $drain] [string toupper $source]]]
-        set point ""
-        switch -- [dict get $blocks $name] {
-            "NMOS pair" {
-                set point [dict get {{LP TAIL} nmos_lp {LN TAIL} nmos_ln} $diffusion]
-            }
-            "PMOS pair" {
-                set point [dict get {{LP VDD} pmos_lp {LN VDD} pmos_ln} $diffusion]
-            }
-            tail {
-                if {[string match *nfet_01v8 $model] && [string toupper $gate] ne "TAIL" && "TAIL" in $diffusion} {
-                    set point tail
-                }
-            }
-        }
-        if {$point ne ""} {
-            set path "xdut.xcore.$name.m$model"
-            lappend found [dict create name $name point $point model $model path $path gm "@m.$path\[gm\]"]
-        }
-    }
-    foreach point {nmos_lp nmos_ln pmos_lp pmos_ln tail} {
-        if {[lsearch -index 3 -exact $found $point] < 0} {
-            error "phasenoise: no device of the $point point in $netlist"
-        }
-    }
-    return $found
-}
-
 # Writes a run's deck into its own folder and returns the runner's job
 proc phasenoise::job {settings run} {
     set dir [file join [dict get $settings dir] [dict get $run name]]
@@ -142,17 +80,6 @@ proc phasenoise::frequency {settings run} {
     freqrun::Result $run [file join [dict get $settings dir] [dict get $run name]]
 }
 
-# Pushing runs: a DC current from TAIL to VSS adds to the tail's own
-proc phasenoise::pushing_runs {base} {
-    variable step_ua
-    set runs {}
-    foreach {name sign} {push_up 1 push_down -1} {
-        lappend runs [dict merge $base [dict create name $name step_ps $freqrun::step_ps \
-            elements [list "ipush xdut.xcore.tail 0 dc [expr {$sign * $step_ua}]u"]]]
-    }
-    return $runs
-}
-
 # The noise run: the operating point and single-frequency .noise analyses, each with a current
 # source across one point as its input. analyses lists name, output, point and frequency.
 proc phasenoise::noise_run {base devices analyses} {
@@ -165,8 +92,7 @@ proc phasenoise::noise_run {base devices analyses} {
     set control [list "save all" "op" "print [join $gm] > gm_op.txt"]
     set plot 0
     foreach {name output point frequency} $analyses {
-        lappend control "noise $output inoise_$point lin 1 $frequency $frequency 1" \
-            "setplot noise[incr plot]" "print all > noise_$name.txt"
+        lappend control {*}[pushing::analysis $output inoise_$point $frequency [incr plot] noise_$name.txt]
     }
     dict merge $base [dict create name noise stop_ns 0.05 elements $elements control $control]
 }
@@ -189,76 +115,6 @@ proc phasenoise::operating_gm {dir devices} {
         dict set result [dict get $device name] $value
     }
     return $result
-}
-
-# Noise densities of one analysis referred to its input point, A^2/Hz, as a dict of the ngspice
-# names of every device total and its parts
-proc phasenoise::referred {dir name} {
-    set path [file join $dir noise_$name.txt]
-    set values [leeson::read_print $path]
-    if {![dict exists $values inoise_spectrum]} {
-        error "phasenoise: no input-referred noise in $path"
-    }
-    set output [dict get $values onoise_spectrum]
-    set input [dict get $values inoise_spectrum]
-    if {$output <= 0 || $input <= 0} {
-        error "phasenoise: $path has no noise at its output"
-    }
-    set gain [expr {double($output) / $input}]
-    set result [dict create]
-    dict for {key value} $values {
-        if {[regexp {^onoise[._](.+)$} $key -> source] && $key ne "onoise_spectrum"} {
-            dict set result $source [expr {(double($value) / $gain) ** 2}]
-        }
-    }
-    dict set result total [expr {double($input) ** 2}]
-    return $result
-}
-
-# A MOS device's parts in a noise print: channel thermal (id) and flicker (1overf)
-proc phasenoise::part {densities device part} {
-    set key "m.[dict get $device path].$part"
-    if {![dict exists $densities $key]} {
-        error "phasenoise: no $part noise of [dict get $device name] ($key)"
-    }
-    dict get $densities $key
-}
-
-# Sum of the device totals in a noise print, leaving out the parts and the keys in exclude
-proc phasenoise::rest {densities exclude} {
-    set sum 0.0
-    set members {}
-    dict for {key value} $densities {
-        if {$key eq "total" || [regexp {_(thermal|1overf)$} $key]
-                || [regexp {^m\..*\.msky130_[^.]*\.[^.]+$} $key]} {
-            continue
-        }
-        if {$key ni $exclude} {
-            set sum [expr {$sum + $value}]
-            lappend members $key $value
-        }
-    }
-    list $sum $members
-}
-
-# Largest contributors of a list of name and density, as text. An extracted device is named
-# with its gate net, since its instance name says nothing.
-proc phasenoise::largest {settings members count} {
-    set gates [dict create]
-    if {[freqrun::tag $settings] eq "extracted"} {
-        foreach device [netgroups::devices [dict get $settings netlist] alykvco_core] {
-            dict set gates [dict get $device name] [lindex [dict get $device nets] 1]
-        }
-    }
-    set sorted [lsort -stride 2 -index 1 -real -decreasing $members]
-    set text {}
-    foreach {name value} [lrange $sorted 0 [expr {2 * $count - 1}]] {
-        if {[regexp {^m\.xdut\.xcore\.([^.]+)\.} $name -> instance] && [dict exists $gates $instance]} {
-            set name "$instance (gate [dict get $gates $instance])"
-        }
-        lappend text [format "%s %.3g nA/rtHz" $name [expr {sqrt($value) * 1e9}]]
-    }
-    join $text ", "
 }
 
 # Poly resistors must show their noise in .noise (a res_xhigh_po can come out silent)
@@ -363,7 +219,7 @@ set code [dict get $codes $phasenoise::band]
 set base [dict create band $phasenoise::band vtune $phasenoise::vtune code $code]
 set dir [dict get $settings dir]
 set kelvin [expr {[dict get $settings temp] + 273.15}]
-set devices [phasenoise::devices $settings]
+set devices [netgroups::noise_devices [dict get $settings netlist] [expr {$tag eq "extracted"}]]
 puts "phasenoise: band $phasenoise::band, code $code (word $offset/$slope), Vtune $phasenoise::vtune V,\
     [dict get $settings corner], [dict get $settings vdd] V, [dict get $settings temp] C, $tag, mode $mode"
 
@@ -438,7 +294,7 @@ if {$mode eq "step"} {
 }
 
 # Round one: the reference chain and the pushing runs, or the pushing runs and the noise run
-set pushing [phasenoise::pushing_runs $base]
+set pushing [pushing::runs [dict merge $base [dict create step_ps $freqrun::step_ps]]]
 set analyses {}
 foreach point {tail} {
     lappend analyses tail [dict get $phasenoise::outputs tail] tail $phasenoise::offset_hz
@@ -455,10 +311,10 @@ if {$mode eq "pushing"} {
 # pushing by the tail step
 set up [phasenoise::frequency $settings [lindex $pushing 0]]
 set down [phasenoise::frequency $settings [lindex $pushing 1]]
-set pushingStep [expr {([dict get $up f_hz] - [dict get $down f_hz]) / (2 * $phasenoise::step_ua * 1e-6)}]
+set pushingStep [pushing::from_step [dict get $up f_hz] [dict get $down f_hz]]
 puts [format "pushing: %.6f GHz at +%g uA, %.6f GHz at -%g uA into the tail, %.2f kHz/uA" \
-          [expr {[dict get $up f_hz] / 1e9}] $phasenoise::step_ua [expr {[dict get $down f_hz] / 1e9}] \
-          $phasenoise::step_ua [expr {$pushingStep / 1e9}]]
+          [expr {[dict get $up f_hz] / 1e9}] $pushing::step_ua [expr {[dict get $down f_hz] / 1e9}] \
+          $pushing::step_ua [expr {$pushingStep / 1e9}]]
 
 if {$mode eq "isf"} {
     # Round two: impulses at each point, the halving run and the noise run
@@ -491,40 +347,40 @@ if {$mode eq "isf"} {
 set noiseDir [file join $dir noise]
 phasenoise::check_solver $noiseDir
 set gmOp [phasenoise::operating_gm $noiseDir $devices]
-set tailDensities [phasenoise::referred $noiseDir tail]
-set legs [lsearch -all -inline -index 3 -exact $devices tail]
+set tailDensities [pushing::referred [file join $noiseDir noise_tail.txt]]
+set legs [netgroups::at_point $devices tail]
 set legPaths [lmap device $legs {dict get $device path}]
+set pair {}
 set pairPaths {}
 foreach device $devices {
     if {[dict get $device point] ne "tail"} {
+        lappend pair $device
         lappend pairPaths [dict get $device path]
     }
 }
-set tailFlicker 0.0
+set tailTerms [pushing::terms $tailDensities $legs $pair]
+set bias [dict get $tailTerms bias]
+set tailFlicker [dict get $tailTerms flicker]
 set tailGm 0.0
 foreach device $legs {
-    set tailFlicker [expr {$tailFlicker + [phasenoise::part $tailDensities $device 1overf]}]
     set tailGm [expr {$tailGm + [dict get $gmOp [dict get $device name]]}]
 }
-lassign [phasenoise::rest $tailDensities [lmap path [concat $legPaths $pairPaths] {string cat m. $path}]] bias biasMembers
 set nbias [dict get [leeson::read_print [file join $noiseDir noise_nbias.txt]] onoise_spectrum]
 puts [format "noise: at 1 MHz at the operating point, NBIAS %.2f nV/rtHz, tail legs' gm %.1f mS" \
           [expr {$nbias * 1e9}] [expr {$tailGm * 1e3}]]
-puts [format "noise: at the tail point, bias %.3f nA/rtHz (largest: %s), tail legs' 1/f %.3f nA/rtHz" \
-          [expr {sqrt($bias) * 1e9}] [phasenoise::largest $settings $biasMembers 3] [expr {sqrt($tailFlicker) * 1e9}]]
+puts [format "noise: at the tail point, bias %.3f nA/rtHz (largest: %s), tail legs' 1/f %.3f nA/rtHz and white %.3f nA/rtHz" \
+          [expr {sqrt($bias) * 1e9}] [pushing::largest [dict get $settings netlist] [expr {$tag eq "extracted"}] \
+                                          [dict get $tailTerms members] 3] \
+          [expr {sqrt($tailFlicker) * 1e9}] [expr {sqrt([dict get $tailTerms white]) * 1e9}]]
 
 if {$mode eq "pushing"} {
-    # FM through the pushing: the tail point's mean phase step per charge is 2 pi times it
-    set kdc [expr {2 * $isf::pi * $pushingStep}]
-    set pnBias [isf::dbc [expr {$kdc ** 2 * $bias}] $phasenoise::offset_hz]
-    set pnFlicker [isf::dbc [expr {$kdc ** 2 * $tailFlicker}] $phasenoise::offset_hz]
-    set estimate "estimate from the pushing of a tail-current step, $words"
-    puts "pushing: the 1/f terms are narrowband FM through the measured pushing, with no impulse runs"
-    phasenoise::figure pushing_khz_ua [expr {$pushingStep / 1e9}] %.2f "from the +/-$phasenoise::step_ua uA tail step, the input of the $estimate"
-    phasenoise::figure nbias_nv [expr {$nbias * 1e9}] %.2f "at 1 MHz at the operating point, an input of the $estimate"
-    phasenoise::figure pn_bias_1mhz_dbc $pnBias %.2f $estimate
-    phasenoise::figure pn_tail_flicker_1mhz_dbc $pnFlicker %.2f $estimate
-    phasenoise::figure cpu_s $phasenoise::cpu %.0f "analysis time of every run of the $estimate"
+    set estimate [pushing::estimate [pushing::kdc $pushingStep] $tailTerms $phasenoise::offset_hz]
+    puts "pushing: the low-frequency terms are narrowband FM through the measured pushing, with no impulse runs"
+    foreach line [pushing::figures $pushingStep $estimate $words] {
+        puts $line
+    }
+    phasenoise::figure nbias_nv [expr {$nbias * 1e9}] %.2f "at 1 MHz at the operating point, an input of the estimates"
+    phasenoise::figure cpu_s $phasenoise::cpu %.0f "analysis time of every run of the estimates"
     exit 0
 }
 
@@ -586,9 +442,9 @@ set pointDensities [dict create]
 foreach device $devices {
     set point [dict get $device point]
     if {![dict exists $pointDensities $point]} {
-        dict set pointDensities $point [phasenoise::referred $noiseDir $point]
+        dict set pointDensities $point [pushing::referred [file join $noiseDir noise_$point.txt]]
     }
-    set thermal [phasenoise::part [dict get $pointDensities $point] $device id]
+    set thermal [pushing::part [dict get $pointDensities $point] $device id]
     set gm [dict get $gmOp [dict get $device name]]
     if {$gm > 1e-6} {
         dict set gammas [dict get $device name] [expr {$thermal / [isf::channel_noise $kelvin 1.0 $gm]}]
@@ -609,7 +465,7 @@ foreach device $devices {
 
     # 1/f of the pair at its own point, as a gate voltage through gm(t)
     if {$point ne "tail"} {
-        set flicker [phasenoise::part [dict get $pointDensities $point] $device 1overf]
+        set flicker [pushing::part [dict get $pointDensities $point] $device 1overf]
         set kdc [expr {[isf::weighted_mean [dict get $fourier $point] $periodTimes [dict get $gmPeriod $name] \
                             $periodStart $period 1] / [dict get $gmOp $name]}]
         dict set flickerPower $group [expr {([dict exists $flickerPower $group] ? [dict get $flickerPower $group] : 0.0) \
@@ -621,7 +477,7 @@ foreach device $devices {
 set coilDensities {}
 set otherDensities {}
 for {set n 0} {$n <= $harmonics} {incr n} {
-    set densities [phasenoise::referred $noiseDir diff_$n]
+    set densities [pushing::referred [file join $noiseDir noise_diff_$n.txt]]
     if {$n == 1} {
         set resistors [phasenoise::check_resistors $densities]
     }
@@ -630,7 +486,7 @@ for {set n 0} {$n <= $harmonics} {incr n} {
     }
     lappend coilDensities [dict get $densities r.xcoil.r1]
     set exclude [lmap path [concat $legPaths $pairPaths] {string cat m. $path}]
-    lassign [phasenoise::rest $densities [concat $exclude r.xcoil.r1]] other members
+    lassign [pushing::rest $densities [concat $exclude r.xcoil.r1]] other members
     lappend otherDensities $other
 }
 set coilPower [isf::harmonic_power [dict get $fourier diff] $coilDensities]
@@ -647,8 +503,9 @@ foreach device $legs {
     }
 }
 set kdcTail [expr {[isf::weighted_mean [dict get $fourier tail] $periodTimes $legGm $periodStart $period 1] / $tailGm}]
-set pnBias [isf::dbc [expr {$kdcTail ** 2 * $bias}] $phasenoise::offset_hz]
-set pnTailFlicker [isf::dbc [expr {$kdcTail ** 2 * $tailFlicker}] $phasenoise::offset_hz]
+set lowFrequency [pushing::estimate $kdcTail $tailTerms $phasenoise::offset_hz]
+set pnBias [dict get $lowFrequency bias]
+set pnTailFlicker [dict get $lowFrequency flicker]
 
 set pnCoil [isf::dbc $coilPower $phasenoise::offset_hz]
 set pnOther [isf::dbc $otherPower $phasenoise::offset_hz]
@@ -719,7 +576,7 @@ foreach point [dict keys $phasenoise::points] {
 }
 phasenoise::figure qmax_pc [expr {$qmax * 1e12}] %.4f $estimate
 phasenoise::figure halving_ratio $halving %.4f "$estimate, half over full step"
-phasenoise::figure pushing_khz_ua [expr {$pushingStep / 1e9}] %.2f "from the +/-$phasenoise::step_ua uA tail step, the check of the $estimate"
+phasenoise::figure pushing_khz_ua [expr {$pushingStep / 1e9}] %.2f "from the +/-$pushing::step_ua uA tail step, the check of the $estimate"
 phasenoise::figure pushing_isf_khz_ua [expr {$pushingIsf / 1e9}] %.2f "from Gamma_dc of the tail, $estimate"
 phasenoise::figure nbias_nv [expr {$nbias * 1e9}] %.2f "at 1 MHz at the operating point, an input of the $estimate"
 phasenoise::figure pn_bias_1mhz_dbc $pnBias %.2f $estimate
