@@ -10,6 +10,16 @@ namespace eval datasheet {
     variable netlists {schematic layout model configured}
     variable window_ns 20.0
     variable plot_points 2000
+
+    # the noise bench's figures beside the Leeson row: name, unit and what each is
+    variable noise_figures {
+        pn_1mhz_dbc dBc/Hz "Leeson estimate, the phase_noise row"
+        pushing_khz_ua kHz/uA "pushing of a +/-20 uA tail-current step, the input of the three terms"
+        pn_bias_1mhz_dbc dBc/Hz "Gamma_dc estimate, the tail's bias and everything upstream of its legs"
+        pn_tail_flicker_1mhz_dbc dBc/Hz "Gamma_dc estimate, the tail legs' 1/f"
+        pn_tail_white_lf_1mhz_dbc dBc/Hz "Gamma_dc estimate, the tail legs' white noise near 1 MHz"
+        pn_tail_lf_1mhz_dbc dBc/Hz "Gamma_dc estimate, the sum of the three terms"
+    }
 }
 
 # inputs
@@ -384,6 +394,100 @@ proc datasheet::Resample {samples count} {
     return $kept
 }
 
+# A path as the repository names it: relative to the project root, or to the checkout of the
+# project that holds it, since CI runs in a clone of its own. A path in neither fails, because
+# the generated text must not name a folder of the machine that made it.
+proc datasheet::repository_path {path} {
+    variable root
+    set parts [file split [file normalize [file join $root $path]]]
+    for {set depth [expr {[llength $parts] - 1}]} {$depth > 0} {incr depth -1} {
+        set folder [file join {*}[lrange $parts 0 [expr {$depth - 1}]]]
+        if {$folder eq $root || [file isfile [file join $folder signoff alykvco.toml]]} {
+            return [file join {*}[lrange $parts $depth end]]
+        }
+    }
+    error "datasheet: $path lies outside every checkout of the project, so it has no path in the repository"
+}
+
+# Figure lines "name = value" or "name = value (words)" of a bench's log, as a dict
+proc datasheet::LogFigures {path text} {
+    set figures [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^([a-z][a-z0-9_]*) = (\S+)(\s+\(.*\))?\s*$} $line -> name value]} {
+            continue
+        }
+        if {![IsNumber $value]} {
+            error "datasheet: $path has \"$value\" for $name"
+        }
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+# The noise bench's figures at each corner from its logs in sign-off's run folders, as a dict
+# of corner to path, tag and figures. A corner whose log is not there gets no figures.
+proc datasheet::read_noise {folder} {
+    variable corners
+    variable noise_figures
+    set result [dict create]
+    foreach corner $corners {
+        set path [file join $folder noise $corner command.log]
+        set entry [dict create path $path]
+        if {[file isfile $path]} {
+            set figures [LogFigures $path [Slurp $path "noise bench log"]]
+            foreach {name unit about} $noise_figures {
+                if {![dict exists $figures $name]} {
+                    error "datasheet: $path has no $name"
+                }
+            }
+            dict set entry figures $figures
+            dict set entry tag [run_tag [file dirname $path]]
+        }
+        dict set result $corner $entry
+    }
+    return $result
+}
+
+# Time of a record for picking the newest: its last commit, or its modification time where
+# git does not hold it as it is
+proc datasheet::RecordTime {path} {
+    set folder [file dirname $path]
+    set name [file tail $path]
+    if {![catch {exec git -C $folder status --porcelain -- $name 2> /dev/null} status] && $status eq ""
+            && ![catch {exec git -C $folder log -1 --format=%ct -- $name 2> /dev/null} time]
+            && [string is integer -strict $time]} {
+        return $time
+    }
+    file mtime $path
+}
+
+# The newest record of the impulse sensitivity function at typical, or "" where there is none.
+# Its first line gives corner, supply, temperature, netlist and mode.
+proc datasheet::read_isf {folder} {
+    set paths [glob -nocomplain -directory $folder phase_noise_tt_*.txt]
+    if {[llength $paths] == 0} {
+        return ""
+    }
+    set ranked [lsort -integer -index 0 -decreasing [lmap path [lsort $paths] {list [RecordTime $path] $path}]]
+    set path [lindex $ranked 0 1]
+    set text [Slurp $path "phase-noise record"]
+    set pattern {(?n)^phasenoise: .*, (\S+), (\S+) V, (\S+) C, (schematic|extracted), mode (\S+)\s*$}
+    if {![regexp $pattern $text -> corner vdd temp tag mode]} {
+        error "datasheet: $path has no line \"phasenoise: ..., CORNER, VDD V, TEMP C, schematic or extracted, mode MODE\""
+    }
+    if {$corner ne "tt" || $mode ne "isf"} {
+        error "datasheet: $path is a $mode run at $corner, not the impulse sensitivity function at tt"
+    }
+    set figures [LogFigures $path $text]
+    foreach name {pn_isf_1mhz_dbc pn_white_1mhz_dbc} {
+        if {![dict exists $figures $name]} {
+            error "datasheet: $path has no $name"
+        }
+    }
+    dict create path $path vdd $vdd temp $temp figures $figures \
+        tag [expr {$tag eq "extracted" ? "extracted core" : "schematic"}]
+}
+
 # "extracted core" where sign-off handed a bench the extracted core, "schematic" where it did
 # not, "" where the run folder is not there
 proc datasheet::run_tag {folder} {
@@ -581,6 +685,75 @@ proc datasheet::results_table {rows} {
     join $lines \n
 }
 
+# Phase noise: the noise bench's figures at each corner (from read_noise) and the recorded
+# estimate by the impulse sensitivity function at typical (from read_isf, "" where none)
+proc datasheet::noise_section {noise isf results} {
+    variable corners
+    variable noise_figures
+    set lines [list "| Figure | Estimate | tt | slow | fast | Unit |" "|---|---|---|---|---|---|"]
+    foreach {name unit about} $noise_figures {
+        set cells [lmap corner $corners {
+            set entry [dict get $noise $corner]
+            expr {[dict exists $entry figures] ? [format_value [dict get $entry figures $name]] : "no log"}
+        }]
+        lappend lines "| $name | $about | [join $cells { | }] | $unit |"
+    }
+
+    set found {}
+    set missing {}
+    foreach corner $corners {
+        set entry [dict get $noise $corner]
+        set path "`[repository_path [dict get $entry path]]`"
+        if {[dict exists $entry figures]} {
+            set tag [expr {[dict get $entry tag] eq "" ? "schematic" : [dict get $entry tag]}]
+            lappend found "$path ($tag)"
+        } else {
+            lappend missing "$corner ($path)"
+        }
+    }
+    set sources "From `signoff run signoff/alykvco.toml`, noise bench"
+    if {[llength $found]} {
+        append sources ", in [join $found {, }]"
+    }
+    append sources .
+    if {[llength $missing]} {
+        append sources " The noise bench's log was not found at [join $missing { and }], so the\
+            table gives no figures there."
+    }
+
+    set pattern "`[repository_path [file join $results phase_noise_tt_*.txt]]`"
+    if {$isf eq ""} {
+        set full "No record of the estimate by the impulse sensitivity function at typical ($pattern,\
+            from `make phase-noise`) is in the repository, so this datasheet gives no such estimate."
+    } else {
+        set figures [dict get $isf figures]
+        set full "The estimate by the impulse sensitivity function from every source at typical\
+            ([dict get $isf vdd] V, [dict get $isf temp] C, [dict get $isf tag]) is\
+            [format_value [dict get $figures pn_isf_1mhz_dbc]] dBc/Hz at 1 MHz, of which the white\
+            sources give [format_value [dict get $figures pn_white_1mhz_dbc]] dBc/Hz. It comes from\
+            `make phase-noise`, the newest record of which is `[repository_path [dict get $isf path]]`."
+    }
+
+    return "## Phase noise
+
+The phase_noise row above is the Leeson estimate that the specification defines. It counts only
+white noise at the DC balance point, so the noise bench prints the low-frequency terms of the
+estimate by the impulse sensitivity function beside it, and no row reads them. Each Gamma_dc
+estimate is the tail current's noise at 1 MHz, from a .noise analysis with its input at TAIL, taken
+as FM through the pushing that the tail-current step measures. That pushing is the Gamma_dc term of
+the impulse sensitivity function at TAIL. The two agreed within 0.1% in the recorded run of the
+function on the tail as first drawn (`results/phase_noise_unfiltered_tail_tt_27C_1.8V.txt`). The
+full estimate's white sources count the legs' white noise again, with its harmonics, so the
+Gamma_dc terms and the full estimate below must not be added.
+
+[join $lines \n]
+
+$sources
+
+$full
+"
+}
+
 # plots
 
 proc datasheet::WriteFile {path text} {
@@ -745,7 +918,7 @@ proc datasheet::conditions_table {limits} {
     join $lines \n
 }
 
-proc datasheet::document {inputs configs tune trim startup} {
+proc datasheet::document {inputs configs tune trim startup noise isf results} {
     variable corners
     variable window_ns
     set main [lindex $configs 0]
@@ -754,7 +927,7 @@ proc datasheet::document {inputs configs tune trim startup} {
         lappend rows {*}[rows $config]
     }
     set word [dict get $tune tt word]
-    set startupFolder [file dirname [dict get $startup path]]
+    set startupFolder [repository_path [file dirname [dict get $startup path]]]
 
     set text "*Generated by `tcl/datasheet.tcl` (`make datasheet`) from [join $inputs {, }]. Edit the script, not this file.*
 
@@ -798,6 +971,7 @@ is in spec/table.md beside each figure table.
 
 [results_table $rows]
 
+[noise_section $noise $isf $results]
 ## Frequency against VTUNE
 
 These plots show every band at VTUNE 0.3, 0.55 and 0.8 V with the default trim word, from
@@ -809,7 +983,7 @@ cross after trim.
         set record [dict get $tune $corner]
         append text "!\[f against Vtune at $corner](plots/f_vtune_$corner.png)\n\n"
         append text "From `make tune` at $corner, [dict get $record vdd] V and [dict get $record temp] C\
-            (`[dict get $record path]`), [dict get $record tag].\n\n"
+            (`[repository_path [dict get $record path]]`), [dict get $record tag].\n\n"
     }
 
     append text "## KVCO before and after trim
@@ -846,7 +1020,7 @@ schematics.
 # "`a`, `b` and `c`, extracted core", or each file with its own tag where they differ
 proc datasheet::TrimSources {records} {
     variable corners
-    set paths [lmap corner $corners {format "`%s`" [dict get $records $corner path]}]
+    set paths [lmap corner $corners {format "`%s`" [repository_path [dict get $records $corner path]]}]
     set tags [lsort -unique [lmap corner $corners {dict get $records $corner tag}]]
     if {[llength $tags] == 1} {
         return "[join [lrange $paths 0 end-1] {, }] and [lindex $paths end], [lindex $tags 0]"
@@ -856,6 +1030,29 @@ proc datasheet::TrimSources {records} {
 }
 
 # command line
+
+# The generated header's list of inputs, each by its path in the repository
+proc datasheet::inputs {options tune trim startup noise isf} {
+    variable corners
+    set paths [list [dict get $options -values] [dict get $options -core-values] \
+                   signoff/alykvco.limits.toml signoff/alykvco_core.limits.toml signoff/pending]
+    foreach corner $corners {
+        lappend paths [dict get $tune $corner path]
+    }
+    foreach corner $corners {
+        lappend paths [dict get $trim $corner path]
+    }
+    lappend paths [dict get $startup path]
+    foreach corner $corners {
+        if {[dict exists $noise $corner figures]} {
+            lappend paths [dict get $noise $corner path]
+        }
+    }
+    if {$isf ne ""} {
+        lappend paths [dict get $isf path]
+    }
+    lmap path $paths {format "`%s`" [repository_path $path]}
+}
 
 proc datasheet::main {arguments} {
     variable root
@@ -891,17 +1088,11 @@ proc datasheet::main {arguments} {
     set tune [read_records $results tune]
     set trim [read_records $results trim]
     set startup [read_startup [dict get $options -enable]]
+    set noise [read_noise [file dirname [dict get $options -values]]]
+    set isf [read_isf $results]
 
-    set inputs [list "`[dict get $options -values]`" "`[dict get $options -core-values]`" \
-                    "`signoff/alykvco.limits.toml`" "`signoff/alykvco_core.limits.toml`" "`signoff/pending`"]
-    foreach corner $corners {
-        lappend inputs "`[dict get $tune $corner path]`"
-    }
-    foreach corner $corners {
-        lappend inputs "`[dict get $trim $corner path]`"
-    }
-    lappend inputs "`[dict get $startup path]`"
-    set text [document $inputs $configs $tune $trim $startup]
+    set text [document [inputs $options $tune $trim $startup $noise $isf] $configs $tune $trim $startup \
+                  $noise $isf $results]
 
     # Limits drawn on the plots
     foreach spec [dict get [lindex $configs 0] limits spec] {

@@ -275,5 +275,129 @@ idd,tt,9.5,mA,schematic
     file delete -force [file join [temporaryDirectory] missed]
 } -result {{2.830, missed} 2.700 {9.500, missed} 1}
 
+# Phase noise beside the Leeson row
+
+test datasheet-8.1 {noise bench figures at each corner, a corner without its log has none} -body {
+    set noise [datasheet::read_noise [case datasheet_bench]]
+    list [dict get $noise tt figures pn_tail_lf_1mhz_dbc] [dict get $noise tt figures pushing_khz_ua] \
+        [dict get $noise tt tag] [dict get $noise slow figures pn_1mhz_dbc] [dict get $noise slow tag] \
+        [dict exists $noise fast figures] [string match */noise/fast/command.log [dict get $noise fast path]]
+} -result {-111.63 -116.97 {extracted core} -117.21 schematic 0 1}
+
+test datasheet-8.2 {a noise log without a figure of the estimate fails} -body {
+    set folder [file join $scratch old_noise]
+    write [file join $folder noise tt command.log] "pn_1mhz_dbc = -115.68\nnoise_factor = 9.791\n"
+    datasheet::read_noise $folder
+} -returnCodes error -match glob -result {datasheet: */old_noise/noise/tt/command.log has no pushing_khz_ua}
+
+test datasheet-8.3 {a garbled figure in a noise log fails} -body {
+    set folder [file join $scratch garbled_noise]
+    write [file join $folder noise slow command.log] [string map {"pn_bias_1mhz_dbc = -118.92" "pn_bias_1mhz_dbc = nan"} \
+        [datasheet::Slurp [case datasheet_bench/noise/tt/command.log] case]]
+    datasheet::read_noise $folder
+} -returnCodes error -match glob -result {datasheet: */garbled_noise/noise/slow/command.log has "nan" for pn_bias_1mhz_dbc}
+
+# A record of the impulse sensitivity function: FIRST names the file, TOTAL its estimate
+proc isf_record {folder name total {mode isf} {corner tt}} {
+    write [file join $folder $name] "phasenoise: band 8, code 36 (word 33/3), Vtune 0.55 V, $corner, 1.8 V, 27.0 C, extracted, mode $mode
+isf:   total    $total dBc/Hz
+pn_white_1mhz_dbc = -110.20 (estimate by the impulse sensitivity function, on the extracted core)
+pn_isf_1mhz_dbc = $total (estimate by the impulse sensitivity function, on the extracted core)
+"
+}
+
+test datasheet-8.4 {the newest record of the impulse sensitivity function at typical, in either order} -body {
+    set folder [file join $scratch isf_records]
+    set older [isf_record $folder phase_noise_tt_27C_1.8V.txt -108.50]
+    set newer [isf_record $folder phase_noise_tt_27C_1.71V.txt -109.25]
+    isf_record $folder phase_noise_unfiltered_tail_tt_27C_1.8V.txt -88.23
+    file mtime $older 1000000000
+    file mtime $newer 1000000100
+    set first [datasheet::read_isf $folder]
+    file mtime $older 1000000200
+    set second [datasheet::read_isf $folder]
+    list [file tail [dict get $first path]] [dict get $first figures pn_isf_1mhz_dbc] [dict get $first tag] \
+        [file tail [dict get $second path]] [dict get $second figures pn_isf_1mhz_dbc]
+} -result {phase_noise_tt_27C_1.71V.txt -109.25 {extracted core} phase_noise_tt_27C_1.8V.txt -108.50}
+
+test datasheet-8.5 {no record gives none, a record of another mode or without its estimate fails} -body {
+    set none [file join $scratch no_isf]
+    file mkdir $none
+    set pushing [file join $scratch isf_pushing]
+    isf_record $pushing phase_noise_tt_27C_1.8V.txt -108.50 pushing
+    set cut [file join $scratch isf_cut]
+    write [file join $cut phase_noise_tt_27C_1.8V.txt] [join [lrange [split [datasheet::Slurp \
+        [isf_record [file join $scratch isf_whole] phase_noise_tt_27C_1.8V.txt -108.50] case] \n] 0 2] \n]
+    list [datasheet::read_isf $none] \
+        [catch {datasheet::read_isf $pushing} message] [string match {*is a pushing run at tt, not*} $message] \
+        [catch {datasheet::read_isf $cut} message] [string match {*has no pn_isf_1mhz_dbc} $message]
+} -result {{} 1 1 1 1}
+
+# Paths in the generated text
+
+test datasheet-9.1 {inputs are named by their paths in the repository or in another checkout} -body {
+    set checkout [file join $scratch clone]
+    write [file join $checkout signoff alykvco.toml] "\[library\]\n"
+    set values [write [file join $checkout build signoff alykvco spec values.csv] "row,where,value,unit,netlist\n"]
+    list [datasheet::repository_path $values] \
+        [datasheet::repository_path [file join $root results tune_tt_27C_1.8V.txt]] \
+        [datasheet::repository_path build/signoff/alykvco/spec/values.csv] \
+        [datasheet::repository_path [file join $checkout build .. results x.txt]]
+} -result {build/signoff/alykvco/spec/values.csv results/tune_tt_27C_1.8V.txt build/signoff/alykvco/spec/values.csv results/x.txt}
+
+test datasheet-9.2 {an input outside every checkout of the project fails} -body {
+    datasheet::repository_path [write [file join $scratch loose values.csv] "row,where,value,unit,netlist\n"]
+} -returnCodes error -match glob -result {datasheet: */loose/values.csv lies outside every checkout of the project, so it has no path in the repository}
+
+# The whole text from the cases, with the figure table in a checkout elsewhere
+proc case_document {isf} {
+    global scratch
+    set checkout [file join $scratch elsewhere]
+    write [file join $checkout signoff alykvco.toml] "\[library\]\n"
+    set spec [file join $checkout build signoff alykvco spec]
+    file delete -force $spec
+    file mkdir [file dirname $spec]
+    file copy [case datasheet_bench] $spec
+    set values [file join $spec values.csv]
+    set config [config $values]
+    set tune [datasheet::read_tune [case datasheet_tune.txt]]
+    set trim [datasheet::read_trim [case datasheet_trim.txt]]
+    set tunes [dict create tt $tune slow $tune fast $tune]
+    set trims [dict create tt $trim slow $trim fast $trim]
+    set startup [datasheet::read_startup [case datasheet_enable]]
+    set noise [datasheet::read_noise $spec]
+    set options [dict create -values $values -core-values $values]
+    datasheet::document [datasheet::inputs $options $tunes $trims $startup $noise $isf] [list $config] \
+        $tunes $trims $startup $noise $isf [file join $checkout results]
+}
+
+test datasheet-9.3 {the header names every input by its path in the repository} -body {
+    set text [case_document ""]
+    set header [lindex [split $text \n] 0]
+    list [string match "*from `build/signoff/alykvco/spec/values.csv`, *" $header] \
+        [string match "*`tests/cases/datasheet_tune.txt`*" $header] \
+        [string match "*`build/signoff/alykvco/spec/noise/tt/command.log`, `build/signoff/alykvco/spec/noise/slow/command.log`*" $header] \
+        [string match */noise/fast/* $header] [string first $scratch $text] [string first $root $text]
+} -result {1 1 1 0 -1 -1}
+
+test datasheet-9.4 {the noise bench's figures sit in a table beside the Leeson row, named as estimates} -body {
+    set text [case_document ""]
+    set lines [split $text \n]
+    set table [lsearch -all -inline -glob $lines "| pn_*"]
+    list [lsearch -inline -glob $lines "| pushing_khz_ua *"] [lindex $table 0] [lindex $table end] \
+        [string match "*The noise bench's log was not found at fast (`build/signoff/alykvco/spec/noise/fast/command.log`)*" $text] \
+        [string match "*No record of the estimate by the impulse sensitivity function at typical (`results/phase_noise_tt_*.txt`,*" $text]
+} -result {{| pushing_khz_ua | pushing of a +/-20 uA tail-current step, the input of the three terms | -117.0 | -121.4 | no log | kHz/uA |} {| pn_1mhz_dbc | Leeson estimate, the phase_noise row | -115.7 | -117.2 | no log | dBc/Hz |} {| pn_tail_lf_1mhz_dbc | Gamma_dc estimate, the sum of the three terms | -111.6 | -111.5 | no log | dBc/Hz |} 1 1}
+
+test datasheet-9.5 {a record of the impulse sensitivity function is named with its estimate} -body {
+    set folder [file join $scratch elsewhere results]
+    set isf [datasheet::read_isf [file dirname [isf_record $folder phase_noise_tt_27C_1.8V.txt -108.50]]]
+    set text [case_document $isf]
+    list [string match "*`results/phase_noise_tt_27C_1.8V.txt`. Edit the script*" [lindex [split $text \n] 0]] \
+        [string match "*(1.8 V, 27.0 C, extracted core) is -108.5 dBc/Hz at 1 MHz, of which the white sources give -110.2 dBc/Hz*" \
+             [string map {\n " "} $text]] \
+        [string match "*newest record of which is `results/phase_noise_tt_27C_1.8V.txt`*" $text]
+} -result {1 1 1}
+
 file delete -force $scratch
 cleanupTests
