@@ -409,6 +409,16 @@ the phase difference that beat with the step. At 8 ps the phase steps agree with
 0.32 % of the largest (``make phase-noise PHASE_NOISE_BENCH=isf_step`` at typical), and in a
 scratch run of the same check at 16 ps they were 12.6 % off the 8 ps ones.
 
+Tail legs lost under the cascode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The phase-noise bench found the tail legs as the regular nfet_01v8 devices with a diffusion on
+TAIL. Once the tail gained its cascode, TAIL became the cascode's drain and no regular device
+touches it, so on the extracted core the bench stopped with "no device of the tail point"
+before any run. The noise bench had its own list of legs (on TD in the extraction, by instance
+name on the schematic), which would have gone stale the same way at the next change. Both
+benches now take the pair devices and the legs from one search that finds the legs on TD, and
+the test suite checks it on a small cascoded core in both netlist forms.
+
 Latch load outside the model's range at fast
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 At ff and 85 C the latch load's input devices (nfet_01v8, W 6 in two 3 um fingers, L 0.15) fall
