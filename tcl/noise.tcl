@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Leeson estimate of phase noise at 1 MHz, from tank Q, simulated amplitude, a noise factor from .noise and the tail at 2f0
+# Leeson estimate of phase noise at 1 MHz, and beside it the tail current's low-frequency noise through the pushing
 
 source [file join [file dirname [file normalize [info script]]] freqrun.tcl]
 source [file join $freqrun::root tcl pushing.tcl]
