@@ -116,9 +116,7 @@ proc freqrun::deck {settings run} {
     set code [dict get $run code]
     set vtune [dict get $run vtune]
     set atrim [expr {[dict exists $run atrim] ? [dict get $run atrim] : 1}]
-    if {[dict exists $run step_ps]} {
-        set step_ps [dict get $run step_ps]
-    }
+    set step [expr {[dict exists $run step_ps] ? [dict get $run step_ps] : $step_ps}]
     if {$band < 0 || $band > 15 || $code < 0 || $code > 63 || $atrim < 0 || $atrim > 3} {
         error "freqrun: run [dict get $run name] is out of range: band $band code $code atrim $atrim"
     }
@@ -193,7 +191,7 @@ proc freqrun::deck {settings run} {
     set stop [expr {[dict exists $run stop_ns] ? [dict get $run stop_ns] : $stop_ns}]
     lappend lines "" ".control"
     lappend lines "save $vectors"
-    lappend lines "tran 1p ${stop}n 0 ${step_ps}p"
+    lappend lines "tran 1p ${stop}n 0 ${step}p"
     lappend lines "rusage time"
     lappend lines "write run.raw $vectors"
     if {[dict exists $run control]} {
