@@ -460,3 +460,42 @@ default start gives, in four rounds and 40 frequency runs (same record). Replaye
 recorded points of each corner in the test suite, the default start takes the same words as
 before, so CI still makes 28 frequency runs a corner. The legal word range in the README now
 also stops at code 56.
+
+Quiet tail bias
+~~~~~~~~~~~~~~~
+The first tail took its gates straight from the reference diode, one L 0.5 unit at 100 uA, so the
+diode's 1/f noise reached the 25 tail units unfiltered. With the tail's pushing near 110 kHz/uA
+it set the close-in phase noise at -88.4 dBc/Hz at 1 MHz by the impulse sensitivity function
+(design review, DR20; ``results/phase_noise_unfiltered_tail_tt_27C_1.8V.txt``), against -102.9
+for the legs' own 1/f and -111.6 for their white noise. The ISF bench takes gamma from the kit's
+own .noise, 1.93 for the tail legs, so their white noise counts almost four times what gamma 2/3
+gives, and no bias filter alone could meet the -110 dBc/Hz budget.
+
+The first redesign filtered the gates through 340 kOhm onto the gates alone (about 14 pF at W 48,
+L 2) and put a cascode on the legs so that TAIL's rise at start-up would not kick the filtered
+node. Two things failed. A .noise of the tail alone put the filter resistor's own noise at about
+75 pA/rtHz in the tail current, because with C that small it needs some 20 MOhm. And at slow the
+legs sat at the edge of saturation before the tank started (TAIL 0.26 V, TD 0.21 V, Vdsat near
+0.17 V), so the gate charge that they released once TD rose to 0.26 V lifted NBIAS by 2.4 mV,
+which the filter holds for microseconds: about 2 % more tail current through the averaging
+window of every frequency run at slow.
+
+The fix has four parts. The units are W 96 (Vdsat near 0.13 V) with 60 mV of degeneration, which
+takes their noise current down by about a third and still leaves them saturated under the
+cascode at slow (in a scratch .noise of the tail cell alone at typical, 28 pA/rtHz at 60 mV against
+32 at 40 mV). A
+1 mA copy of the reference (NREF, ten units behind about 120 Ohm) feeds the filter, now 1.27 MOhm
+onto the gates and 30 pF of MOS capacitance, and a bypass shorts the filter while EN is low and
+for about 130 ns after it rises, so every kick at start-up drains into NREF within a few ns. The
+frequency runs start with the bypass's delay capacitor empty, as just after EN, so the bias they
+see is the one that the filter holds once it opens. The buffer, whose tail had shared NBIAS, now
+sits on IREF with an L 0.5 tail and its own 30 Ohm of degeneration. On the filtered node its
+start-up moved NBIAS too, and with an L 2 tail (22 pF on IREF, which only the 100 uA reference
+recharges) NBIAS still sat 1.5 mV high through the averaging window at slow. With the L 0.5
+tail it sat 0.2 mV high, and the two halves of the window agreed within 0.015 %.
+
+Two kit limits showed on the way. Neither nfet_01v8 nor its low-Vt variant has a model bin for
+fingers of W/nf 5 um with nf 80, or 16 um with nf 80 (ngspice: "could not find a valid
+modelname"), so wide devices are written as units with mult. The low-Vt nfet at L 8 and 7 um
+fingers fails BSIM4's check (Pclm negative), so the filters' MOS capacitors are regular nfet_01v8
+at L 8.
