@@ -17,8 +17,15 @@ namespace eval freqrun {
     variable iref_ua 100
 
     # sign-off runs two commands at once (make test), so each takes half of the cores. It sets
-    # OMP_NUM_THREADS to 1, which plain nproc obeys.
+    # OMP_NUM_THREADS to 1, which plain nproc obeys. FREQRUN_WORKERS overrides the count on a
+    # shared machine.
     variable workers [expr {max(1, [exec nproc --all] / 2)}]
+    if {[info exists ::env(FREQRUN_WORKERS)]} {
+        if {![string is integer -strict $::env(FREQRUN_WORKERS)] || $::env(FREQRUN_WORKERS) < 1} {
+            error "freqrun: FREQRUN_WORKERS must be a positive integer, got \"$::env(FREQRUN_WORKERS)\""
+        }
+        set workers $::env(FREQRUN_WORKERS)
+    }
 
     # DAC row and column of each code that the map has given, from freqrun::codes
     variable selects [dict create]
@@ -183,8 +190,9 @@ proc freqrun::deck {settings run} {
     return [join $lines \n]\n
 }
 
-# Runs every run in its own folder and adds f_hz, amplitude_v, gate_offset_v, idd_a and cpu_s to
-# each. A line is printed as each run ends, since a sweep takes minutes.
+# Runs every run in its own folder and adds f_hz, amplitude_v, gate_offset_v, vbias_shift_v (VBIAS
+# at the window against its operating point), idd_a and cpu_s to each. A line is printed as each
+# run ends, since a sweep takes minutes.
 proc freqrun::measure {settings runs} {
     variable workers
     variable measured
@@ -254,8 +262,10 @@ proc freqrun::Result {run dir} {
     set period [expr {1.0 / [dict get $result f_hz]}]
     set start [dict get $result t_first]
     set gate [Average $time [rawfile::vector $raw $gate_probe] $start [expr {$start + $period}]]
-    set bias [Average $time [rawfile::vector $raw v(xdut.vbias)] $start [expr {$start + $period}]]
+    set vbias [rawfile::vector $raw v(xdut.vbias)]
+    set bias [Average $time $vbias $start [expr {$start + $period}]]
     dict set run gate_offset_v [expr {$gate - $bias}]
+    dict set run vbias_shift_v [expr {$bias - [lindex $vbias 0]}]
     dict set run idd_a [expr {-[Average $time [rawfile::vector $raw i(vsupply)] $from [lindex $time end]]}]
     dict set run cpu_s [CpuSeconds [file join $dir run.log]]
     return $run

@@ -21,6 +21,7 @@ lassign [freqrun::measure $settings $runs] run halfRun highRun highHalfRun
 puts [format "settle: band 15, code %d, Vtune 0.45 V, window from %.1f ns, %.1f s of analysis at %g ps" \
           [dict get $run code] [expr {[dict get $run t_first] * 1e9}] [dict get $run cpu_s] $step]
 puts [format "gate_offset_mv = %.4f" [expr {[dict get $run gate_offset_v] * 1e3}]]
+puts [format "vbias_shift_mv = %.4f" [expr {[dict get $run vbias_shift_v] * 1e3}]]
 puts [format "f_first_ghz = %.6f" [expr {[dict get $run f_first_hz] / 1e9}]]
 puts [format "f_second_ghz = %.6f" [expr {[dict get $run f_second_hz] / 1e9}]]
 puts [format "half_difference_pct = %.4f" \

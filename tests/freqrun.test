@@ -127,4 +127,21 @@ test freqrun-4.3 {outside sign-off the environment is refused} -body {
     freqrun::environment
 } -returnCodes error -result {freqrun: SIGNOFF_HEADER is not set; run this through signoff}
 
+# Worker count of a fresh interpreter that sources freqrun.tcl with FREQRUN_WORKERS set to VALUE
+proc workers {value} {
+    set script [makeFile "set ::env(FREQRUN_WORKERS) [list $value]
+source [list [file join $::root tcl freqrun.tcl]]
+puts \$freqrun::workers" workers.tcl]
+    exec [info nameofexecutable] $script 2>@1
+}
+
+test freqrun-5.1 {FREQRUN_WORKERS sets the worker count} -body {
+    list [workers 2] [workers 3]
+} -result {2 3}
+
+test freqrun-5.2 {a worker count that is not a positive integer fails} -body {
+    list [catch {workers two} message] [string match {*FREQRUN_WORKERS must be a positive integer, got "two"*} $message] \
+        [catch {workers 0}]
+} -result {1 1 1}
+
 cleanupTests
