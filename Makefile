@@ -106,7 +106,14 @@ review-runs: build
 	set -o pipefail; signoff sim $(CONFIG) settle --corner slow --out $(BUILD)/signoff/review-settle | tee results/review_settle_slow.txt
 	cat $(BUILD)/signoff/review-settle/spec/settle/*/command.log >> results/review_settle_slow.txt
 	set -o pipefail; signoff sim $(REVIEW) core_op --corner slow --out $(BUILD)/signoff/review-core-op | tee results/review_core_op_slow.txt
-	set -o pipefail; signoff sim $(REVIEW) dac_settle --corner slow --out $(BUILD)/signoff/review-dac | tee results/review_dac_settle_slow.txt
+	set -o pipefail; for corner in slow fast; do \
+	  signoff sim $(REVIEW) dac_settle --corner $$corner --out $(BUILD)/signoff/review-dac-$$corner \
+	    | tee results/review_dac_settle_$$corner.txt || exit 1; \
+	done
+	set -o pipefail; for corner in tt slow fast; do \
+	  signoff sim $(REVIEW) dac_reference --corner $$corner --out $(BUILD)/signoff/review-dac-reference-$$corner \
+	    | tee results/review_dac_reference_$$corner.txt || exit 1; \
+	done
 	set -o pipefail; signoff sim $(CONFIG) enable --corner slow --at seed_uv=0,50,500 --out $(BUILD)/signoff/review-enable | tee results/review_enable_seed_slow.txt
 	for corner in tt slow fast; do \
 	  signoff sim $(REVIEW) bank_rp --corner $$corner --out $(BUILD)/signoff/review-bank-rp-$$corner \

@@ -1,9 +1,13 @@
 alykvco_dac settling from code 0 and linearity, into the varactor cell, measured at a varactor gate
 
-* supply and reference
+* The enable bench raises EN this long after the map's code arrives.
+.param hold=340n
+.csparam hold={hold}
+
+* supply, and the reference through 200 Ohm
 Vdd vdd 0 {vdd}
 Vref ref_source 0 {vref}
-Rref ref_source vref 50
+Rref ref_source vref 200
 
 * one-hot row and column lines from the map, at code 0 until the loop below steps them at 2 ns
 Vr7 r7_source 0 pwl(0 0 2n 0 2.1n 0)
@@ -54,6 +58,7 @@ let supply = @vdd[dc]
 * A code whose run or measure fails keeps these values and fails the figures.
 let final = vector(64) * 0 - 1
 let settle = vector(64) * 0 + 1
+let error_at_en = vector(64) * 0 + 1
 
 let code = 0
 while code < 64
@@ -91,7 +96,7 @@ while code < 64
     alter vc$bit pwl = [ 0 $start 2n $start 2.1n $level ]
     let bit = bit + 1
   end
-  tran 0.5n 200n
+  tran 0.5n 450n
 
   * Settling ends at the first sample after the last one outside 9.4 mV, so the
   * figure errs late by at most one 0.5 ns step. A trace still outside at its
@@ -103,9 +108,12 @@ while code < 64
     let settle_time = settle_time * (settle_time gt 0)
     set settle_time = "$&settle_time"
   end
+  let error = vecmax(abs(v(xvaractor.gp) - $settled) * (time ge (2n + hold)))
+  set error = "$&error"
   setplot const
   let final[code] = $settled
   let settle[code] = $settle_time
+  let error_at_en[code] = $error
   destroy all
   let code = code + 1
 end
@@ -118,11 +126,13 @@ let steps = final[1,63] - final[0,62]
 let dnl = abs(steps / lsb - 1)
 let settle_max_ns = vecmax(settle) * 1e9
 let worst_code = vecmax(vector(64) * (settle ge vecmax(settle)))
+let error_at_en_lsb = vecmax(error_at_en) / lsb
 let inl_max_lsb = vecmax(inl)
 let dnl_max_lsb = vecmax(dnl)
 let vbias_code63 = final[63]
 echo "settle_max_ns = $&settle_max_ns"
 echo "settle_worst_code = $&worst_code"
+echo "error_at_en_lsb = $&error_at_en_lsb"
 echo "inl_max_lsb = $&inl_max_lsb"
 echo "dnl_max_lsb = $&dnl_max_lsb"
 echo "vbias_code63 = $&vbias_code63"

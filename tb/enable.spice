@@ -8,7 +8,9 @@
 .include tb/map_cosim.spice
 .include tb/trim_default.spice
 
-.param seed_uv=50 t_en=70n t_seed={t_en+2n} t_stop={t_en+80n}
+* EN waits 340 ns after the code arrives, because the DAC's reservoir takes up to about
+* 330 ns at slow to bring the varactor gates within half an LSB from code 0 (dac_settle).
+.param seed_uv=50 t_en=350n t_seed={t_en+2n} t_stop={t_en+80n}
 * 50 uV on the 1 pF tank, as a 20 ps triangle of current
 .param seed_q={seed_uv*1e-6*1e-12} seed_i={seed_q/10p}
 .csparam seed_uv={seed_uv} t_en={t_en} t_seed={t_seed} t_stop={t_stop}
@@ -17,7 +19,7 @@
 vsupply vdd 0 {vdd}
 iref vdd iref 100u
 vvref vref_source 0 {vref}
-rvref vref_source vref 50
+rvref vref_source vref 200
 vctl ctl 0 0.55
 xfilter ctl vtune 0 alykvco_loop_filter
 

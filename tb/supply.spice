@@ -16,7 +16,7 @@
 vsupply vdd 0 {vdd}
 iref vdd iref 100u
 vvref vref_source 0 {vref}
-rvref vref_source vref 50
+rvref vref_source vref 200
 vctl ctl 0 0.55
 xfilter ctl vtune 0 alykvco_loop_filter
 
@@ -59,6 +59,47 @@ xmap vdd 0 clk rst_n band3 band2 band1 band0 offset5 offset4 offset3 offset2 off
 + slope5 slope4 slope3 slope2 slope1 slope0 b3 b2 b1 b0
 + r7 r6 r5 r4 r3 r2 r1 r0 c7 c6 c5 c4 c3 c2 c1 c0 alykvco_map_cosim
 
+* The map's code for band 8 is held on the select lines through the operating point and until
+* 2 ns after the clock edge, through switches of 1 Ohm against the map's 1 kOhm. From code 0 the
+* DAC's reservoir would take about 300 ns to settle (dac_settle), and this bench would have to run
+* that much longer. supply_post.tcl fails the run if the map's own code differs.
+.param preset_code={min(max(trim_offset+trim_slope, 0), 63)}
+.param preset_row={floor(preset_code/8)} preset_column={preset_code-8*floor(preset_code/8)}
+vpreset preset 0 pwl(0 1 6n 1 6.1n 0)
+.model preset_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
+vpr7 pr7 0 {preset_row==7 ? vdd : 0}
+spr7 r7 pr7 preset 0 preset_switch
+vpr6 pr6 0 {preset_row==6 ? vdd : 0}
+spr6 r6 pr6 preset 0 preset_switch
+vpr5 pr5 0 {preset_row==5 ? vdd : 0}
+spr5 r5 pr5 preset 0 preset_switch
+vpr4 pr4 0 {preset_row==4 ? vdd : 0}
+spr4 r4 pr4 preset 0 preset_switch
+vpr3 pr3 0 {preset_row==3 ? vdd : 0}
+spr3 r3 pr3 preset 0 preset_switch
+vpr2 pr2 0 {preset_row==2 ? vdd : 0}
+spr2 r2 pr2 preset 0 preset_switch
+vpr1 pr1 0 {preset_row==1 ? vdd : 0}
+spr1 r1 pr1 preset 0 preset_switch
+vpr0 pr0 0 {preset_row==0 ? vdd : 0}
+spr0 r0 pr0 preset 0 preset_switch
+vpc7 pc7 0 {preset_column==7 ? vdd : 0}
+spc7 c7 pc7 preset 0 preset_switch
+vpc6 pc6 0 {preset_column==6 ? vdd : 0}
+spc6 c6 pc6 preset 0 preset_switch
+vpc5 pc5 0 {preset_column==5 ? vdd : 0}
+spc5 c5 pc5 preset 0 preset_switch
+vpc4 pc4 0 {preset_column==4 ? vdd : 0}
+spc4 c4 pc4 preset 0 preset_switch
+vpc3 pc3 0 {preset_column==3 ? vdd : 0}
+spc3 c3 pc3 preset 0 preset_switch
+vpc2 pc2 0 {preset_column==2 ? vdd : 0}
+spc2 c2 pc2 preset 0 preset_switch
+vpc1 pc1 0 {preset_column==1 ? vdd : 0}
+spc1 c1 pc1 preset 0 preset_switch
+vpc0 pc0 0 {preset_column==0 ? vdd : 0}
+spc0 c0 pc0 preset 0 preset_switch
+
 * enable and trim behind 1 kOhm
 ven en_source 0 {vdd}
 ren en_source en 1k
@@ -79,9 +120,9 @@ xload outp outn vdd_load 0 latch_bias alykvco_latch_load
 iseed lp ln pwl(0 0 10p {seed_i} 20p 0)
 
 .control
-save v(outp) v(outn) v(lp) v(ln) i(vsupply) v(xdut.vbias) v(b3) v(r0)
+save v(outp) v(outn) v(lp) v(ln) i(vsupply) i(vvref) v(xdut.vbias) v(b3) v(r7) v(r6) v(r5) v(r4) v(r3) v(r2) v(r1) v(r0) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
 tran 1p 90n 0 4p
 echo "seed_uv = $&seed_uv"
-write run.raw v(outp) v(outn) v(lp) v(ln) i(vsupply) v(xdut.vbias)
+write run.raw v(outp) v(outn) v(lp) v(ln) i(vsupply) i(vvref) v(xdut.vbias) v(r7) v(r6) v(r5) v(r4) v(r3) v(r2) v(r1) v(r0) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
 .endc
 .end

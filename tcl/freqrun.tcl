@@ -152,7 +152,7 @@ proc freqrun::deck {settings run} {
     lappend lines "" "* supply, reference current, reference voltage"
     lappend lines "vsupply vdd 0 {vdd}"
     lappend lines "iref vdd iref ${iref_ua}u"
-    lappend lines "vvref vref_source 0 {vref}" "rvref vref_source vref 50"
+    lappend lines "vvref vref_source 0 {vref}" "rvref vref_source vref 200"
     lappend lines "" "* tuning voltage through the loop filter"
     lappend lines "vctl ctl 0 dc $vtune ac 1" "xfilter ctl vtune 0 alykvco_loop_filter"
     lappend lines "" "* static logic inputs behind 1 kOhm"

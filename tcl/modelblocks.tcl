@@ -183,13 +183,13 @@ proc modelblocks::common_level {} {
     return "$common_share * vdd"
 }
 
-# DAC output at every code, alone with its 50 Ohm reference source
+# DAC output at every code, alone with its 200 Ohm reference source
 proc modelblocks::dac_deck {settings} {
     set vdd [dict get $settings vdd]
     set lines [list "* alykvco model: DAC transfer, every code"]
     lappend lines ".include [dict get $settings header]" ".include [dict get $settings netlist]"
     lappend lines ".param vref=[dict get $settings vref]" ""
-    lappend lines "vsupply vdd 0 {vdd}" "vvref vref_source 0 {vref}" "rvref vref_source vref 50"
+    lappend lines "vsupply vdd 0 {vdd}" "vvref vref_source 0 {vref}" "rvref vref_source vref 200"
     foreach line {7 6 5 4 3 2 1 0} {
         lappend lines "vr$line r$line 0 0" "vc$line c$line 0 0"
     }

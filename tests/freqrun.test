@@ -110,6 +110,11 @@ test freqrun-3.8 {an extracted core in the netlist keeps the project's own level
         [freqrun::tag [dict replace $settings netlist $extracted]] [freqrun::tag [dict replace $settings netlist $leaves]]
 } -result {0 1 extracted schematic}
 
+test freqrun-3.9 {VREF is 1.2 V through 200 Ohm} -body {
+    set deck [freqrun::deck $settings [dict create name x band 0 vtune 0.8 code 0 row 0 column 0]]
+    list [regexp -line {^vvref vref_source 0 \{vref\}$} $deck] [regexp -line {^rvref vref_source vref 200$} $deck]
+} -result {1 1}
+
 # run log and environment
 
 test freqrun-4.1 {analysis seconds read from the log} -body {
