@@ -718,7 +718,7 @@ proc datasheet::pin_table {} {
         "| LP, LN | analog | tank nodes, to the off-macro coil (3 nH, Q 8) | — | — | — | — |"
         "| VTUNE | analog in | tuning voltage from the loop filter (1 kOhm, 20 pF) | 0.3 | 0.55 | 0.8 | V |"
         "| IREF | analog in | bias current into the tail's reference | — | 100 | — | uA |"
-        "| VREF | analog in | reference of the DAC string, which draws 1.55 to 1.94 mA | — | 1.2 | — | V |"
+        "| VREF | analog in | reference of the DAC string, which draws 76 to 96 uA | — | 1.2 | — | V |"
         "| EN | digital in | high enables the core's tail and the buffer | VSS | — | VDD | — |"
         "| ATRIM1, ATRIM0 | digital in | core tail 2.0, 2.5, 3.0 or 3.5 mA for codes 0 to 3 | 0 | 1 | 3 | code |"
         "| B3..B0 | digital in | band, from the map's band_q | 0 | — | 15 | code |"
@@ -776,13 +776,21 @@ The map (clk, rst_n, band, offset and slope in, band_q, row and column out) sits
 SPICE macro and drives B3..B0, R7..R0 and C7..C0. The DAC code is offset + round(slope x band / 8),
 held between 0 and 63. Digital inputs swing from VSS to VDD.
 
+The DAC's string draws 76 to 96 uA from VREF from slow to fast (`signoff sim review/leaves.toml
+dac_reference`, schematic). A reservoir capacitor holds VBIAS while the tank starts, so the DAC is
+slow to follow a new code.
+From code 0, every code comes within half an LSB at the varactor gates in at most 326 ns at slow
+and 247 ns at fast (`signoff sim review/leaves.toml dac_settle`, schematic), so after a reset EN
+should rise no sooner than that after the map's first clock edge.
+
 ## Operating conditions
 
 [conditions_table [dict get $main limits]]
 
-The testbenches of the whole macro feed IREF from a 100 uA source, VREF from 1.2 V through 50 Ohm
-and VTUNE through the loop filter, and load LP and LN with the coil and OUTP and OUTN with a
-transistor CML latch input. Their digital inputs are driven through 1 kOhm. The default trim word is offset [lindex [split $word /] 0] and slope [lindex [split $word /] 1].
+The testbenches of the whole macro feed IREF from a 100 uA source, VREF from 1.2 V through 200 Ohm
+(the output of a small reference buffer) and VTUNE through the loop filter, and load LP and LN with
+the coil and OUTP and OUTN with a transistor CML latch input. Their digital inputs are driven
+through 1 kOhm. The supply current counts the current into VREF as well as into VDD. The default trim word is offset [lindex [split $word /] 0] and slope [lindex [split $word /] 1].
 
 ## Results
 
@@ -824,8 +832,8 @@ From `make trim` at each corner ([TrimSources $trim]).
 
 ## Start-up
 
-The enable testbench clocks the default word into the DAC with EN low, raises EN, and seeds the
-tank with 50 uV. The plot shows the first [format %g $window_ns] ns after EN at slow, band 15.
+The enable testbench clocks the default word into the DAC with EN low, raises EN 340 ns later,
+once the varactor bias has settled, and seeds the tank with 50 uV. The plot shows the first [format %g $window_ns] ns after EN at slow, band 15.
 
 !\[Start-up at slow](plots/startup_slow.png)
 
