@@ -157,7 +157,8 @@ In the 8 x 8 DAC the upper groups first used low-Vt PMOS alone. Stepping from co
 bus sagged toward VBIAS, the PMOS lost its Vsg and code 40 reached only 0.43 V after 200 ns at
 slow. That DAC then used transmission gates. The present DAC has PMOS switches only in rows 6
 and 7 (taps from 0.84 V at slow), each with its n-well on its own group bus and a resistance
-near 250 Ohm, and every code settles from code 0 within 46 ns at slow.
+near 250 Ohm, and every code settled from code 0 within 46 ns at slow. The low-current string
+brought the stall back in another form (see "PMOS rows slow again from code 0" below).
 
 VBIAS recovering slowly after start-up
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -167,7 +168,8 @@ with a time constant near 30 ns, so its frequency runs lasted 130 ns. The string
 64 units of about 10 Ohm and every switch is sized for about 250 Ohm, so the output resistance is
 at most 259 Ohm at slow and VBIAS is within 1 mV of its final value 27 ns after the seed. The
 string draws 1.55 to 1.94 mA from VREF, and the 50 Ohm of the bench reference takes 6.5 to 8 %
-of full scale (code 63 gives 1.105 V at slow).
+of full scale (code 63 gives 1.105 V at slow). That current was too much for the reference, and
+the string that replaced it holds VBIAS with a reservoir instead (the next entries).
 
 Row 5 leaking into VBIAS at fast
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -181,6 +183,52 @@ No single device type for row 5
 Row 5 spans 0.70 to 0.82 V at slow. An NMOS with its well at VSS keeps only 130 mV of overdrive
 at tap 47, and a PMOS with its well on the bus has 144 mV at tap 40. NMOS in isolated p-wells
 tied to the row bus have no body effect and keep 217 mV.
+
+String too heavy for its reference
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The 640 Ohm string drew 1.55 to 1.94 mA from VREF, and no bandgap of about 100 uA can give
+that. The string is now 64 units of res_high_po W 2.85, L 0.55 (about 205 Ohm at typical) with
+four more units above tap 64, which keep the full scale at 0.93 VREF as the 50 Ohm bench source
+had it, so the codes of the trim plan keep their voltages. From 1.2 V through 200 Ohm it draws
+75.8, 84.5 and 95.8 uA at slow, typical and fast (dac_reference). The price is the output
+resistance, now 4.2 kOhm at mid-scale at slow instead of 259 Ohm, and the next three entries
+follow from it.
+
+Varactor gates off VBIAS after start-up
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+When the tank starts, its common mode rises by about 80 mV and the blocking capacitors push
+charge from the varactor gates into VBIAS. With a 16 kOhm string and no reservoir, VBIAS rose by
+about 30 mV and was still 11 mV high 50 ns later, and the gates, 12 ns behind it through Rbias,
+sat about 4 mV off VBIAS at the start of the averaging window (42 ns, slow, band 15). A reservoir on VBIAS
+takes that charge. With a MIM the gate was 2.66 mV off at 6.2 pF and 1.77 mV at 12.4 pF in the
+settle run, but every pF of reservoir also slows a step of the code (next entry). The reservoir
+is now an nfet_01v8 of W 1000, L 2 with its gate on VBIAS: 13.8 pF at 0.68 V at slow but about
+5 pF below threshold, so a step from code 0 charges a smaller capacitor for most of its way. It
+gives 1.77 mV in the settle run with a step from code 0 about 6 % faster than the 12.4 pF MIM.
+VBIAS itself is still 11.8 mV above its operating point when the window starts, which the settle
+run now prints, so every frequency run on the transistors reads slightly high against the
+model's DAC transfer.
+
+Code steps too slow for the enable bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With 4.2 kOhm and about 20 pF on VBIAS (reservoir and varactor gates), a step from code 0 needs
+up to 326 ns at slow and 247 ns at fast to come within half an LSB at the varactor gates
+(dac_settle), where the enable bench gave it 60 ns. EN now rises at 350 ns, 340 ns after the
+map's code, and the gates are within 0.45 LSB at slow and 0.12 LSB at fast at EN. The enable run
+is longer (430 ns against 150 ns), and cost 2.4 times as much as before in a paired run at
+typical. A smaller reservoir brings EN back only at the cost of the gate offset above. The supply
+bench, which could not wait that long, now holds the map's code on the select lines through its
+operating point and checks that the map then drives the same code.
+
+PMOS rows slow again from code 0
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the 4 kOhm string, rows 6 and 7 settled from code 0 about 60 ns after the NMOS rows at slow
+(code 48 in 311 ns against 250 ns with a 6.2 pF MIM). A PMOS tap switch cannot pull its tap
+below its own threshold, so while VBIAS is low the string gives it only about 50 uA. An NMOS
+helper on the group switch alone did not help, because the tap switches set the limit. Each PMOS
+tap and group switch now has a low-Vt NMOS beside it on the true select (10 and 20 um), which
+carries the charge until VBIAS is high enough for the PMOS, and the PMOS rows now settle with
+the NMOS rows.
 
 Layout
 ------

@@ -20,9 +20,10 @@ were made on 2026-12-20, with the circuit of the commit that added or last chang
 | model_records_ss_-20C_1.71V.txt | `make model-records CORNER=ss`: from that run's parameter file, the model's f against Vtune in 10 mV steps for every band and each pair's overlap, default word (model) |
 | map_rtl.txt | `signoff sim signoff/alykvco.toml map_rtl`, the map's Icarus bench and reset test |
 | map_flow.txt | `signoff sim signoff/alykvco.toml map_flow`, the map through the OpenROAD flow, its slacks and violations |
-| review_settle_slow.txt | `make review-runs`: gate bias against VBIAS at the window start, both half windows, and each point at the 4 ps step and at 2 ps |
+| review_settle_slow.txt | `make review-runs`: gate bias against VBIAS and VBIAS against its operating point at the window start, both half windows, and each point at the 4 ps step and at 2 ps |
 | review_core_op_slow.txt | `make review-runs`, schematic: V(TAIL) against Vdsat and the tail current for ATRIM 0 to 3 at slow |
-| review_dac_settle_slow.txt | `make review-runs`, schematic: every DAC code stepped from code 0 into the varactor cell at slow |
+| review_dac_settle_slow.txt, review_dac_settle_fast.txt | `make review-runs`, schematic: every DAC code stepped from code 0 into the varactor cell at slow and fast, with the error left when the enable bench raises EN |
+| review_dac_reference_tt.txt, review_dac_reference_slow.txt, review_dac_reference_fast.txt | `make review-runs`, schematic: the DAC from 1.2 V through 200 Ohm into the varactor cell, its VREF current, VBIAS at codes 0, 32 and 63 and its output resistance, at each corner |
 | review_enable_seed_slow.txt | `make review-runs`: the enable bench at slow with no seed, 50 uV and 500 uV |
 | review_bank_rp_tt.txt, review_bank_rp_slow.txt, review_bank_rp_fast.txt | `make review-runs`, schematic: the bank's differential parallel resistance and capacitance at 2.87 GHz, bands 0, 8 and 15, at each corner |
 | review_bank_swing_fast.txt | `make review-runs`, schematic: the off switch nodes in a running core at fast, band 0 |
