@@ -151,7 +151,7 @@ proc freqrun::deck {settings run} {
     lappend lines "" "* supply, reference current, reference voltage"
     lappend lines "vsupply vdd 0 {vdd}"
     lappend lines "iref vdd iref ${iref_ua}u"
-    lappend lines "vvref vref_source 0 {vref}" "rvref vref_source vref 50"
+    lappend lines "vvref vref_source 0 {vref}" "rvref vref_source vref 200"
     lappend lines "" "* tuning voltage through the loop filter"
     lappend lines "vctl ctl 0 dc $vtune ac 1" "xfilter ctl vtune 0 alykvco_loop_filter"
     lappend lines "" "* static logic inputs behind 1 kOhm"
@@ -201,8 +201,9 @@ proc freqrun::deck {settings run} {
     return [join $lines \n]\n
 }
 
-# Runs every run in its own folder and adds f_hz, amplitude_v, gate_offset_v, idd_a and cpu_s to
-# each. A line is printed as each run ends, since a sweep takes minutes.
+# Runs every run in its own folder and adds f_hz, amplitude_v, gate_offset_v, vbias_shift_v (VBIAS
+# at the window against its operating point), idd_a and cpu_s to each. A line is printed as each
+# run ends, since a sweep takes minutes.
 proc freqrun::measure {settings runs} {
     variable workers
     variable measured
@@ -272,8 +273,10 @@ proc freqrun::Result {run dir} {
     set period [expr {1.0 / [dict get $result f_hz]}]
     set start [dict get $result t_first]
     set gate [Average $time [rawfile::vector $raw $gate_probe] $start [expr {$start + $period}]]
-    set bias [Average $time [rawfile::vector $raw v(xdut.vbias)] $start [expr {$start + $period}]]
+    set vbias [rawfile::vector $raw v(xdut.vbias)]
+    set bias [Average $time $vbias $start [expr {$start + $period}]]
     dict set run gate_offset_v [expr {$gate - $bias}]
+    dict set run vbias_shift_v [expr {$bias - [lindex $vbias 0]}]
     dict set run idd_a [expr {-[Average $time [rawfile::vector $raw i(vsupply)] $from [lindex $time end]]}]
     dict set run cpu_s [CpuSeconds [file join $dir run.log]]
     return $run

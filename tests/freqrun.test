@@ -118,6 +118,11 @@ test freqrun-3.9 {extra elements, vectors and run length} -body {
         [regexp -line {^write run\.raw .*\[gm\]$} $deck] [expr {[string first ipush $deck] < [string first .control $deck]}]
 } -result {1 1 1 1 1}
 
+test freqrun-3.10 {VREF is 1.2 V through 200 Ohm} -body {
+    set deck [freqrun::deck $settings [dict create name x band 0 vtune 0.8 code 0 row 0 column 0]]
+    list [regexp -line {^vvref vref_source 0 \{vref\}$} $deck] [regexp -line {^rvref vref_source vref 200$} $deck]
+} -result {1 1}
+
 # run log and environment
 
 test freqrun-4.1 {analysis seconds read from the log} -body {
