@@ -119,6 +119,10 @@ xload outp outn vdd_load 0 latch_bias alykvco_latch_load
 * seed at the start
 iseed lp ln pwl(0 0 10p {seed_i} 20p 0)
 
+* The bypass's delay capacitor starts empty, as just after EN rises, so the tail's gate filter
+* stays shorted through the run, as in the frequency runs.
+.ic v(xdut.xcore.ed)=0
+
 .control
 save v(outp) v(outn) v(lp) v(ln) i(vsupply) i(vvref) v(xdut.vbias) v(b3) v(r7) v(r6) v(r5) v(r4) v(r3) v(r2) v(r1) v(r0) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
 tran 1p 90n 0 4p
