@@ -534,7 +534,7 @@ cascode at slow (in a scratch .noise of the tail cell alone at typical, 28 pA/rt
 32 at 40 mV). A
 1 mA copy of the reference (NREF, ten units behind about 120 Ohm) feeds the filter, now 1.27 MOhm
 onto the gates and 30 pF of MOS capacitance, and a bypass shorts the filter while EN is low and
-for about 130 ns after it rises, so every kick at start-up drains into NREF within a few ns. The
+for about 130 to 150 ns after it rises, so every kick at start-up drains into NREF within a few ns. The
 frequency runs start with the bypass's delay capacitor empty, as just after EN, so the bias they
 see is the one that the filter holds once it opens. The buffer, whose tail had shared NBIAS, now
 sits on IREF with an L 0.5 tail and its own 30 Ohm of degeneration. On the filtered node its

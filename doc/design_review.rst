@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the specification and the
 plan (DR1 to DR8). The first cut was reviewed once it was built, with short simulations of its
-own (DR9 to DR14). The table keeps every case that held, what was done about it, and the test or
-run that covers it. Figures of the frequency, start-up, supply and noise benches are from the
+own (DR9 to DR14), and the drawn core once every row was met on it (DR15 to DR20). The table
+keeps every case that held, what was done about it, and the test or run that covers it. DR15,
+DR17 and DR19 are still open. Figures of the frequency, start-up, supply and noise benches are from the
 extracted core with the DAC and buffer schematics; those of the core_op, dac_settle, bank_rp and
 bank_swing runs are from the leaf schematics. The run that made each one is named, and its
 output is kept under ``results/``.
@@ -145,7 +146,8 @@ output is kept under ``results/``.
        and the bank switches' diffusion imbalance kicked the tank at EN.
      - Half of each bit's switches are turned round and every switch has five fingers, so C(LP)
        and C(LN) agree within 0.03 fF at bands 0, 8 and 15 at every corner (bank_rp runs of
-       ``make review-runs``). The enable bench seeds 2 ns after EN.
+       ``make review-runs``) on the bank's schematic. The drawn core does not hold it (DR17).
+       The enable bench seeds 2 ns after EN.
      - The enable bench at slow with no seed, 50 and 500 uV, as under DR8.
    * - DR12
      - moderate
@@ -186,3 +188,76 @@ output is kept under ``results/``.
        core the turnover runs of ``make review-runs`` put band 15's turnover between codes 28
        and 32 at slow and between 20 and 24 at fast, so the README gives the legal word range as
        every band's code at 32 or more (``results/review_turnover_*.txt``).
+   * - DR15
+     - serious
+     - The drawn tank's wiring resistance, typical, EN low: the core's differential parallel
+       resistance at 2.87 GHz falls from 6.38, 4.95 and 4.31 kOhm at bands 0, 8 and 15 with the
+       wiring shorted to 1.09 kOhm, 532 Ohm and 447 Ohm with it as drawn, because the switch
+       nodes run to metal 4 trunks and back on thin metal 2 with single vias, and the pair's gate
+       fingers are contacted at one end. Sign-off extracts capacitance only, so no row sees it.
+     - Open. The tank's paths are to be redrawn with each switch beside its MIM column, wide
+       straps, via arrays and short or doubly contacted fingers, for at least 3 kOhm at each of
+       those bands with the wiring as drawn.
+     - Not yet covered. An RC review run of the core is to print Rp and C at bands 0, 8 and 15
+       with the wiring as drawn and shorted.
+   * - DR16
+     - serious
+     - The DAC's string of about 700 Ohm drew 1.55 to 1.94 mA from the 1.2 V reference, which no
+       bandgap of about 100 uA can supply, and the benches fed VREF through 50 Ohm.
+     - The string is 64 units of res_high_po W 2.85, L 0.55 (about 205 Ohm) with four more above
+       tap 64, so the full scale stays at 0.93 VREF. Every bench feeds VREF through 200 Ohm. An
+       nfet_01v8 of W 1000, L 2 on VBIAS is the reservoir that takes the charge which the tank's
+       start-up pushes out of the varactor gates. The PMOS rows have low-Vt NMOS helpers so that
+       they settle from code 0 with the NMOS rows. The enable bench raises EN 340 ns after the
+       map's code, and the supply bench holds the map's code on the selects through its operating
+       point. The supply bench prints the VREF current and idd counts it.
+     - ``dac_reference`` at each corner (``results/review_dac_reference_*.txt``, DAC and varactor
+       schematics): 84.5, 75.8 and 95.8 uA from VREF at typical, slow and fast, VBIAS 0, 0.557 and
+       1.098 V at codes 0, 32 and 63 at slow. ``dac_settle`` from code 0: every code within half
+       an LSB at the gates within 326 ns at slow and 247 ns at fast, 0.45 and 0.12 LSB off at EN.
+       The settle run at slow: GATESETTLE. The supply bench at typical: SUPPLYFIG.
+   * - DR17
+     - moderate
+     - C(LP) and C(LN) differ by 6.1 fF in the extraction at typical, with 4.1, 6.8 and 3.2 fF of
+       difference in their coupling to VDD, VSS and TAIL, so supply and TAIL disturbances become
+       differential error. DR11's 0.03 fF holds on the bank's schematic only.
+     - Open. LP and LN are to be drawn as mirror images with the VDD, VSS and TAIL straps under
+       them, for each pair within 1 fF.
+     - Not yet covered. A review run is to print C(LP), C(LN) and their coupling by net.
+   * - DR18
+     - serious
+     - The trim from the top of the legal word range at slow (offset 56, slope -8) stepped band
+       0 up past the peak of KVCO against code and stopped at 63/-9 with kvco_max 136.3 MHz/V and
+       a trimmed ratio of 1.405.
+     - Each band's first step follows the sign of its error, only points on the rising branch
+       enter a secant, and a point past the peak caps its band from above. An extrapolation
+       reaches at most twice the probe, and a band that runs out of codes stops with the reason.
+       The README's legal word range bounds every band's code at 32 to 56.
+     - tcltests on synthetic curves with a turnover and a peak, started from 56/-8, 63/0, 46/2
+       and 20/0 (``tests/trimfit.test``, ``tests/modeltrim.test``). ``make trim CORNER=ss
+       START=56/-8`` on the extracted core: TRIMFIG (``results/trim_from_56_m8_ss_-20C_1.71V.txt``).
+   * - DR19
+     - moderate
+     - With the default word at slow, KVCO is 94 to 103 MHz/V between Vtune 0.3 and 0.55 V but
+       -4.3 to 25.4 MHz/V between 0.55 and 0.8 V, and the datasheet gives the loop designer no
+       usable Vtune window.
+     - Open. The datasheet is to give KVCO in each half of the range for every band at each
+       corner with the trimmed word, and the Vtune window where KVCO stays at or above 40 MHz/V.
+     - Not yet covered. ``make tune`` is to take the trimmed word and be recorded at each corner.
+   * - DR20
+     - serious
+     - The tail's gates took the reference diode's 1/f noise unfiltered, and the tail current
+       moves f by about 110 kHz/uA, so the bias set the phase noise at 1 MHz at about -88 dBc/Hz by
+       the impulse sensitivity function, far above the Leeson estimate of the stretch row, which
+       counts white noise at the DC balance point only.
+     - The tail units are L 2 with 60 mV of degeneration under a low-Vt cascode that also enables
+       them. Their gates are filtered from a 1 mA copy of the reference by 1.27 MOhm onto about
+       55 pF, and the cascode's bias by 210 kOhm onto 6 pF. A bypass shorts both filters while EN
+       is low and for about 130 to 150 ns after it rises. The buffer's tail sits on IREF. The stretch
+       row keeps the Leeson estimate, and the ISF estimate is printed beside it.
+     - ``make phase-noise`` (estimate by the impulse sensitivity function, extracted core, band 8,
+       0.55 V): -88.23 dBc/Hz at typical before (``results/phase_noise_unfiltered_tail_tt_27C_1.8V.txt``)
+       and ISFAFTER after (``results/phase_noise_tt_27C_1.8V.txt``), against a budget of -110.
+       Pushing and the 1/f terms at slow and fast: PUSHFIG. The CI noise bench prints the pushing
+       and the low-frequency terms at every corner. tcltests check the arithmetic on a known ISF
+       and noise, a swapped sign and a truncated run (``tests/isf.test``, ``tests/pushing.test``).

@@ -161,8 +161,8 @@ C {devices/lab_pin.sym} 2000 -630 0 1 {name=l85 sig_type=std_logic lab=NREF}
 C {devices/lab_pin.sym} 2000 -570 0 1 {name=l86 sig_type=std_logic lab=F1}
 C {devices/lab_pin.sym} 1980 -600 0 0 {name=l87 sig_type=std_logic lab=VSS}
 T {24 of about 53 kOhm, 1.27 MOhm: with the tail gates
-and CF (about 45 pF) the corner is near 3 kHz, and its
-own noise at 1 MHz is about 0.4 nV/rtHz} 2060 -620 0 0 0.2 0.2 {}
+and CF (about 55 pF) the corner is near 2 kHz, and its
+own noise at 1 MHz is about 0.3 nV/rtHz} 2060 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2100 -600 0 0 {name=RF2 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2100 -630 0 1 {name=l88 sig_type=std_logic lab=F1}
 C {devices/lab_pin.sym} 2100 -570 0 1 {name=l89 sig_type=std_logic lab=F2}
@@ -267,7 +267,7 @@ C {devices/lab_pin.sym} 2020 -370 0 0 {name=l162 sig_type=std_logic lab=NREF}
 C {devices/lab_pin.sym} 1980 -400 0 0 {name=l163 sig_type=std_logic lab=BYP}
 C {devices/lab_pin.sym} 2020 -400 0 0 {name=l164 sig_type=std_logic lab=VSS}
 T {shorts the filter while EN is low and for about
-100 ns after it rises, so the tail gates settle to
+130 to 150 ns after it rises, so the tail gates settle to
 the reference instead of waiting on RF} 2060 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2000 -250 0 0 {name=RD1 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2000 -280 0 1 {name=l165 sig_type=std_logic lab=EN}
@@ -285,7 +285,8 @@ T {three of about 42 kOhm into CD} 2460 -270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 -250 0 0 {name=CD W=27 L=27 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 2600 -280 0 1 {name=l174 sig_type=std_logic lab=ED}
 C {devices/lab_pin.sym} 2600 -220 0 1 {name=l175 sig_type=std_logic lab=VSS}
-T {about 1.5 pF, so BYP falls 110 to 130 ns after EN} 2660 -270 0 0 0.2 0.2 {}
+T {about 1.5 pF, so BYP falls about 130 to 150 ns
+after EN} 2660 -270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 -100 0 0 {name=MBP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -70 0 0 {name=l176 sig_type=std_logic lab=BYP}
 C {devices/lab_pin.sym} 2020 -130 0 0 {name=l177 sig_type=std_logic lab=VDD}

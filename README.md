@@ -127,7 +127,7 @@ one of these inside its own run at the corner that it judges:
 |---|---|
 | bank capacitance and loss per band | AC of the extracted core with EN low at each of the 16 band codes |
 | varactor C against VBIAS - VTUNE | the core with EN low, driven differentially at the least and greatest reference amplitude |
-| DAC transfer | operating points of the DAC alone with its 50 Ohm reference source, all 64 codes |
+| DAC transfer | operating points of the DAC alone from 1.2 V through 200 Ohm, all 64 codes |
 | buffer's input capacitance | the buffer alone with its latch load, driven the same way |
 | amplitude and running pair's share | the core alone oscillating at bands 3 and 12, Vtune 0.3, 0.55 and 0.8 V, fed as in the whole circuit |
 
@@ -158,13 +158,28 @@ the tank starts. The cascode is also the enable: EN low pulls its gate down, and
 stay biased. The legs give 2.0 mA, and ATRIM adds 0.5 and 1.0 mA.
 
 The gates (NBIAS) come from a 1 mA copy of the reference (NREF) through a 1.27 MOhm poly filter
-onto about 45 pF (the gates and 30 pF of MOS capacitance), a corner near 3 kHz. The cascode's
+onto about 55 pF (the gates and 30 pF of MOS capacitance), a corner near 2 kHz. The cascode's
 bias has its own 210 kOhm, 6 pF filter. A bypass shorts both filters while EN is low and for
-110 to 130 ns after it rises (a poly and MIM delay into an inverter), so that NBIAS settles to
+about 130 to 150 ns after it rises (a poly and MIM delay into an inverter), so that NBIAS settles to
 NREF within a few ns of any kick at start-up. The filters carry no DC current, so the bias
 after the bypass opens is the one that the bypass held. The frequency runs start with the
 bypass's delay capacitor empty, as just after EN, and end before it opens. The buffer's tail
 sits on IREF, the reference's own gate, so its kicks never reach NBIAS.
+
+## The DAC
+
+alykvco_dac is a string of 64 res_high_po units of about 205 Ohm with four more above the top
+tap, so code 63 gives 0.93 x 63/64 of VREF (1.096 V at typical), and it draws 76 to 96 uA from
+1.2 V through 200 Ohm, the output of a small reference buffer, at slow, typical and fast. The
+map's one-hot selects close one tap switch and one group switch. Rows 0 to 4 are low-Vt NMOS,
+row 5 low-Vt NMOS in isolated p-wells, and rows 6 and 7 low-Vt PMOS with low-Vt NMOS beside
+them, which carry the charge while VBIAS is still below the PMOS threshold. A 13.8 pF nfet_01v8
+reservoir holds VBIAS while the tank starts. The output resistance is at most 4.2 kOhm, so a step
+from code 0 takes up to 326 ns at slow to come within half an LSB at the varactor gates
+(`results/review_dac_settle_slow.txt`), and the enable bench raises EN 340 ns after the map's
+clock edge. The supply bench holds the map's code on the select lines through its operating
+point, as the frequency runs do with static selects, and checks that the map then drives the
+same code.
 
 ## The drawn core
 
@@ -209,9 +224,12 @@ make test            # build from source, signoff run, pending list, tcltest sui
 ```
 
 `make tune CORNER=ss TEMP=-20 VDD=1.71` (or `CORNER=ff TEMP=85 VDD=1.89`) runs the band sweep
-at another corner, and `make trim CORNER=ff` runs the trim search there. Both go through
+at another corner, and `make trim CORNER=ff` runs the trim search there (`START=56/-8` starts it
+from another word than the default). Both go through
 `signoff sim`, print each run as it finishes, print frequency and KVCO tagged schematic or
-extracted, and keep their log under `results/`. `make review-runs` repeats the design-review
+extracted, and keep their log under `results/`. `make phase-noise` runs the estimate by the
+impulse sensitivity function at typical (about 17 CPU-minutes) and its pushing-only mode at
+`CORNER=ss` and `ff`. `make review-runs` repeats the design-review
 runs. `make core-gds` and `make pex` draw and extract the core. `make model-check CORNER=ss`
 runs the model bench at a corner and prints the model and the transistors side by side, and
 `make model-records` writes the long model sweeps. `make map-rtl` and `make map-flow` run the
@@ -231,8 +249,8 @@ ngspice lowercases the path to the map's compiled RTL.
 | VDD, VSS | supply | 1.71 to 1.89 V |
 | LP, LN | analog | tank nodes, to the off-macro coil |
 | VTUNE | analog | tuning voltage, 0.3 to 0.8 V, from the loop filter |
-| IREF | analog in | 100 uA bias current into the tail's reference |
-| VREF | analog in | 1.2 V reference of the DAC string (1.55 to 1.94 mA) |
+| IREF | analog in | 100 uA bias current into the tail's reference, whose gate also biases the buffer |
+| VREF | analog in | 1.2 V reference of the DAC string (76 to 96 uA from a 200 Ohm source) |
 | EN | digital in | enables the core tail and the buffer |
 | ATRIM1, ATRIM0 | digital in | core tail 2.0, 2.5, 3.0 or 3.5 mA for codes 0 to 3 (1 by default) |
 | B3..B0 | digital in | band, from the map's band_q |
@@ -270,7 +288,7 @@ the peak.
 | model/ | the real-number SystemVerilog VCO and its point driver |
 | flow/ | the map's configuration and constraints for the OpenROAD flow |
 | tb/ | bench parts (coil, loop filter, latch load, map in d_cosim), the decks and the map's Icarus bench |
-| tcl/ | raw-file reader, frequency extractor, run scheduler, the trim, sweep, noise, model, map and datasheet commands |
+| tcl/ | raw-file reader, frequency extractor, run scheduler, the trim, sweep, noise, phase-noise (ISF), model, map and datasheet commands |
 | tests/ | the tcltest suite (`tclsh tests/all.tcl`), with its inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the two configurations, the copies of the locked limits, and the pending list |
 | review/ | configurations for `signoff sim` only: the crossed corners and the review runs on leaf schematics |
