@@ -209,6 +209,13 @@ VBIAS itself is still 11.8 mV above its operating point when the window starts, 
 run now prints, so every frequency run on the transistors reads slightly high against the
 model's DAC transfer.
 
+The new tail (see "Quiet tail bias") starts the tank a little differently, and the same settle
+run then put the gate 2.29 mV off VBIAS with the 13.8 pF reservoir, VBIAS 14.3 mV high. A
+reservoir of W 1200 (16.5 pF) gave 2.07 mV, and one of W 1400 (about 19 pF) gives 1.92 mV with
+VBIAS 12.2 mV high (``results/review_settle_slow.txt``). The price is the code step: from code 0
+the gates now need up to 406 ns at slow and 315 ns at fast (dac_settle), so the enable bench
+raises EN 450 ns after the map's code, where they are within 0.35 and 0.10 LSB.
+
 Code steps too slow for the enable bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 With 4.2 kOhm and about 20 pF on VBIAS (reservoir and varactor gates), a step from code 0 needs
@@ -503,8 +510,10 @@ twice the probe (12 codes), because the secant through codes 50 and 56 at slow p
 13, on the depletion branch. With a depletion point or a point past the peak as the near bound,
 the search halves the gap instead. When a band runs out of codes, the search says why (two
 adjacent codes on either side of the target, under the target at code 63, or a peak under the
-target). From 56/-8 at slow it now goes through 50/-2, 38/5 and 40/4 to 39/4, the word that the
-default start gives, in four rounds and 40 frequency runs (same record). Replayed on the
+target). From 56/-8 at slow it went through 50/-2, 38/5 and 40/4 to 39/4, the word that the
+default start gave, in four rounds and 40 frequency runs. On the circuit with the quiet tail (see
+"Quiet tail bias") the same start goes through 50/-2 and 38/4 to 40/3, 2.6 % from the target at
+band 0, with kvco_max 102.6 MHz/V and a trimmed ratio of 1.032 (same record). Replayed on the
 recorded points of each corner in the test suite, the default start takes the same words as
 before, so CI still makes 28 frequency runs a corner. The legal word range in the README now
 also stops at code 56.

@@ -206,16 +206,19 @@ output is kept under ``results/``.
        bandgap of about 100 uA can supply, and the benches fed VREF through 50 Ohm.
      - The string is 64 units of res_high_po W 2.85, L 0.55 (about 205 Ohm) with four more above
        tap 64, so the full scale stays at 0.93 VREF. Every bench feeds VREF through 200 Ohm. An
-       nfet_01v8 of W 1000, L 2 on VBIAS is the reservoir that takes the charge which the tank's
-       start-up pushes out of the varactor gates. The PMOS rows have low-Vt NMOS helpers so that
-       they settle from code 0 with the NMOS rows. The enable bench raises EN 340 ns after the
+       nfet_01v8 of W 1400, L 2 on VBIAS (about 19 pF) is the reservoir that takes the charge
+       which the tank's start-up pushes out of the varactor gates. The PMOS rows have low-Vt NMOS helpers so that
+       they settle from code 0 with the NMOS rows. The enable bench raises EN 450 ns after the
        map's code, and the supply bench holds the map's code on the selects through its operating
        point. The supply bench prints the VREF current and idd counts it.
      - ``dac_reference`` at each corner (``results/review_dac_reference_*.txt``, DAC and varactor
        schematics): 84.5, 75.8 and 95.8 uA from VREF at typical, slow and fast, VBIAS 0, 0.557 and
        1.098 V at codes 0, 32 and 63 at slow. ``dac_settle`` from code 0: every code within half
-       an LSB at the gates within 326 ns at slow and 247 ns at fast, 0.45 and 0.12 LSB off at EN.
-       The settle run at slow: GATESETTLE. The supply bench at typical: SUPPLYFIG.
+       an LSB at the gates within 406 ns at slow and 315 ns at fast, 0.35 and 0.10 LSB off at EN.
+       The settle run at slow (``results/review_settle_slow.txt``, extracted core): the gate 1.92
+       mV off VBIAS at the window's start, VBIAS 12.2 mV above its operating point there, and
+       59.8 CPU-s for the run on a loaded machine. The supply bench prints the VREF current and
+       counts it in idd (CI run, README).
    * - DR17
      - moderate
      - C(LP) and C(LN) differ by 6.1 fF in the extraction at typical, with 4.1, 6.8 and 3.2 fF of
@@ -235,7 +238,8 @@ output is kept under ``results/``.
        The README's legal word range bounds every band's code at 32 to 56.
      - tcltests on synthetic curves with a turnover and a peak, started from 56/-8, 63/0, 46/2
        and 20/0 (``tests/trimfit.test``, ``tests/modeltrim.test``). ``make trim CORNER=ss
-       START=56/-8`` on the extracted core: TRIMFIG (``results/trim_from_56_m8_ss_-20C_1.71V.txt``).
+       START=56/-8`` on the extracted core went through 50/-2 and 38/4 to 40/3, with kvco_max
+       102.6 MHz/V and a trimmed ratio of 1.032 (``results/trim_from_56_m8_ss_-20C_1.71V.txt``).
    * - DR19
      - moderate
      - With the default word at slow, KVCO is 94 to 103 MHz/V between Vtune 0.3 and 0.55 V but
@@ -257,7 +261,9 @@ output is kept under ``results/``.
        row keeps the Leeson estimate, and the ISF estimate is printed beside it.
      - ``make phase-noise`` (estimate by the impulse sensitivity function, extracted core, band 8,
        0.55 V): -88.23 dBc/Hz at typical before (``results/phase_noise_unfiltered_tail_tt_27C_1.8V.txt``)
-       and ISFAFTER after (``results/phase_noise_tt_27C_1.8V.txt``), against a budget of -110.
-       Pushing and the 1/f terms at slow and fast: PUSHFIG. The CI noise bench prints the pushing
+       and -111.67 after (``results/phase_noise_tt_27C_1.8V.txt``), against a budget of -110: the bias
+       -118.9, the legs' 1/f -118.8, their white noise -115.1, every white source -113.8.
+       The pushing-only mode at slow and fast: 129.6 and 95.3 kHz/uA, and -112.8 and -113.7 dBc/Hz
+       from the tail's low-frequency noise (``results/pushing_*``). The CI noise bench prints the pushing
        and the low-frequency terms at every corner. tcltests check the arithmetic on a known ISF
        and noise, a swapped sign and a truncated run (``tests/isf.test``, ``tests/pushing.test``).

@@ -1,7 +1,7 @@
 alykvco_dac settling from code 0 and linearity, into the varactor cell, measured at a varactor gate
 
 * The enable bench raises EN this long after the map's code arrives.
-.param hold=340n
+.param hold=450n
 .csparam hold={hold}
 
 * supply, and the reference through 200 Ohm
@@ -96,7 +96,7 @@ while code < 64
     alter vc$bit pwl = [ 0 $start 2n $start 2.1n $level ]
     let bit = bit + 1
   end
-  tran 0.5n 450n
+  tran 0.5n 560n
 
   * Settling ends at the first sample after the last one outside 9.4 mV, so the
   * figure errs late by at most one 0.5 ns step. A trace still outside at its

@@ -8,9 +8,9 @@
 .include tb/map_cosim.spice
 .include tb/trim_default.spice
 
-* EN waits 340 ns after the code arrives, because the DAC's reservoir takes up to about
-* 330 ns at slow to bring the varactor gates within half an LSB from code 0 (dac_settle).
-.param seed_uv=50 t_en=350n t_seed={t_en+2n} t_stop={t_en+80n}
+* EN waits 450 ns after the code arrives, because the DAC's reservoir takes up to about
+* 410 ns at slow to bring the varactor gates within half an LSB from code 0 (dac_settle).
+.param seed_uv=50 t_en=460n t_seed={t_en+2n} t_stop={t_en+80n}
 * 50 uV on the 1 pF tank, as a 20 ps triangle of current
 .param seed_q={seed_uv*1e-6*1e-12} seed_i={seed_q/10p}
 .csparam seed_uv={seed_uv} t_en={t_en} t_seed={t_seed} t_stop={t_stop}

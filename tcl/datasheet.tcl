@@ -952,8 +952,8 @@ held between 0 and 63. Digital inputs swing from VSS to VDD.
 The DAC's string draws 76 to 96 uA from VREF from slow to fast (`signoff sim review/leaves.toml
 dac_reference`, schematic). A reservoir capacitor holds VBIAS while the tank starts, so the DAC is
 slow to follow a new code.
-From code 0, every code comes within half an LSB at the varactor gates in at most 326 ns at slow
-and 247 ns at fast (`signoff sim review/leaves.toml dac_settle`, schematic), so after a reset EN
+From code 0, every code comes within half an LSB at the varactor gates in at most 406 ns at slow
+and 315 ns at fast (`signoff sim review/leaves.toml dac_settle`, schematic), so after a reset EN
 should rise no sooner than that after the map's first clock edge.
 
 ## Operating conditions
@@ -1006,7 +1006,7 @@ From `make trim` at each corner ([TrimSources $trim]).
 
 ## Start-up
 
-The enable testbench clocks the default word into the DAC with EN low, raises EN 340 ns later,
+The enable testbench clocks the default word into the DAC with EN low, raises EN 450 ns later,
 once the varactor bias has settled, and seeds the tank with 50 uV. The plot shows the first [format %g $window_ns] ns after EN at slow, band 15.
 
 !\[Start-up at slow](plots/startup_slow.png)

@@ -166,6 +166,32 @@ after the bypass opens is the one that the bypass held. The frequency runs start
 bypass's delay capacitor empty, as just after EN, and end before it opens. The buffer's tail
 sits on IREF, the reference's own gate, so its kicks never reach NBIAS.
 
+`make phase-noise` estimates the phase noise by the impulse sensitivity function (ISF) on the
+extracted core at band 8 and 0.55 V. It injects 10 fC at 12 phases into each point (across LP
+and LN, each pair device, the tail) and reads the phase step 20 to 25 ns later against a run
+without impulses at the same 8 ps step (within 0.32 % of 1 ps runs), weights each device's white
+noise by its gm(t), and brings the tail's low-frequency noise in through the pushing, which a
++/-20 uA tail step confirms (116.5 kHz/uA from the step, 118.3 from Gamma_dc at typical). Its
+estimates at 1 MHz, all on the extracted core:
+
+| Source | Unfiltered tail | This tail | Unit |
+|---|---|---|---|
+| Tail bias and everything upstream of the legs | -88.4 | -118.9 | dBc/Hz |
+| Tail legs' 1/f | -102.9 | -118.8 | dBc/Hz |
+| Tail legs' white noise | -111.6 | -115.1 | dBc/Hz |
+| Coil | -124.2 | -123.7 | dBc/Hz |
+| NMOS and PMOS pairs, white | -125.6, -125.6 | -124.9, -125.2 | dBc/Hz |
+| Total | -88.2 | -111.7 | dBc/Hz |
+
+The records are `results/phase_noise_unfiltered_tail_tt_27C_1.8V.txt` and
+`results/phase_noise_tt_27C_1.8V.txt`. The full run took 1547 CPU-s at typical on a machine that
+other runs shared (995 CPU-s for the unfiltered tail). At slow and fast the pushing-only mode
+(two step runs and a .noise) gives 129.6 and 95.3 kHz/uA and -112.8 and -113.7 dBc/Hz from the
+tail's low-frequency noise (`results/pushing_*`). The ISF takes gamma from the kit's own .noise
+(1.69 for the NMOS pair, 0.84 for the PMOS pair and 0.72 for the degenerated tail legs at
+typical), which is why its white terms
+sit above the Leeson estimate's.
+
 ## The DAC
 
 alykvco_dac is a string of 64 res_high_po units of about 205 Ohm with four more above the top
@@ -173,10 +199,10 @@ tap, so code 63 gives 0.93 x 63/64 of VREF (1.096 V at typical), and it draws 76
 1.2 V through 200 Ohm, the output of a small reference buffer, at slow, typical and fast. The
 map's one-hot selects close one tap switch and one group switch. Rows 0 to 4 are low-Vt NMOS,
 row 5 low-Vt NMOS in isolated p-wells, and rows 6 and 7 low-Vt PMOS with low-Vt NMOS beside
-them, which carry the charge while VBIAS is still below the PMOS threshold. A 13.8 pF nfet_01v8
+them, which carry the charge while VBIAS is still below the PMOS threshold. A 19 pF nfet_01v8
 reservoir holds VBIAS while the tank starts. The output resistance is at most 4.2 kOhm, so a step
-from code 0 takes up to 326 ns at slow to come within half an LSB at the varactor gates
-(`results/review_dac_settle_slow.txt`), and the enable bench raises EN 340 ns after the map's
+from code 0 takes up to 406 ns at slow to come within half an LSB at the varactor gates
+(`results/review_dac_settle_slow.txt`), and the enable bench raises EN 450 ns after the map's
 clock edge. The supply bench holds the map's code on the select lines through its operating
 point, as the frequency runs do with static selects, and checks that the map then drives the
 same code.
