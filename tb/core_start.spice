@@ -13,8 +13,8 @@
 vsupply vdd 0 {vdd}
 iref vdd iref 100u
 
-* varactor bias as the DAC gives it for band 15 with the default word (code 39), through the
-* DAC's output resistance; tuning voltage through the loop filter
+* varactor bias near what the DAC gives for band 15 with the default word (code 42), through
+* 250 Ohm; tuning voltage through the loop filter
 vbias_source vbias_source 0 {0.61*vref}
 rbias vbias_source vbias 250
 vctl ctl 0 0.55

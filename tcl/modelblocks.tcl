@@ -123,8 +123,8 @@ proc modelblocks::Level {bit} {
 }
 
 # Supply, reference current and the core's static inputs, ATRIM at its default of 1. As in the
-# whole circuit, the logic inputs arrive through 1 kOhm, VBIAS through the DAC's output
-# resistance, VTUNE through the loop filter, and IREF carries the buffer's tail gates.
+# whole circuit, the logic inputs arrive through 1 kOhm, VTUNE through the loop filter, and IREF
+# carries the buffer's tail gates. VBIAS comes through 250 Ohm, lower than the DAC's own output.
 proc modelblocks::CoreSources {band en vbias vtune} {
     variable iref_ua
     variable root

@@ -39,7 +39,7 @@ test freqrun-1.4 {an empty interval fails} -body {
 
 test freqrun-2.1 {the project's default word} -body {
     freqrun::default_word
-} -result {33 3}
+} -result {36 3}
 
 test freqrun-2.2 {a negative slope reads} -body {
     freqrun::default_word [write_case word.spice "* word\n.param trim_offset=40 trim_slope=-3\n"]

@@ -99,8 +99,8 @@ C {sky130_fd_pr/res_high_po.sym} 1000 -300 0 0 {name=RCB W=0.69 L=2.0 model=res_
 C {devices/lab_pin.sym} 1000 -330 0 1 {name=l46 sig_type=std_logic lab=VCS}
 C {devices/lab_pin.sym} 1000 -270 0 1 {name=l47 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 980 -300 0 0 {name=l48 sig_type=std_logic lab=VSS}
-T {about 1 kOhm: tail drain near 0.24 V at slow,
-ratiometric with REPLICA} 1060 -320 0 0 0.2 0.2 {}
+T {about 1 kOhm: tail drain near 0.26 V at slow once
+the tank runs, ratiometric with REPLICA} 1060 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -150 0 0 {name=MCP L=0.15 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -180 0 0 {name=l49 sig_type=std_logic lab=CASC}
 C {devices/lab_pin.sym} 1020 -120 0 0 {name=l50 sig_type=std_logic lab=CASCF}
@@ -377,5 +377,5 @@ C {devices/lab_pin.sym} 1820 500 0 0 {name=l237 sig_type=std_logic lab=VSS}
 T {cascode, 40 units of MR1. It holds TD while TAIL
 rises by about 0.25 V as the tank starts, so the
 tail does not kick the filtered gates. It is wide so
-that at slow, where it sits in triode before the
-tank starts, TD is already near its running value} 1860 480 0 0 0.2 0.2 {}
+that it drops little where it sits in triode, at
+slow before the tank starts} 1860 480 0 0 0.2 0.2 {}

@@ -6,7 +6,9 @@ that builds its own decks says "extracted" in its first lines. Sign-off's summar
 record still says "met on the schematic", because the DAC and the buffer are schematics. The
 review records marked schematic below run the core's schematic leaves (`--schematic`), since
 they probe or load a leaf. core_signoff.txt is sign-off's own extraction of the core alone. All
-were made on 2026-12-20, with the circuit of the commit that added or last changed the file.
+were made on 2026-12-20, with the circuit of the commit that added or last changed the file. The
+tail and the DAC were redesigned after the tune, turnover, enable-seed, bank, crossings and
+model-records runs, which were not repeated, so those records show the circuit before it.
 
 | File | Run |
 |---|---|
@@ -18,6 +20,7 @@ were made on 2026-12-20, with the circuit of the commit that added or last chang
 | supply_tt.txt | `signoff sim signoff/alykvco.toml supply --corner tt` |
 | noise_tt.txt | `signoff sim signoff/alykvco.toml noise --corner tt`, the bench's log with its breakdown and sign-off's summary |
 | phase_noise_unfiltered_tail_tt_27C_1.8V.txt | `make phase-noise CORNER=tt` on the core with the tail bias as first drawn (no filter): the impulse sensitivity function of six injection points at 12 phases, the pushing of a +/-20 uA tail step, and the phase noise at 1 MHz by source, an estimate by the impulse sensitivity function |
+| phase_noise_tt_27C_1.8V.txt | `make phase-noise CORNER=tt` (three ngspice workers, `FREQRUN_WORKERS=3`) on the quiet tail: the same bench and figures as the record above |
 | isf_step_tt_27C_1.8V.txt | `make phase-noise CORNER=tt PHASE_NOISE_BENCH=isf_step`: the phase steps of 10 fC impulses at three phases across LP and LN and three into TAIL, at 8, 4 and 1 ps |
 | pushing_ss_-20C_1.71V.txt, pushing_ff_85C_1.89V.txt | `make phase-noise CORNER=ss TEMP=-20 VDD=1.71` (and ff): the pushing of the tail step and the 1/f terms of the tail bias and legs through it, no impulse runs |
 | model_ss_-20C_1.71V.txt | `make model-check CORNER=ss`: the model bench's block runs, the model and the transistors at bands 0, 7 and 15 and Vtune 0.3, 0.55 and 0.8 V, side by side |
@@ -25,7 +28,7 @@ were made on 2026-12-20, with the circuit of the commit that added or last chang
 | map_rtl.txt | `signoff sim signoff/alykvco.toml map_rtl`, the map's Icarus bench and reset test |
 | map_flow.txt | `signoff sim signoff/alykvco.toml map_flow`, the map through the OpenROAD flow, its slacks and violations |
 | review_settle_slow.txt | `make review-runs`: gate bias against VBIAS and VBIAS against its operating point at the window start, both half windows, and each point at the 4 ps step and at 2 ps |
-| review_core_op_slow.txt | `make review-runs`, schematic: V(TAIL) against Vdsat and the tail current for ATRIM 0 to 3 at slow |
+| review_core_op_slow.txt | `make review-runs`, schematic: the tail legs' and the cascode's Vds against their Vdsat at the DC point, and the tail current, for ATRIM 0 to 3 at slow |
 | review_dac_settle_slow.txt, review_dac_settle_fast.txt | `make review-runs`, schematic: every DAC code stepped from code 0 into the varactor cell at slow and fast, with the error left when the enable bench raises EN |
 | review_dac_reference_tt.txt, review_dac_reference_slow.txt, review_dac_reference_fast.txt | `make review-runs`, schematic: the DAC from 1.2 V through 200 Ohm into the varactor cell, its VREF current, VBIAS at codes 0, 32 and 63 and its output resistance, at each corner |
 | review_enable_seed_slow.txt | `make review-runs`: the enable bench at slow with no seed, 50 uV and 500 uV |
