@@ -315,6 +315,13 @@ makes. The fault is now the output buffer's tail multiplier typed as 10 for 1, i
 stays schematic. On a patched copy the supply bench read 9.63 mA at typical (scratch
 ``signoff sim ... supply``), over the 9 mA limit.
 
+The quiet tail adds about 1.2 mA of bias current (the 1 mA reference and the cascode's bias), so
+the running macro draws 6.08 mA at typical, and the resized buffer's tail is degenerated and
+capped by its loads: typed as 480 for 48 it drew 4.95 mA alone (buffer_check), and with its gate
+on VDD the supply bench read 8.87 mA (scratch runs), under the limit. The fault is now the buffer's enable
+switch with its source label typed as VSS, which ties the pair's sources to ground past the
+tail. The supply bench read 10.51 mA at typical on a patched copy (scratch run).
+
 Model
 -----
 
@@ -556,3 +563,15 @@ fingers of W/nf 5 um with nf 80, or 16 um with nf 80 (ngspice: "could not find a
 modelname"), so wide devices are written as units with mult. The low-Vt nfet at L 8 and 7 um
 fingers fails BSIM4's check (Pclm negative), so the filters' MOS capacitors are regular nfet_01v8
 at L 8.
+
+Default word moved with the quiet tail
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The quiet tail runs the tank at a slightly smaller swing (1.115 V at typical, band 8, against
+1.149 V before), and at the codes of the old default word (33/3) the bands span less: in the CI
+run of commit 1f6ef24 bands 7 and 8 (code 36 both) spanned 32 to 33 MHz at typical, their step
+was 26 MHz, and the mismatch run of the default word gave an overlap of 17.9 to 19.0 % against
+at least 20 (five samples). The untrimmed centre KVCO there was 66 to 80 MHz/V at typical, 56 to
+68 at slow and 73 to 87 at fast, and KVCO rises by about 6.5 MHz/V a code. The default word is
+now 36/3 (codes 36 to 42), three codes higher, which the same figures put near 85 to 95 MHz/V at
+typical and at most about 105 MHz/V at fast, under the 120 of the KVCO row, and bands 7 and 8 at
+code 39.

@@ -23,12 +23,13 @@ output is kept under ``results/``.
      - serious
      - With a default trim word set for 105 MHz/V at typical, the fast corner at 85 C pushes
        the untrimmed centre KVCO of bands 0 and 5 past 120 MHz/V.
-     - The default word (offset 33, slope 3, in ``tb/trim_default.spice``) was chosen for
-       about 85 MHz/V at typical on the schematic, apart from the 100 MHz/V trim target.
+     - The default word (in ``tb/trim_default.spice``) was chosen for about 85 MHz/V at typical
+       on the schematic, apart from the 100 MHz/V trim target: offset 33 and slope 3, and since the
+       quiet tail (DR20) 36 and 3.
      - Rows kvco_min and kvco_max judge the untrimmed KVCO at every corner in the trim bench.
-       ``make trim`` at each corner gave an untrimmed centre KVCO of bands 0, 5, 10 and 15 of
-       71.2 to 81.2 MHz/V at typical, 60.3 to 69.0 at slow and 77.3 to 88.3 at fast on the
-       extracted core (``results/trim_*``). ``make tune`` with the default word is recorded at
+       The trim bench in CI gives an untrimmed centre KVCO of bands 0, 5, 10 and 15 of 87.5 to
+       94.0 MHz/V at typical, 78.5 to 83.5 at slow and 91.5 to 99.7 at fast on the extracted core
+       (``results/trim_*``). ``make tune`` with the default word is recorded at
        all three corners (``results/tune_*``).
    * - DR2
      - serious
@@ -68,10 +69,11 @@ output is kept under ``results/``.
        pass its row.
      - The planted fault is a mirror multiplier typed ten times too large. Once the core was
        drawn and its extraction simulated, a slip in the core's schematic alone changed nothing
-       simulated, so the fault is the output buffer's tail multiplier, 10 for 1, in a block that
-       stays schematic (``tests/faults/buffer_tail_multiplier.patch``).
+       simulated, so the fault is in the output buffer, a block that stays schematic: first its
+       tail multiplier, 10 for 1, and since the quiet tail (DR20) its enable switch with its
+       source on VSS (``tests/faults/buffer_switch_source.patch``).
      - ``signoff run`` plants it in a copy and the supply row (idd) must fail. A scratch supply
-       run at typical on a patched copy read 9.63 mA against the 9 mA limit.
+       run at typical on a patched copy read 10.51 mA against the 9 mA limit.
    * - DR6
      - serious
      - At slow, codes 44 to 56 have neither an NMOS nor a PMOS pass gate on in a plain CMOS tree,

@@ -13,17 +13,17 @@ model-records runs, which were not repeated, so those records show the circuit b
 | File | Run |
 |---|---|
 | tune_tt_27C_1.8V.txt, tune_ss_-20C_1.71V.txt, tune_ff_85C_1.89V.txt | `make tune` at typical, `make tune CORNER=ss TEMP=-20 VDD=1.71`, `make tune CORNER=ff TEMP=85 VDD=1.89`: every band at Vtune 0.3, 0.55 and 0.8 V with the default word |
-| trim_tt_27C_1.8V.txt, trim_ss_-20C_1.71V.txt, trim_ff_85C_1.89V.txt | `make trim` at the same three corners: the trim search and the trim bench's rows |
+| trim_tt_27C_1.8V.txt, trim_ss_-20C_1.71V.txt, trim_ff_85C_1.89V.txt | the trim bench's log at each corner in the CI run of commit 1c422c8 (`signoff run signoff/alykvco.toml`), the same bench that `make trim` runs: the trim search and the trim bench's rows |
 | trim_from_56_m8_ss_-20C_1.71V.txt | `make trim CORNER=ss START=56/-8` with two ngspice workers (`TRIM_WORKERS=2`): the trim search from word 56/-8, with the untrimmed rows still at the default word |
-| step78_tt.txt | `signoff sim signoff/alykvco.toml step78 --corner tt --samples 5`, the bench's log for each mismatch sample and sign-off's summary |
-| enable_tt.txt, enable_slow.txt, enable_fast.txt | `signoff sim signoff/alykvco.toml enable --corner tt` (and slow, fast) |
-| supply_tt.txt | `signoff sim signoff/alykvco.toml supply --corner tt` |
-| noise_tt.txt | `signoff sim signoff/alykvco.toml noise --corner tt`, the bench's log with its breakdown and sign-off's summary |
+| step78_tt.txt | the step78 bench's log for each of its five mismatch samples in the same CI run |
+| enable_tt.txt, enable_slow.txt, enable_fast.txt | the enable bench's measurements at each corner in the CI run of commit 1c422c8 |
+| supply_tt.txt | the supply bench's post-processing log in the same CI run |
+| noise_tt.txt, noise_slow.txt, noise_fast.txt | the noise bench's log at each corner in the same CI run, with its breakdown, the Leeson estimate and the pushing's low-frequency terms |
 | phase_noise_unfiltered_tail_tt_27C_1.8V.txt | `make phase-noise CORNER=tt` on the core with the tail bias as first drawn (no filter): the impulse sensitivity function of six injection points at 12 phases, the pushing of a +/-20 uA tail step, and the phase noise at 1 MHz by source, an estimate by the impulse sensitivity function |
 | phase_noise_tt_27C_1.8V.txt | `make phase-noise CORNER=tt` (three ngspice workers, `FREQRUN_WORKERS=3`) on the quiet tail: the same bench and figures as the record above |
 | isf_step_tt_27C_1.8V.txt | `make phase-noise CORNER=tt PHASE_NOISE_BENCH=isf_step`: the phase steps of 10 fC impulses at three phases across LP and LN and three into TAIL, at 8, 4 and 1 ps |
 | pushing_ss_-20C_1.71V.txt, pushing_ff_85C_1.89V.txt | `make phase-noise CORNER=ss TEMP=-20 VDD=1.71` (and ff): the pushing of the tail step and the 1/f terms of the tail bias and legs through it, no impulse runs |
-| model_ss_-20C_1.71V.txt | `make model-check CORNER=ss`: the model bench's block runs, the model and the transistors at bands 0, 7 and 15 and Vtune 0.3, 0.55 and 0.8 V, side by side |
+| model_ss_-20C_1.71V.txt | the model bench's log at slow in the same CI run (the bench that `make model-check CORNER=ss` runs): its block runs, the model and the transistors at bands 0, 7 and 15 and Vtune 0.3, 0.55 and 0.8 V, side by side |
 | model_records_ss_-20C_1.71V.txt | `make model-records CORNER=ss`: from that run's parameter file, the model's f against Vtune in 10 mV steps for every band and each pair's overlap, default word (model) |
 | map_rtl.txt | `signoff sim signoff/alykvco.toml map_rtl`, the map's Icarus bench and reset test |
 | map_flow.txt | `signoff sim signoff/alykvco.toml map_flow`, the map through the OpenROAD flow, its slacks and violations |
