@@ -18,7 +18,7 @@ real-number model and its mismatch run are described under "The model" below. Th
 gathers every row with its limit and its figure at each corner.
 
 Four faults are planted by `signoff run` in CI, each in a copy of the project: the output
-buffer's tail multiplier typed as 480 for 48 (the supply current row must fail), the bank's dummy
+buffer's enable switch with its source on VSS (the supply current row must fail), the bank's dummy
 unit wired into bit 3 (the model's overlap of adjacent bands), a varactor tub without its body
 tie (LVS of the core) and the map without saturation (the map bench).
 
@@ -57,52 +57,57 @@ word. The runs that made each row are named under the table, and their logs are 
 
 | Row (specification) | Limit | tt | slow | fast | Unit | Netlist |
 |---|---|---|---|---|---|---|
-| Lowest f of bands 0 and 15, Vtune 0.3 to 0.8 V, after trim | at most 2.82 | 2.730 | 2.726 | 2.713 | GHz | extracted |
-| Highest f of bands 0 and 15, Vtune 0.3 to 0.8 V, after trim | at least 2.92 | 3.032 | 3.076 | 2.971 | GHz | extracted |
-| Overlap of bands 7 and 8, after trim | at least 20 | 53.4 | 44.4 | 61.3 | % | extracted |
-| Overlap of bands 7 and 8, default word, 5 mismatch samples | at least 20 | 36.5 to 38.4 | | | % | extracted |
-| Least centre KVCO, bands 0, 5, 10, 15, untrimmed and trimmed | at least 40 | 71.2 | 60.3 | 77.3 | MHz/V | extracted |
-| Greatest centre KVCO, same points | at most 120 | 103.0 | 99.7 | 103.0 | MHz/V | extracted |
-| KVCO largest over smallest, after trim | at most 1.3 | 1.019 | 1.024 | 1.029 | | extracted |
-| KVCO largest over smallest, default word (printed) | none | 1.141 | 1.145 | 1.142 | | extracted |
-| EN to 300 mV peak differential at the buffer, band 15 | at most 200 | 4.70 | 5.56 | 3.89 | ns | extracted |
-| Settled buffer swing into the latch, band 15 | at least 300 | 756 | 913 | 605 | mV | extracted |
-| Supply current, band 8, 0.55 V, default word | at most 9 | 4.87 | | | mA | extracted |
-| Frequency at the buffer, band 8, 0.55 V, default word | 2.77 to 2.97 | 2.8731 | | | GHz | extracted |
-| Phase noise at 1 MHz, Leeson estimate (stretch) | at most -110 | -116.0 (estimate) | -117.2 (estimate) | -114.6 (estimate) | dBc/Hz | extracted |
-| Core alone with its coil, EN to 300 mV across LP and LN | at most 200 | 4.19 | 6.30 | 3.60 | ns | extracted (sign-off's) |
-| Model against transistors, bands 0, 7, 15 | at most 0.5 | 0.18 | 0.20 | 0.15 | % | model against extracted |
-| Least overlap of all band pairs, model with mismatch, 3 samples | at least 20 | 48.6 to 52.0 | 41.8 to 42.4 | 56.4 to 59.0 | % | model |
+| Lowest f of bands 0 and 15, Vtune 0.3 to 0.8 V, after trim | at most 2.82 | 2.746 | 2.754 | 2.725 | GHz | extracted |
+| Highest f of bands 0 and 15, Vtune 0.3 to 0.8 V, after trim | at least 2.92 | 3.052 | 3.111 | 2.983 | GHz | extracted |
+| Overlap of bands 7 and 8, after trim | at least 20 | 41.3 | 30.0 | 52.4 | % | extracted |
+| Overlap of bands 7 and 8, default word, 5 mismatch samples | at least 20 | 33.9 to 34.9 | | | % | extracted |
+| Least centre KVCO, bands 0, 5, 10, 15, untrimmed and trimmed | at least 40 | 87.5 | 78.5 | 91.5 | MHz/V | extracted |
+| Greatest centre KVCO, same points | at most 120 | 101.9 | 102.3 | 102.5 | MHz/V | extracted |
+| KVCO largest over smallest, after trim | at most 1.3 | 1.020 | 1.033 | 1.036 | | extracted |
+| KVCO largest over smallest, default word (printed) | none | 1.073 | 1.065 | 1.090 | | extracted |
+| EN to 300 mV peak differential at the buffer, band 15 | at most 200 | 2.58 | 3.13 | 1.77 | ns | extracted |
+| Settled buffer swing into the latch, band 15 | at least 300 | 775 | 905 | 636 | mV | extracted |
+| Supply current (VDD and VREF), band 8, 0.55 V, default word | at most 9 | 6.08 | | | mA | extracted |
+| Frequency at the buffer, band 8, 0.55 V, default word | 2.77 to 2.97 | 2.8843 | | | GHz | extracted |
+| Phase noise at 1 MHz, Leeson estimate (stretch) | at most -110 | -115.7 (estimate) | -116.8 (estimate) | -114.5 (estimate) | dBc/Hz | extracted |
+| Core alone with its coil, EN to 300 mV across LP and LN | at most 200 | 1.03 | 2.19 | 0.95 | ns | extracted (sign-off's) |
+| Model against transistors, bands 0, 7, 15 | at most 0.5 | 0.11 | 0.09 | 0.12 | % | model against extracted |
+| Least overlap of all band pairs, model with mismatch, 3 samples | at least 20 | 40.2 to 42.6 | 27.6 to 31.6 | 51.3 to 51.7 | % | model |
 | Map bench failures, unknown bits after reset | 0, 0 | 0, 0 | | | | RTL in Icarus |
 | Map worst slack at its slow and fast corners, routing and DRC violations | at least 0, 0 | 0.379 ns, 0 | | | | routed layout |
 
-The trim rows come from `make trim` at each corner (`results/trim_*.txt`), the mismatch
-overlap from `signoff sim signoff/alykvco.toml step78 --corner tt --samples 5`
-(`results/step78_tt.txt`), start-up and swing from `signoff sim ... enable` at each corner
-(`results/enable_*.txt`), and supply current, frequency and phase noise from `signoff sim ...
-supply` and `... noise` at typical (the phase noise at slow and fast from the CI run). The
-core's start-up comes from `signoff run signoff/alykvco_core.toml` (`results/core_signoff.txt`).
-The map's figures come from `signoff sim ... map_rtl` and `... map_flow`
-(`results/map_*.txt`), the model's error from `make model-check` at slow
-(`results/model_ss_-20C_1.71V.txt`) and from the CI run at typical and fast, and the model's
-overlap from the CI run. The same rows run in CI through `make test`, which gave the same
-figures where both ran (see "Run time").
+Every figure in the table comes from the CI run of commit 1c422c8 (`bash .ci/run` on a clean
+clone, see "Run time"), whose bench logs are kept in `results/` (`trim_*`, `step78_tt.txt`,
+`enable_*`, `supply_tt.txt`, `noise_*`, `model_ss_-20C_1.71V.txt`, `core_signoff.txt`). The map's
+records (`results/map_*.txt`) are from earlier runs of the same, unchanged map.
 
-The phase-noise figure is a Leeson estimate, since ngspice has no periodic noise analysis. It
-takes the coil's Q of 8, the simulated swing, the noise factor of 10.1 that .noise gives at the
-DC balance point (the NMOS pair 7.4 and the PMOS pair 1.6 times the coil's own noise,
-everything else under 0.1), and 4.4 more for the tail's noise at 2f0, which only the
-oscillation converts and which the bench estimates as (4/9) gamma gm R. The small-signal factor
-counts the pair at full gain all the time, so the estimate errs high. The FM that the 3 kOhm
-poly bias resistors put on the varactor gates comes to -131.1 dBc/Hz, 15 dB under it
-(`results/noise_tt.txt`).
+The phase-noise row is a Leeson estimate, as the specification defines it, since ngspice has no
+periodic noise analysis. It takes the coil's Q of 8, the simulated swing, the noise factor that
+.noise gives at the DC balance point (9.8 at typical, most of it the NMOS pair), and the
+tail's noise at 2f0, which only the oscillation converts and which the bench estimates as (4/9)
+gamma gm R. The small-signal factor counts the pair at full gain all the time, so the estimate
+errs high, and it counts no 1/f noise at all. Beside it the noise bench prints the low-frequency
+terms of the estimate by the impulse sensitivity function: two frequency runs with the tail
+current stepped by +/-20 uA give the pushing, and a .noise with its input at TAIL gives the tail
+current's noise at 1 MHz, split into the bias (everything upstream of the tail legs), the legs'
+1/f and the legs' white noise. Taken as FM through the pushing, which equals the function's
+Gamma_dc term at TAIL, they come to -112.7, -112.8 and -113.7 dBc/Hz in all at typical, slow and
+fast, with a pushing of 116.5, 129.6 and 94.9 kHz/uA. No row reads them. The whole estimate by the
+impulse sensitivity function, -111.7 dBc/Hz at typical, comes from `make phase-noise` (see "The
+tail and its bias"). The FM that the 3 kOhm poly bias resistors put on the varactor gates comes
+to -127.3 dBc/Hz at typical (-128.9 at slow, -126.4 at fast), up from -131.1 before the new DAC
+and tail: of the gate's 9.7 nV/rtHz at typical, 6.9 come from the bias resistor as before, and the
+rest, which rose from about 2 to 6.7 nV/rtHz, fits the thermal noise of the DAC's new output
+resistance of about 4 kOhm (`results/noise_*.txt`).
 
-The trim search chose offset 38 and slope 3 at typical, 39 and 4 at slow, and 37 and 3 at fast.
-One DAC code moves band 0's centre KVCO by several per cent near the 100 MHz/V target, so at
-typical and fast no word brought both end bands within 2 %, and the search kept the nearest one
-(3.0 % from the target at the worst end band at both; 1.3 % at slow).
+The trim search chose offset 38 and slope 3 at typical, 40 and 3 at slow, and 38 and 2 at fast.
+One DAC code moves band 0's centre KVCO by several per cent near the 100 MHz/V target, so at slow
+and fast no word brought both end bands within 2 %, and the search kept the nearest one (2.3 and
+2.5 % from the target at the worst end band; 1.9 % at typical).
 
-With the default word, `make tune` puts band 0 at Vtune 0.8 V at 3.030, 3.072 and 2.970 GHz
+The tune records (`results/tune_*.txt`) were made before the quiet tail and the new DAC, with
+the earlier default word 33/3, and were not repeated. With that word and circuit, `make tune` put
+band 0 at Vtune 0.8 V at 3.030, 3.072 and 2.970 GHz
 at typical, slow and fast, and band 15 at 0.3 V at 2.741, 2.742 and 2.722 GHz, all on the
 extracted core. Within a band, KVCO is 94 to 114 MHz/V between 0.3 and 0.55 V but falls to
 -4.3 to 51 MHz/V between 0.55 and 0.8 V, because the varactors reach their depletion floor as
@@ -133,20 +138,21 @@ one of these inside its own run at the corner that it judges:
 
 None of these is fitted to the nine points that the bench then checks (bands 0, 7 and 15 at
 0.3, 0.55 and 0.8 V with the default word): the reference oscillations use other bands and the
-core without its DAC, buffer and latch. The model came within 0.18, 0.20 and 0.15 % of the
-whole circuit on transistors at typical, slow and fast, always worst at band 7. The mismatch
+core without its DAC, buffer and latch. The model came within 0.11, 0.09 and 0.12 % of the
+whole circuit on transistors at typical, slow and fast in the CI run. The mismatch
 bench (`tcl/model_mc.tcl`) runs the same block runs for one mismatch sample, with the reference
 oscillations at Vtune 0.3 and 0.8 V only and the varactor table at their mean amplitude, and
 gives the least overlap of all 15 adjacent band pairs. Every bank MIM is its own instance in the
 extraction, and each varactor one instance whose single draw is sized for one of its ten
 fingers, which overstates its spread (see the design notes). It first trims the word on the model, with the same search, target and
 bounds as the trim bench, because the product always runs trimmed. At that word the least
-overlap over three samples is 48.6 to 52.0 % at typical, 41.8 to 42.4 % at slow and 56.4 to
-59.0 % at fast. The first drawing missed the row at slow (19.50 to 23.83 %, each time at bands
+overlap over three samples is 40.2 to 42.6 % at typical, 27.6 to 31.6 % at slow and 51.3 to
+51.7 % at fast in the CI run. The quiet tail's smaller swing narrowed the bands' spans, which
+took the least overlap at slow down from 41.8 to 42.4 % on the tail before it. The first drawing missed the row at slow (19.50 to 23.83 %, each time at bands
 3 and 4), because the switch nodes of different bits coupled along their wiring and the bits no
 longer added. The design notes give the cause and the two attempts. With the dummy unit wired
 into bit 3 (the planted fault), CI's run on a patched copy put all nine samples of the three
-corners below the limit, at -32.55 to 13.65 %.
+corners below the limit, at -48.96 to 0.84 %, and the buffer fault read 10.59 mA.
 
 ## The tail and its bias
 
@@ -286,13 +292,14 @@ ngspice lowercases the path to the map's compiled RTL.
 
 The map has clk, rst_n, band[3:0], offset[5:0] and slope[5:0] in, and band_q[3:0], code[5:0],
 row[7:0] and column[7:0] out, with code = clamp(offset + round(slope x band / 8), 0, 63) and
-code = 8 x row + column. The default word, offset 33 and slope 3, is kept in
-`tb/trim_default.spice`. On the extracted core it gives a centre KVCO of 71 to 81 MHz/V at
-typical, 60 to 69 at slow and 77 to 88 at fast.
+code = 8 x row + column. The default word, offset 36 and slope 3, is kept in
+`tb/trim_default.spice`. On the extracted core it gives a centre KVCO of 87.5 to 94.0 MHz/V at
+typical, 78.5 to 83.5 at slow and 91.5 to 99.7 at fast (CI run, trim bench). It was 33/3 until
+the quiet tail left bands 7 and 8 too little overlap at its codes (see the design notes).
 
 A legal trim word keeps every band's code from 32 to 56. Bands 0 and 15 have the lowest and
-highest codes, so the offset and offset + round(15 x slope / 8) must both lie in that range (33/3
-gives codes 33 to 39, and 56/-8 gives 56 down to 41). Below code 32 the varactors work on their
+highest codes, so the offset and offset + round(15 x slope / 8) must both lie in that range (36/3
+gives codes 36 to 42, and 56/-8 gives 56 down to 41). Below code 32 the varactors work on their
 depletion branch, where the tuning slope turns over and KVCO goes negative. On the extracted core
 at slow, band 15 reads -1.5 MHz/V at code 28 and 26.7 MHz/V at code 32, and band 0 17.1 and 52.2
 MHz/V. At fast both end bands are positive from code 24 (`results/review_turnover_*.txt`). Above
@@ -325,34 +332,28 @@ the peak.
 
 A frequency run lasts 56 ns of simulated time at a 4 ps step and averages from 42 ns, once the
 varactor gates have settled. The figures below come from the CI run of `bash .ci/run` on a clean
-clone of commit aa1c242 (empty HOME, 8 cores), except where the last column says otherwise.
-ngspice reports elapsed analysis time, which equals its CPU time while it has a core to itself,
-and CI kept at most eight runs on the eight cores.
+clone of commit 1c422c8 (empty HOME, 8 cores). ngspice reports elapsed analysis time, which
+equals its CPU time while it has a core to itself; CI kept about eight runs on the eight cores.
 
 | Bench | Runs | tt | slow | fast | Taken from |
 |---|---|---|---|---|---|
-| trim | 28 frequency runs a corner | 1104 s | 1095 s | 1027 s | sum of the runs' analysis times in the CI run |
-| step78 | 4 frequency runs a sample, 5 samples at tt | 769 s | | | the same |
-| noise | 3 frequency runs and two .noise analyses | 130 s | 133 s | 122 s | the same (frequency runs only) |
-| model | block runs, the model in Icarus, 9 frequency runs | 498 s | 515 s | 572 s | the bench's own count of its runs' CPU in the CI run |
-| model_mc | block runs and the model's trim, 3 samples a corner | 280 s | 273 s | 238 s | the same, summed over the samples |
-| enable | one 150 ns run with the map in d_cosim | 88 s | 73 s | 72 s | user and system CPU of `signoff sim` on the same circuit, beside the other corners and the supply run |
-| supply | one 90 ns run with the map in d_cosim | 89 s | | | the same |
-| map_rtl | the map's bench and reset test in Icarus | 7 s | | | user and system CPU of `signoff sim` |
-| map_flow | the map through the OpenROAD flow, DRC and timing | 390 s | | | the bench's own count of its child processes' CPU in the CI run |
-| core_start (alykvco_core) | one 45 ns run of the extracted core | 218 s for the three corners | | | sign-off's time for its spec check in the CI run |
-| tune (make target, not in CI) | 48 frequency runs a corner | 1705 s | 1726 s | 1936 s | sum of analysis times in `make tune`, with other work sharing the cores |
+| trim | 28 frequency runs a corner | 1693 s | 1702 s | 1814 s | sum of the runs' analysis times |
+| step78 | 4 frequency runs a sample, 5 samples at tt | 1291 s | | | the same |
+| noise | 5 frequency runs, three .noise analyses | 288 s | 301 s | 302 s | the same (frequency runs only) |
+| model | block runs, the model in Icarus, 9 frequency runs | 787 s | 823 s | 830 s | the bench's own count of its runs' CPU |
+| model_mc | block runs and the model's trim, 3 samples a corner | 486 s | 531 s | 169 s | the same, summed over the samples |
+| enable | one 540 ns run with the map in d_cosim | | | | not counted by the bench |
+| supply | one 90 ns run with the map in d_cosim | | | | not counted by the bench |
+| phase_noise (make target, not in CI) | 10 long runs, 2 step runs, a .noise | 1547 s | | | the bench's own count, on a shared machine |
+| pushing (make target, not in CI) | 2 step runs and a .noise | | 128 s | 114 s | the same |
 
-A frequency run of the trim bench costs about 37 to 39 s on average at each corner on the
-extracted core, against the budget of 60 s, and one at slow took 28 s in the settle run of `make
-review-runs`. An enable run costs at most 88 s against its 4-minute budget, and 75 s of wall
-time alone at slow. The whole CI run took 33.4 minutes of wall time and 151.2 CPU-minutes
-(8939 s user and 134 s system, `/usr/bin/time` around `.ci/run`), within the 200 CPU-minutes
-that a 2-core machine allows in CI's two hours. It ended with `SIGNOFF PASS` for alykvco (18 of
-18 rows met, its three planted faults caught), `SIGNOFF PASS` for alykvco_core, an empty
-`signoff/pending`, and `308 passed, 0 failed`. The run before it, on commit 277ce61 with the same
-circuit and figures, took 29.9 minutes and 140.8 CPU-minutes, so the time varies by about 8 %
-from run to run. The CI run of the first bank (commit c1a90d9) took 22.9 minutes and 107.0
-CPU-minutes. The dummy-in-bit-3 fault, new since then, reruns the model's mismatch bench at every
-corner on a patched copy, about 14 CPU-minutes by the bench's sample times, and the trim bench's
-frequency runs averaged 37 to 39 s against 30 to 33 s then.
+A frequency run of the trim bench averaged 60.5, 60.8 and 64.8 s at typical, slow and fast in
+this CI run, with a longest of 69 s at slow, so the 60 CPU-s budget of a frequency run at slow is
+missed on the average and on the longest run. On this machine, with other work sharing it, one
+run of band 8 at slow took 55 s with the quiet tail against 48 s on the circuit before it, and the
+new DAC added about 11 % in a side-by-side run, so the tail and the DAC together make a run about
+a quarter dearer. The whole CI run took 63.0 minutes of wall time and 265.9 CPU-minutes (15743 s
+user and 208 s system, `/usr/bin/time` around `.ci/run`), over the 200 CPU-minutes that a 2-core
+machine allows in CI's two hours: the budget is missed. It ended with `SIGNOFF PASS` for alykvco
+(18 of 18 rows, 3 of 3 faults), `SIGNOFF PASS` for alykvco_core, an empty `signoff/pending`, and
+`394 passed, 0 failed`.
