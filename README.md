@@ -232,8 +232,8 @@ binary with their wiring (see the design notes). LP and LN run on metal 5. The v
 gates (GP, GN), TAIL, the dummy's switch node (SAD), the tail's drain (TD), its cascode gate
 (CASC), the 1 mA reference (NREF) and the bypass's delay node (ED) carry labels so that benches
 can probe them. `make core-gds` writes the GDS and the LVS view, `make pex` the project's own
-capacitance-only extraction, in which Magic merges parallel devices (165 instances against the
-SIGNOFFCOUNT of sign-off's own), and `make core-png` the picture. Sign-off matches that extraction
+capacitance-only extraction, in which Magic merges parallel devices (165 instances, against
+sign-off's own unmerged extraction), and `make core-png` the picture. Sign-off matches that extraction
 against the schematic before the main configuration simulates it. Sign-off's extraction put
 about 340 fF of wiring on each of LP and LN, against the 100 fF of the schematic's estimate,
 so the bank's fixed MIM pair was removed to give the frequency back.
