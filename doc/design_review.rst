@@ -263,8 +263,9 @@ output is kept under ``results/``.
        row keeps the Leeson estimate, and the ISF estimate is printed beside it.
      - ``make phase-noise`` (estimate by the impulse sensitivity function, extracted core, band 8,
        0.55 V): -88.23 dBc/Hz at typical before (``results/phase_noise_unfiltered_tail_tt_27C_1.8V.txt``)
-       and -111.67 after (``results/phase_noise_tt_27C_1.8V.txt``), against a budget of -110: the bias
-       -118.9, the legs' 1/f -118.8, their white noise -115.1, every white source -113.8.
+       and -111.75 after (``results/phase_noise_tt_27C_1.8V.txt``, default word 36/3, code 39), against
+       a budget of -110: the bias -118.9, the legs' 1/f -118.8, their white noise -115.2, every white
+       source -113.9.
        The pushing-only mode at slow and fast: 129.6 and 95.3 kHz/uA, and -112.8 and -113.7 dBc/Hz
        from the tail's low-frequency noise (``results/pushing_*``). The CI noise bench prints the pushing
        and the low-frequency terms at every corner. tcltests check the arithmetic on a known ISF

@@ -20,6 +20,8 @@ vln ln common dc 0 ac 0.5 180
 
 xbank vdd 0 lp ln b3 b2 b1 b0 alykvco_bank
 
+* KLU: the same solution as ngspice's default solver, in about four fifths of its time
+.options klu
 .control
 foreach band 0 8 15
   if $band = 0

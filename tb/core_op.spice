@@ -23,6 +23,8 @@ xbank vdd 0 lp ln b3 b2 b1 b0 alykvco_bank
 xvaractor 0 lp ln vtune vbias alykvco_varactor
 xcoil lp ln alykvco_coil
 
+* KLU: the same solution as ngspice's default solver, in about four fifths of its time
+.options klu
 .control
 foreach code 0 1 2 3
   if $code = 0

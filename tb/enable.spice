@@ -82,6 +82,8 @@ xload outp outn vdd_load 0 latch_bias alykvco_latch_load
 * Arriving at the EN edge it would ring down in the tank before the tail is up.
 iseed lp ln pwl(0 0 {t_seed} 0 {t_seed+10p} {seed_i} {t_seed+20p} 0)
 
+* KLU: the same solution as ngspice's default solver, in about four fifths of its time
+.options klu
 .control
 save v(outp) v(outn) v(en) v(xdut.vbias) v(lp) v(ln) v(r0) v(c0)
 tran 1p $&t_stop 0 8p

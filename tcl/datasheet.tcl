@@ -304,10 +304,18 @@ proc datasheet::read_trim {path} {
     dict set record bands $bands
 }
 
-# One record a corner from results/BENCH_*.txt
+# One record a corner from results/BENCH_CORNER_TEMPC_VDDV.txt. Records of the same bench under
+# other names, such as make trim START=56/-8's trim_from_56_m8_ss_-20C_1.71V.txt, are runs from
+# another start, and the datasheet does not read them.
 proc datasheet::read_records {folder bench} {
     variable corners
-    set paths [lsort [glob -nocomplain -directory $folder ${bench}_*_*.txt]]
+    set pattern [format {^%s_(tt|ss|ff)_[^_]+C_[^_]+V\.txt$} $bench]
+    set paths {}
+    foreach path [lsort [glob -nocomplain -directory $folder ${bench}_*_*.txt]] {
+        if {[regexp $pattern [file tail $path]]} {
+            lappend paths $path
+        }
+    }
     set records {}
     foreach path $paths {
         set record [read_$bench $path]

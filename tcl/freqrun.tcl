@@ -96,6 +96,20 @@ proc freqrun::Level {bit} {
     expr {$bit ? "{vdd}" : "0"}
 }
 
+# The sparse solver of a deck. KLU factors the extracted core's matrix in about four fifths of
+# the time of ngspice's default solver, and a frequency run on either gives the same frequency
+# to seven digits (band 8 at slow: 2.876467 GHz, 45.5 against 57.6 CPU-s, one run each).
+# ngspice runs no noise analysis under KLU, so a deck whose control lines hold one keeps the
+# default solver.
+proc freqrun::solver {{control {}}} {
+    foreach line $control {
+        if {[regexp {^\s*noise\s} $line]} {
+            return [list "* the default solver, as ngspice runs no noise analysis under KLU"]
+        }
+    }
+    list "* KLU: the same solution as the default solver, in less time" ".options klu"
+}
+
 # One run: dict with name, band, vtune, code, and optionally atrim (default 1), step_ps and
 # control, more .control lines after the transient. Optional elements (more netlist lines),
 # save (more vectors for run.raw) and stop_ns serve the phase-noise bench. The DAC's row and
@@ -148,6 +162,7 @@ proc freqrun::deck {settings run} {
         lappend lines ".include [file join $root $file]"
     }
     lappend lines ".param vref=[dict get $settings vref]"
+    lappend lines "" {*}[solver [expr {[dict exists $run control] ? [dict get $run control] : {}}]]
     lappend lines "" "* supply, reference current, reference voltage"
     lappend lines "vsupply vdd 0 {vdd}"
     lappend lines "iref vdd iref ${iref_ua}u"

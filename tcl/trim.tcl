@@ -12,6 +12,13 @@ namespace eval trim {
     variable probe $trimfit::probe
     variable rounds $trimfit::rounds
     variable bands {0 5 10 15}
+    # Rise of the end bands' centre KVCO per code near the target, MHz/V, which sizes each band's
+    # first step. On the extracted core in the CI run of commit 1c422c8, six codes up from the
+    # default word raised band 0 by 5.4, 5.5 and 4.9 MHz/V per code at typical, slow and fast,
+    # and band 15 by 3.3 and 3.75 at typical and slow. Replayed on that run's figures (trimfit
+    # tests), the search from the default word then reaches the word it kept at each corner,
+    # 38/3, 40/3 and 38/2, in one step instead of two, four frequency runs fewer a corner.
+    variable gain {0 5.4 15 3.75}
 
     # centre KVCO and code of each band measured, by word
     variable measured [dict create]
@@ -103,7 +110,7 @@ trim::measure_words $settings $requests
 
 # search
 set result [trimfit::search [list trim::end_bands $settings] {*}$start $trim::target \
-                -tolerance $trim::tolerance -rounds $trim::rounds -probe $trim::probe]
+                -tolerance $trim::tolerance -rounds $trim::rounds -probe $trim::probe -gain $trim::gain]
 set trimmedWord [list [dict get $result offset] [dict get $result slope]]
 puts "trimmed word: offset [lindex $trimmedWord 0], slope [lindex $trimmedWord 1],\
     worst end band [format %.1f [expr {100 * [dict get $result worst]}]]% from $trim::target MHz/V"

@@ -64,9 +64,11 @@ proc trimfit::kvco {measured} {
 # from the two codes. One code moves KVCO by several percent, so the search also ends when it
 # comes back to a word it has measured. The result is the best word measured (the least worst
 # error of the two bands), whether it is within the tolerance, the rounds taken, every point,
-# and why the search stopped short when it did.
+# and why the search stopped short when it did. -gain gives each end band's rise of KVCO per
+# code near the target (a dict of band and MHz/V), which sizes a band's first step; without it
+# the first step is the probe.
 proc trimfit::search {measure offset slope target args} {
-    set options [dict create -tolerance 0.02 -rounds 6 -probe 6]
+    set options [dict create -tolerance 0.02 -rounds 6 -probe 6 -gain {}]
     foreach {option value} $args {
         if {![dict exists $options $option]} {
             error "trimfit: unknown option $option"
@@ -76,6 +78,7 @@ proc trimfit::search {measure offset slope target args} {
     set tolerance [dict get $options -tolerance]
     set rounds [dict get $options -rounds]
     set probe [dict get $options -probe]
+    set gains [dict get $options -gain]
 
     set points [dict create 0 {} 15 {}]
     set words [dict create]
@@ -103,7 +106,8 @@ proc trimfit::search {measure offset slope target args} {
         set next [dict create]
         set notes {}
         foreach band {0 15} {
-            set step [NextCode [dict get $points $band] $target $probe $tolerance]
+            set gain [expr {[dict exists $gains $band] ? [dict get $gains $band] : 0}]
+            set step [NextCode [dict get $points $band] $target $probe $tolerance $gain]
             dict set next $band [dict get $step code]
             if {[dict get $step note] ne ""} {
                 lappend notes "band $band [dict get $step note]"
@@ -154,11 +158,13 @@ proc trimfit::Error {kvco target} {
 # - two rising points on one side: the secant through the two nearest the target, at most
 #   twice the probe beyond the nearer one, because the curve bends over towards the peak and
 #   turns over towards depletion
-# - one rising point: the probe, up when its KVCO is under the target and down when over it
+# - one rising point: up when its KVCO is under the target and down when over it, by the
+#   error over the band's gain (rounded, at least one code and at most the probe), or by the
+#   probe where no gain is given
 # - depletion points only: the probe, up from the highest
 # A rising point within the tolerance keeps its code. A code measured twice counts once, with
 # its latest KVCO.
-proc trimfit::NextCode {points target probe tolerance} {
+proc trimfit::NextCode {points target probe tolerance {gain 0}} {
     set byCode [dict create]
     foreach point $points {
         dict set byCode {*}$point
@@ -226,7 +232,12 @@ proc trimfit::NextCode {points target probe tolerance} {
                           [expr {$near - 2 * $probe}] [expr {$near + 2 * $probe}]]
         }
     } elseif {[llength $rising]} {
-        set code [Step $rising [dict get $byCode $rising] $target $probe]
+        set kvco [dict get $byCode $rising]
+        set size $probe
+        if {$gain > 0} {
+            set size [clamp [expr {round(abs($target - $kvco) / $gain)}] 1 $probe]
+        }
+        set code [Step $rising $kvco $target $size]
     } else {
         set code [expr {[lindex $depleted end] + $probe}]
     }
@@ -241,8 +252,8 @@ proc trimfit::Secant {byCode code1 code2 target} {
     code $code1 [dict get $byCode $code1] $code2 [dict get $byCode $code2] $target
 }
 
-proc trimfit::Step {code kvco target probe} {
-    expr {$kvco < $target ? $code + $probe : $code - $probe}
+proc trimfit::Step {code kvco target size} {
+    expr {$kvco < $target ? $code + $size : $code - $size}
 }
 
 # A band whose bounds leave no code between them: the measured bound nearest the target, and

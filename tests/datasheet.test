@@ -190,6 +190,18 @@ test datasheet-4.6 {records must cover every corner} -body {
     datasheet::read_records $folder tune
 } -returnCodes error -match glob -result {datasheet: no tune record at slow in */records}
 
+test datasheet-4.7 {a record from another start beside a corner's record is not read} -body {
+    set folder [file join $scratch records_from]
+    set text [datasheet::Slurp [case datasheet_trim.txt] case]
+    foreach {corner name} {tt tt slow ss fast ff} {
+        write [file join $folder trim_${name}_27C_1.8V.txt] [regsub {^trim at fast} $text "trim at $corner"]
+    }
+    file copy -force [case datasheet_trim_garbled.txt] [file join $folder trim_from_56_m8_ss_-20C_1.71V.txt]
+    lsort [lmap path [dict values [datasheet::read_records $folder trim]] {file tail [dict get $path path]}]
+} -setup {
+    file mkdir [file join $scratch records_from]
+} -result {trim_ff_27C_1.8V.txt trim_ss_27C_1.8V.txt trim_tt_27C_1.8V.txt}
+
 # start-up waveform
 
 test datasheet-5.1 {waveform is cut to the window after EN and thinned} -setup {

@@ -123,6 +123,14 @@ test freqrun-3.10 {VREF is 1.2 V through 200 Ohm} -body {
     list [regexp -line {^vvref vref_source 0 \{vref\}$} $deck] [regexp -line {^rvref vref_source vref 200$} $deck]
 } -result {1 1}
 
+test freqrun-3.11 {KLU, except in a deck whose control lines run a noise analysis} -body {
+    set plain [freqrun::deck $settings [dict create name x band 0 vtune 0.8 code 0 row 0 column 0]]
+    set noisy [freqrun::deck $settings [dict create name x band 0 vtune 0.8 code 0 row 0 column 0 \
+        control {"noise v(lp,ln) vctl lin 1 1e6 1e6 1" "print all"}]]
+    list [regexp -line {^\.options klu$} $plain] [regexp -line {^\.options klu$} $noisy] \
+        [expr {[string first .options $plain] < [string first .control $plain]}]
+} -result {1 0 1}
+
 # run log and environment
 
 test freqrun-4.1 {analysis seconds read from the log} -body {

@@ -54,7 +54,7 @@ test modelblocks-2.2 {cells without a core need the project's level} -body {
     list [modelblocks::defines [file join $cases model_core_include.spice] alykvco_pair] \
         [llength [modelblocks::includes $settings]] \
         [llength [modelblocks::includes [dict set settings netlist [file join $cases sine.cir]]]]
-} -result {0 3 4}
+} -result {0 4 5}
 
 # run logs
 

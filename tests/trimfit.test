@@ -233,12 +233,47 @@ test trimfit-5.8 {from the default word, the recorded words of each corner come 
     }
 } -result {{{33 3} {39 3} {39 4}} {{33 3} {39 3} {38 3}} {{33 3} {39 3} {37 3}}}
 
+test trimfit-4.9 {with each band's gain the first step reaches the word kept at each corner} -body {
+    # KVCO against code at typical, slow and fast on the extracted core, from the trim runs of
+    # the CI run of commit 1c422c8, with the default word 36/3
+    set curves {
+        {30 55 36 87.5 38 99.9 42 119.7 63 200} {30 70 42 94.0 44 101.9 48 114.0 63 150}
+        {30 45 36 78.5 40 102.3 42 111.6 63 200} {30 40 42 83.5 46 99.6 48 106.0 63 150}
+        {30 60 36 91.5 38 102.5 42 120.7 63 200} {30 75 42 99.7 48 120.0 63 150}
+    }
+    lmap {table0 table15} $curves {
+        set calls {}
+        set result [trimfit::search [list tabled calls $table0 $table15] 36 3 100.0 -gain {0 5.4 15 3.75}]
+        list [dict get $result offset]/[dict get $result slope] $calls
+    }
+} -result {{38/3 {{36 3} {38 3}}} {40/3 {{36 3} {40 3}}} {38/2 {{36 3} {38 2}}}}
+
+test trimfit-4.10 {without a gain the same curves take the probe first, one word more} -body {
+    set curves {
+        {30 55 36 87.5 38 99.9 42 119.7 63 200} {30 70 42 94.0 44 101.9 48 114.0 63 150}
+        {30 45 36 78.5 40 102.3 42 111.6 63 200} {30 40 42 83.5 46 99.6 48 106.0 63 150}
+        {30 60 36 91.5 38 102.5 42 120.7 63 200} {30 75 42 99.7 48 120.0 63 150}
+    }
+    lmap {table0 table15} $curves {
+        set calls {}
+        set result [trimfit::search [list tabled calls $table0 $table15] 36 3 100.0]
+        list [dict get $result offset]/[dict get $result slope] [llength $calls]
+    }
+} -result {{38/3 3} {40/3 3} {38/2 3}}
+
 # one band's next code
 
 test trimfit-6.1 {one point over the target steps down by the probe, one under it steps up} -body {
     list [dict get [trimfit::NextCode {{56 136.3}} 100.0 6 0.02] code] \
         [dict get [trimfit::NextCode {{41 78.4}} 100.0 6 0.02] code]
 } -result {50 47}
+
+test trimfit-6.11 {one point and a gain: the error over the gain, at least one code, at most the probe} -body {
+    list [dict get [trimfit::NextCode {{36 87.5}} 100.0 6 0.02 5.4] code] \
+        [dict get [trimfit::NextCode {{44 112.0}} 100.0 6 0.02 3.75] code] \
+        [dict get [trimfit::NextCode {{36 40.0}} 100.0 6 0.02 5.4] code] \
+        [dict get [trimfit::NextCode {{36 97.5}} 100.0 6 0.01 5.4] code]
+} -result {38 41 42 37}
 
 test trimfit-6.2 {a point past the peak never enters the secant} -body {
     # the secant from 38 to 63 would give 44

@@ -93,7 +93,7 @@ current's noise at 1 MHz, split into the bias (everything upstream of the tail l
 1/f and the legs' white noise. Taken as FM through the pushing, which equals the function's
 Gamma_dc term at TAIL, they come to -112.7, -112.8 and -113.7 dBc/Hz in all at typical, slow and
 fast, with a pushing of 116.5, 129.6 and 94.9 kHz/uA. No row reads them. The whole estimate by the
-impulse sensitivity function, -111.7 dBc/Hz at typical, comes from `make phase-noise` (see "The
+impulse sensitivity function, -111.8 dBc/Hz at typical, comes from `make phase-noise` (see "The
 tail and its bias"). The FM that the 3 kOhm poly bias resistors put on the varactor gates comes
 to -127.3 dBc/Hz at typical (-128.9 at slow, -126.4 at fast), up from -131.1 before the new DAC
 and tail: of the gate's 9.7 nV/rtHz at typical, 6.9 come from the bias resistor as before, and the
@@ -173,25 +173,26 @@ bypass's delay capacitor empty, as just after EN, and end before it opens. The b
 sits on IREF, the reference's own gate, so its kicks never reach NBIAS.
 
 `make phase-noise` estimates the phase noise by the impulse sensitivity function (ISF) on the
-extracted core at band 8 and 0.55 V. It injects 10 fC at 12 phases into each point (across LP
+extracted core at band 8 and 0.55 V, with the default word (code 39). It injects 10 fC at 12 phases into each point (across LP
 and LN, each pair device, the tail) and reads the phase step 20 to 25 ns later against a run
 without impulses at the same 8 ps step (within 0.32 % of 1 ps runs), weights each device's white
 noise by its gm(t), and brings the tail's low-frequency noise in through the pushing, which a
 +/-20 uA tail step confirms (116.5 kHz/uA from the step, 118.3 from Gamma_dc at typical). Its
-estimates at 1 MHz, all on the extracted core:
+estimates at 1 MHz, all on the extracted core (the unfiltered tail at code 36 of the earlier
+default word 33/3):
 
 | Source | Unfiltered tail | This tail | Unit |
 |---|---|---|---|
 | Tail bias and everything upstream of the legs | -88.4 | -118.9 | dBc/Hz |
 | Tail legs' 1/f | -102.9 | -118.8 | dBc/Hz |
-| Tail legs' white noise | -111.6 | -115.1 | dBc/Hz |
-| Coil | -124.2 | -123.7 | dBc/Hz |
-| NMOS and PMOS pairs, white | -125.6, -125.6 | -124.9, -125.2 | dBc/Hz |
-| Total | -88.2 | -111.7 | dBc/Hz |
+| Tail legs' white noise | -111.6 | -115.2 | dBc/Hz |
+| Coil | -124.2 | -124.1 | dBc/Hz |
+| NMOS and PMOS pairs, white | -125.6, -125.6 | -125.3, -125.4 | dBc/Hz |
+| Total | -88.2 | -111.8 | dBc/Hz |
 
 The records are `results/phase_noise_unfiltered_tail_tt_27C_1.8V.txt` and
-`results/phase_noise_tt_27C_1.8V.txt`. The full run took 1547 CPU-s at typical on a machine that
-other runs shared (995 CPU-s for the unfiltered tail). At slow and fast the pushing-only mode
+`results/phase_noise_tt_27C_1.8V.txt`. The full run took 1425 CPU-s at typical with six ngspice
+workers (995 CPU-s for the unfiltered tail, before the quiet tail made each run dearer). At slow and fast the pushing-only mode
 (two step runs and a .noise) gives 129.6 and 95.3 kHz/uA and -112.8 and -113.7 dBc/Hz from the
 tail's low-frequency noise (`results/pushing_*`). The ISF takes gamma from the kit's own .noise
 (1.69 for the NMOS pair, 0.84 for the PMOS pair and 0.72 for the degenerated tail legs at
@@ -260,7 +261,7 @@ at another corner, and `make trim CORNER=ff` runs the trim search there (`START=
 from another word than the default). Both go through
 `signoff sim`, print each run as it finishes, print frequency and KVCO tagged schematic or
 extracted, and keep their log under `results/`. `make phase-noise` runs the estimate by the
-impulse sensitivity function at typical (about 17 CPU-minutes) and its pushing-only mode at
+impulse sensitivity function at typical (about 24 CPU-minutes) and its pushing-only mode at
 `CORNER=ss` and `ff`. `make review-runs` repeats the design-review
 runs. `make core-gds` and `make pex` draw and extract the core. `make model-check CORNER=ss`
 runs the model bench at a corner and prints the model and the transistors side by side, and
@@ -344,7 +345,7 @@ equals its CPU time while it has a core to itself; CI kept about eight runs on t
 | model_mc | block runs and the model's trim, 3 samples a corner | 486 s | 531 s | 169 s | the same, summed over the samples |
 | enable | one 540 ns run with the map in d_cosim | | | | not counted by the bench |
 | supply | one 90 ns run with the map in d_cosim | | | | not counted by the bench |
-| phase_noise (make target, not in CI) | 10 long runs, 2 step runs, a .noise | 1547 s | | | the bench's own count, on a shared machine |
+| phase_noise (make target, not in CI) | 10 long runs, 2 step runs, a .noise | 1425 s | | | the bench's own count, six runs at once |
 | pushing (make target, not in CI) | 2 step runs and a .noise | | 128 s | 114 s | the same |
 
 A frequency run of the trim bench averaged 60.5, 60.8 and 64.8 s at typical, slow and fast in

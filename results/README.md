@@ -20,7 +20,7 @@ model-records runs, which were not repeated, so those records show the circuit b
 | supply_tt.txt | the supply bench's post-processing log in the same CI run |
 | noise_tt.txt, noise_slow.txt, noise_fast.txt | the noise bench's log at each corner in the same CI run, with its breakdown, the Leeson estimate and the pushing's low-frequency terms |
 | phase_noise_unfiltered_tail_tt_27C_1.8V.txt | `make phase-noise CORNER=tt` on the core with the tail bias as first drawn (no filter): the impulse sensitivity function of six injection points at 12 phases, the pushing of a +/-20 uA tail step, and the phase noise at 1 MHz by source, an estimate by the impulse sensitivity function |
-| phase_noise_tt_27C_1.8V.txt | `make phase-noise CORNER=tt` (three ngspice workers, `FREQRUN_WORKERS=3`) on the quiet tail: the same bench and figures as the record above |
+| phase_noise_tt_27C_1.8V.txt | `make phase-noise CORNER=tt` (six ngspice workers, `FREQRUN_WORKERS=6`) on the quiet tail with the default word 36/3, on 2026-12-21: the same bench and figures as the record above |
 | isf_step_tt_27C_1.8V.txt | `make phase-noise CORNER=tt PHASE_NOISE_BENCH=isf_step`: the phase steps of 10 fC impulses at three phases across LP and LN and three into TAIL, at 8, 4 and 1 ps |
 | pushing_ss_-20C_1.71V.txt, pushing_ff_85C_1.89V.txt | `make phase-noise CORNER=ss TEMP=-20 VDD=1.71` (and ff): the pushing of the tail step and the 1/f terms of the tail bias and legs through it, no impulse runs |
 | model_ss_-20C_1.71V.txt | the model bench's log at slow in the same CI run (the bench that `make model-check CORNER=ss` runs): its block runs, the model and the transistors at bands 0, 7 and 15 and Vtune 0.3, 0.55 and 0.8 V, side by side |
