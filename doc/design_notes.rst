@@ -522,8 +522,9 @@ default start gave, in four rounds and 40 frequency runs. On the circuit with th
 "Quiet tail bias") the same start goes through 50/-2 and 38/4 to 40/3, 2.6 % from the target at
 band 0, with kvco_max 102.6 MHz/V and a trimmed ratio of 1.032 (same record). Replayed on the
 recorded points of each corner in the test suite, the default start takes the same words as
-before, so CI still makes 28 frequency runs a corner. The legal word range in the README now
-also stops at code 56.
+before. The legal word range in the README now also stops at code 56. (Since then the first step
+from one point is sized by the band's gain, which saves CI a word a corner; see "CI over its CPU
+budget". From 56/-8 that step is the probe either way.)
 
 Quiet tail bias
 ~~~~~~~~~~~~~~~
@@ -575,3 +576,37 @@ at least 20 (five samples). The untrimmed centre KVCO there was 66 to 80 MHz/V a
 now 36/3 (codes 36 to 42), three codes higher, which the same figures put near 85 to 95 MHz/V at
 typical and at most about 105 MHz/V at fast, under the 120 of the KVCO row, and bands 7 and 8 at
 code 39.
+
+CI over its CPU budget
+~~~~~~~~~~~~~~~~~~~~~~
+With the quiet tail and the new DAC, the CI run of commit 1c422c8 took 265.9 CPU-minutes against
+the budget of 200, and a frequency run of its trim averaged 60.8 CPU-s at slow (longest 69 s)
+against 60. Each frequency run had become about a quarter dearer: the tail added its filters and
+bypass, and the DAC added 111 transistors that stay static through a run but are evaluated at
+every time point. In one frequency run at slow (``rusage all``, alone on the machine), 63 % of
+the analysis went to evaluating the devices and 19 % to factoring the matrix, each of its 14,016
+time points took three Newton iterations, and reading the netlist and expanding the kit's
+subcircuits took about 5 s more.
+
+Every deck now asks for KLU, ngspice's other sparse solver (``.options klu``). On band 8 at slow
+it gave the same frequency to seven digits (2.876467 GHz; the gate's offset and the supply
+current agreed to ten) in 45.5 CPU-s against 57.6 with two runs on the machine. The model's
+driven varactor runs took 3.1 s against 6.6, an AC run of the bank agreed within a part in 10^9
+in C and a part in 10^6 in G, and the enable bench at slow gave the same start-up time and a
+swing 0.02 mV apart. ngspice refuses a noise analysis under KLU ("Noise simulation is not (yet)
+supported with 'option KLU'"), which stopped the first rerun of ``make phase-noise``, so decks
+that run one keep the default solver. The trim's first step also took six codes from the default
+word at every corner and needed a second word to come back: each end band's first step is now
+its error over its gain near the target (5.4 MHz/V a code for band 0 and 3.75 for band 15, from
+the runs of that CI run), which reaches the kept word in one step at all three corners, four
+frequency runs fewer a corner. Device bypass (``.options bypass=1``) was tried and dropped: it
+moved f by 2.6 MHz (0.09 %) for 5 % less time.
+
+The CI run of commit 97a33b5, with both, still took 229.1 CPU-minutes (55.6 minutes of wall
+time), and its trim runs at slow averaged 58.3 s. With eight ngspice runs at once on the eight
+cores, a run's CPU time grows by about a third: one core-alone oscillation run took 17.2 CPU-s
+alone, 16.8 on average with four copies at once, 20.2 with six and 21.9 with eight, so under full
+load KLU saved only 5 to 15 %. Each frequency command now starts a quarter of the cores as
+workers instead of half, and sign-off still runs two commands at once. The CI run of commit
+62ee121 took 184.7 CPU-minutes, with trim runs averaging 41.0 s at slow (longest 55 s), at the
+price of wall time: 64.3 minutes against the aim of 30.

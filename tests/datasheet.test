@@ -202,6 +202,13 @@ test datasheet-4.7 {a record from another start beside a corner's record is not 
     file mkdir [file join $scratch records_from]
 } -result {trim_ff_27C_1.8V.txt trim_ss_27C_1.8V.txt trim_tt_27C_1.8V.txt}
 
+test datasheet-4.8 {the default word comes from the trim record, and a record without it fails} -body {
+    set text [datasheet::Slurp [case datasheet_trim.txt] case]
+    list [dict get [datasheet::read_trim [case datasheet_trim.txt]] default_word] \
+        [catch {datasheet::read_trim [write [file join $scratch wordless.txt] \
+            [regsub -line {^default word:.*$} $text {}]]} message] $message
+} -match glob -result {33/3 1 {datasheet: */wordless.txt has no line "default word: offset N, slope N"}}
+
 # start-up waveform
 
 test datasheet-5.1 {waveform is cut to the window after EN and thinned} -setup {

@@ -76,7 +76,7 @@ word. The runs that made each row are named under the table, and their logs are 
 | Map bench failures, unknown bits after reset | 0, 0 | 0, 0 | | | | RTL in Icarus |
 | Map worst slack at its slow and fast corners, routing and DRC violations | at least 0, 0 | 0.379 ns, 0 | | | | routed layout |
 
-Every figure in the table comes from the CI run of commit 1c422c8 (`bash .ci/run` on a clean
+Every figure in the table comes from the CI run of commit 62ee121 (`bash .ci/run` on a clean
 clone, see "Run time"), whose bench logs are kept in `results/` (`trim_*`, `step78_tt.txt`,
 `enable_*`, `supply_tt.txt`, `noise_*`, `model_ss_-20C_1.71V.txt`, `core_signoff.txt`). The map's
 records (`results/map_*.txt`) are from earlier runs of the same, unchanged map.
@@ -332,29 +332,33 @@ the peak.
 ## Run time
 
 A frequency run lasts 56 ns of simulated time at a 4 ps step and averages from 42 ns, once the
-varactor gates have settled. The figures below come from the CI run of `bash .ci/run` on a clean
-clone of commit 1c422c8 (empty HOME, 8 cores). ngspice reports elapsed analysis time, which
-equals its CPU time while it has a core to itself; CI kept about eight runs on the eight cores.
+varactor gates have settled. Every deck asks for ngspice's KLU solver, which gives the same
+solution as the default one in less time, except the decks with a noise analysis, which ngspice
+does not run under KLU. Each frequency command starts a quarter of the cores as ngspice workers
+and sign-off runs two commands at once, so that at most four runs share the eight cores: above
+that a run's CPU time grows by about a third (see "CI over its CPU budget" in
+doc/design_notes.rst). The figures below come from the CI run of `bash .ci/run` on a clean clone
+of commit 62ee121 (empty HOME, 8 cores). ngspice reports elapsed analysis time, which equals its
+CPU time while it has a core to itself.
 
 | Bench | Runs | tt | slow | fast | Taken from |
 |---|---|---|---|---|---|
-| trim | 28 frequency runs a corner | 1693 s | 1702 s | 1814 s | sum of the runs' analysis times |
-| step78 | 4 frequency runs a sample, 5 samples at tt | 1291 s | | | the same |
-| noise | 5 frequency runs, three .noise analyses | 288 s | 301 s | 302 s | the same (frequency runs only) |
-| model | block runs, the model in Icarus, 9 frequency runs | 787 s | 823 s | 830 s | the bench's own count of its runs' CPU |
-| model_mc | block runs and the model's trim, 3 samples a corner | 486 s | 531 s | 169 s | the same, summed over the samples |
-| enable | one 540 ns run with the map in d_cosim | | | | not counted by the bench |
-| supply | one 90 ns run with the map in d_cosim | | | | not counted by the bench |
+| trim | 24 frequency runs a corner | 990 s | 987 s | 987 s | sum of the runs' analysis times |
+| step78 | 4 frequency runs a sample, 5 samples at tt | 815 s | | | the same |
+| noise | 5 frequency runs, three .noise analyses | 197 s | 198 s | 187 s | the bench's own count of its five runs |
+| model | block runs, the model in Icarus, 9 frequency runs | 659 s | 646 s | 564 s | the bench's own count of its runs' CPU |
+| model_mc | block runs and the model's trim, 3 samples a corner | 439 s | 458 s | 426 s | the same, summed over the samples |
+| enable | one 540 ns run with the map in d_cosim | 220 s | 205 s | 199 s | wall time of the run in CI (its folder's times); the bench does not count it |
+| supply | one 90 ns run with the map in d_cosim | 90 s | | | the same |
 | phase_noise (make target, not in CI) | 10 long runs, 2 step runs, a .noise | 1425 s | | | the bench's own count, six runs at once |
-| pushing (make target, not in CI) | 2 step runs and a .noise | | 128 s | 114 s | the same |
+| pushing (make target, not in CI) | 2 step runs and a .noise | | 128 s | 114 s | the same, before the KLU solver |
 
-A frequency run of the trim bench averaged 60.5, 60.8 and 64.8 s at typical, slow and fast in
-this CI run, with a longest of 69 s at slow, so the 60 CPU-s budget of a frequency run at slow is
-missed on the average and on the longest run. On this machine, with other work sharing it, one
-run of band 8 at slow took 55 s with the quiet tail against 48 s on the circuit before it, and the
-new DAC added about 11 % in a side-by-side run, so the tail and the DAC together make a run about
-a quarter dearer. The whole CI run took 63.0 minutes of wall time and 265.9 CPU-minutes (15743 s
-user and 208 s system, `/usr/bin/time` around `.ci/run`), over the 200 CPU-minutes that a 2-core
-machine allows in CI's two hours: the budget is missed. It ended with `SIGNOFF PASS` for alykvco
-(18 of 18 rows, 3 of 3 faults), `SIGNOFF PASS` for alykvco_core, an empty `signoff/pending`, and
-`394 passed, 0 failed`.
+A frequency run of the trim bench averaged 41.3, 41.0 and 41.1 s at typical, slow and fast in
+this CI run, with a longest of 55 s at slow (59 s at fast), within the 60 CPU-s budget of a
+frequency run at slow. The whole CI run took 184.7 CPU-minutes (10917 s user and 168 s system,
+`/usr/bin/time` around `.ci/run`), within the 200 CPU-minutes that a 2-core machine allows in
+CI's two hours, and 64.3 minutes of wall time, twice the aim of 30 minutes. It ended with
+`SIGNOFF PASS` for alykvco (18 of 18 rows, 3 of 3 faults), `SIGNOFF PASS` for alykvco_core, an
+empty `signoff/pending`, and `399 passed, 0 failed`. The CI run of commit 97a33b5, the same
+but with eight runs at once, took 229.1 CPU-minutes and 55.6 minutes; the one of commit 1c422c8,
+before the KLU solver and the trim's sized first step, 265.9 CPU-minutes and 63.0 minutes.
