@@ -609,4 +609,9 @@ alone, 16.8 on average with four copies at once, 20.2 with six and 21.9 with eig
 load KLU saved only 5 to 15 %. Each frequency command now starts a quarter of the cores as
 workers instead of half, and sign-off still runs two commands at once. The CI run of commit
 62ee121 took 184.7 CPU-minutes, with trim runs averaging 41.0 s at slow (longest 55 s), at the
-price of wall time: 64.3 minutes against the aim of 30.
+price of wall time: 64.3 minutes against the aim of 30. The CI run of commit f39901f, with the
+same benches and the same figures, took 217.3 CPU-minutes and 75.3 minutes, and its trim runs
+averaged 49.7 s at slow with a longest of 63 s: the machine's speed varied by about a sixth
+between the two runs, so both budgets are still open, without margin. The largest costs left are
+the trim (72 frequency runs), the model bench's 27 transistor runs and block runs, and model_mc,
+which the dummy-capacitor fault runs a second time.

@@ -362,3 +362,11 @@ CI's two hours, and 64.3 minutes of wall time, twice the aim of 30 minutes. It e
 empty `signoff/pending`, and `399 passed, 0 failed`. The CI run of commit 97a33b5, the same
 but with eight runs at once, took 229.1 CPU-minutes and 55.6 minutes; the one of commit 1c422c8,
 before the KLU solver and the trim's sized first step, 265.9 CPU-minutes and 63.0 minutes.
+
+The CPU time of the same runs varies from one CI run to the next on this machine, which other
+work shares. The CI run of commit f39901f, whose benches and decks are those of 62ee121 (it
+changed only the datasheet generator, its tests, records and documents), gave the same figures
+but took 217.3 CPU-minutes (12847 s user and 192 s system) and 75.3 minutes, and its trim runs
+averaged 50.0, 49.7 and 55.1 s at typical, slow and fast, with a longest of 63 s at slow. So
+the budgets of 200 CPU-minutes for CI and 60 CPU-s for a frequency run at slow were met in one
+of the two runs and missed in the other: they are not met with margin.
