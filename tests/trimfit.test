@@ -234,8 +234,10 @@ test trimfit-5.8 {from the default word, the recorded words of each corner come 
 } -result {{{33 3} {39 3} {39 4}} {{33 3} {39 3} {38 3}} {{33 3} {39 3} {37 3}}}
 
 test trimfit-4.9 {with each band's gain the first step reaches the word kept at each corner} -body {
-    # KVCO against code at typical, slow and fast on the extracted core, from the trim runs of
-    # the CI run of commit 1c422c8, with the default word 36/3
+    # KVCO against code at typical, slow and fast on the extracted core: the points at codes 36
+    # to 48 are the trim runs of the CI run of commit 1c422c8 (default word 36/3), except band
+    # 15's code 48 at fast, which that run did not measure. That point and the ends at codes 30
+    # and 63 are made up to close each table.
     set curves {
         {30 55 36 87.5 38 99.9 42 119.7 63 200} {30 70 42 94.0 44 101.9 48 114.0 63 150}
         {30 45 36 78.5 40 102.3 42 111.6 63 200} {30 40 42 83.5 46 99.6 48 106.0 63 150}

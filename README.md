@@ -173,9 +173,10 @@ bypass's delay capacitor empty, as just after EN, and end before it opens. The b
 sits on IREF, the reference's own gate, so its kicks never reach NBIAS.
 
 `make phase-noise` estimates the phase noise by the impulse sensitivity function (ISF) on the
-extracted core at band 8 and 0.55 V, with the default word (code 39). It injects 10 fC at 12 phases into each point (across LP
-and LN, each pair device, the tail) and reads the phase step 20 to 25 ns later against a run
-without impulses at the same 8 ps step (within 0.32 % of 1 ps runs), weights each device's white
+extracted core at band 8 and 0.55 V, with the default word (code 39). It injects 10 fC at 12
+phases into each point (across LP and LN, each pair device, the tail) and reads the phase step 20
+to 25 ns later against a run without impulses at the same 8 ps step (within 0.32 % of 1 ps runs
+in `results/isf_step_tt_27C_1.8V.txt`), weights each device's white
 noise by its gm(t), and brings the tail's low-frequency noise in through the pushing, which a
 +/-20 uA tail step confirms (116.5 kHz/uA from the step, 118.3 from Gamma_dc at typical). Its
 estimates at 1 MHz, all on the extracted core (the unfiltered tail at code 36 of the earlier
