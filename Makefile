@@ -55,8 +55,8 @@ map-rtl:
 	tclsh tcl/map_rtl.tcl $(BUILD)/map_rtl
 
 # The suite's last line is its count, and signoff's verdicts are printed before it. Two benches
-# run at once, and each frequency command starts a quarter of the cores as ngspice workers, so
-# that at most half of the cores run ngspice: above that each run costs about a third more CPU.
+# run at once, and each frequency command starts half of the cores as ngspice workers, so that
+# together they keep every core busy.
 test: build
 	@status=0; \
 	for config in signoff/*.toml; do \
@@ -106,7 +106,7 @@ trim: build
 # Phase noise at 1 MHz by the impulse sensitivity function at typical, and the pushing bench
 # (pushing and the 1/f terms, no impulse runs) at slow and fast. PHASE_NOISE_BENCH=isf_step
 # repeats the check of the impulse runs' time step. FREQRUN_WORKERS sets how many ngspice runs go
-# at once (a quarter of the cores by default).
+# at once (half of the cores by default).
 PHASE_NOISE_BENCH_tt := phase_noise
 PHASE_NOISE_BENCH_ss := pushing
 PHASE_NOISE_BENCH_ff := pushing

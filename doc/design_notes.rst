@@ -603,15 +603,29 @@ frequency runs fewer a corner. Device bypass (``.options bypass=1``) was tried a
 moved f by 2.6 MHz (0.09 %) for 5 % less time.
 
 The CI run of commit 97a33b5, with both, still took 229.1 CPU-minutes (55.6 minutes of wall
-time), and its trim runs at slow averaged 58.3 s. With eight ngspice runs at once on the eight
-cores, a run's CPU time grows by about a third: one core-alone oscillation run took 17.2 CPU-s
-alone, 16.8 on average with four copies at once, 20.2 with six and 21.9 with eight, so under full
-load KLU saved only 5 to 15 %. Each frequency command now starts a quarter of the cores as
-workers instead of half, and sign-off still runs two commands at once. The CI run of commit
-62ee121 took 184.7 CPU-minutes, with trim runs averaging 41.0 s at slow (longest 55 s), at the
-price of wall time: 64.3 minutes against the aim of 30. The CI run of commit f39901f, with the
-same benches and the same figures, took 217.3 CPU-minutes and 75.3 minutes, and its trim runs
-averaged 49.7 s at slow with a longest of 63 s: the machine's speed varied by about a sixth
-between the two runs, so both budgets are still open, without margin. The largest costs left are
-the trim (72 frequency runs), the model bench's 27 transistor runs and block runs, and model_mc,
-which the dummy-capacitor fault runs a second time.
+time), and its trim runs at slow averaged 58.3 s. One core-alone oscillation run then took 17.2
+CPU-s alone, 16.8 on average with four copies at once, 20.2 with six and 21.9 with eight, which
+was read as a cost of running many at once, so each frequency command started a quarter of the
+cores as workers instead of half. The CI run of commit 62ee121 took 184.7 CPU-minutes, with trim
+runs averaging 41.0 s at slow (longest 55 s), and 64.3 minutes of wall time. The CI run of commit
+f39901f, with the same benches and the same figures, took 217.3 CPU-minutes and 75.3 minutes, and
+its trim runs averaged 49.7 s at slow with a longest of 63 s.
+
+That reading was wrong: the machine's own speed moves, and the test had caught it moving. Repeated
+with copies of one frequency deck of the settle run (slow, band 15, Vtune 0.45 V) and of one
+core-alone oscillation deck of model_mc (slow, band 3, Vtune 0.3 V), one after another on the
+eight cores, the frequency run took 25.3 and 26.3 CPU-s alone and 25.7 on average with eight at
+once, and the oscillation run 11.9 and 10.7 alone, 11.5 with four and 11.7 with eight. The same
+frequency deck alone took 20.4 CPU-s ten minutes before those runs, and model_mc took 78 to 81
+CPU-s a sample at slow where the CI run of 62ee121 gave about 153. Running many at once costs no
+CPU time here, so each frequency command again starts half of the cores, which cuts the wall time
+alone; what a CI run costs in CPU-minutes follows the machine's speed on the day, by up to a factor
+of two between runs of the same benches.
+
+The largest costs are the trim (72 frequency runs), the model bench's 27 transistor runs and
+block runs, and model_mc, which the dummy-capacitor fault runs a second time. Within a frequency
+run the DAC is the largest single part: with its 111 transistors swapped for a source at its
+level through 4.2 kOhm and 19 pF (a timing trial on the deck above, not a bench), the run took
+13.5 CPU-s against 22.2, so the DAC's static transistors cost about 40 % of every frequency run.
+They stay in the runs, because the rows read the DAC's own level for each code; a DAC with fewer
+devices is the way to make the runs cheaper.

@@ -16,12 +16,12 @@ namespace eval freqrun {
 
     variable iref_ua 100
 
-    # sign-off runs two commands at once (make test), so each takes a quarter of the cores. Above
-    # four ngspice runs at once on the eight cores here, a run's CPU time grows by about a third
-    # (one core-alone oscillation run took 17.2 CPU-s alone, 16.8 with four at once, 20.2 with six
-    # and 21.9 with eight), and CI budgets CPU time. Sign-off sets OMP_NUM_THREADS to 1, which
-    # plain nproc obeys. FREQRUN_WORKERS sets the count for a sweep outside CI.
-    variable workers [expr {max(1, [exec nproc --all] / 4)}]
+    # sign-off runs two commands at once (make test), so each takes half of the cores. A run's CPU
+    # time does not grow with the number at once: on the eight cores here, a frequency run took
+    # 25.3 and 26.3 CPU-s alone and 25.7 on average with eight copies at once, and a core-alone
+    # oscillation run 11.9 and 10.7 alone and 11.7 with eight. Sign-off sets OMP_NUM_THREADS to
+    # 1, which plain nproc obeys. FREQRUN_WORKERS sets the count for a sweep outside CI.
+    variable workers [expr {max(1, [exec nproc --all] / 2)}]
     if {[info exists ::env(FREQRUN_WORKERS)] && $::env(FREQRUN_WORKERS) ne ""} {
         if {![string is integer -strict $::env(FREQRUN_WORKERS)] || $::env(FREQRUN_WORKERS) < 1} {
             error "freqrun: FREQRUN_WORKERS must be a positive integer, not \"$::env(FREQRUN_WORKERS)\""

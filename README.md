@@ -335,10 +335,9 @@ the peak.
 A frequency run lasts 56 ns of simulated time at a 4 ps step and averages from 42 ns, once the
 varactor gates have settled. Every deck asks for ngspice's KLU solver, which gives the same
 solution as the default one in less time, except the decks with a noise analysis, which ngspice
-does not run under KLU. Each frequency command starts a quarter of the cores as ngspice workers
-and sign-off runs two commands at once, so that at most four runs share the eight cores: above
-that a run's CPU time grows by about a third (see "CI over its CPU budget" in
-doc/design_notes.rst). The figures below come from the CI run of `bash .ci/run` on a clean clone
+does not run under KLU. Each frequency command starts half of the cores as ngspice workers and
+sign-off runs two commands at once, so that eight runs share the eight cores; a run's CPU time
+does not grow with the number at once (see "CI over its CPU budget" in doc/design_notes.rst). The figures below come from the CI run of `bash .ci/run` on a clean clone
 of commit 62ee121 (empty HOME, 8 cores). ngspice reports elapsed analysis time, which equals its
 CPU time while it has a core to itself.
 
