@@ -620,7 +620,9 @@ frequency deck alone took 20.4 CPU-s ten minutes before those runs, and model_mc
 CPU-s a sample at slow where the CI run of 62ee121 gave about 153. Running many at once costs no
 CPU time here, so each frequency command again starts half of the cores, which cuts the wall time
 alone; what a CI run costs in CPU-minutes follows the machine's speed on the day, by up to a factor
-of two between runs of the same benches.
+of two between runs of the same benches. The CI run of commit e71e0be, with the same benches and
+figures and half of the cores as workers, took 101.0 CPU-minutes and 24.0 minutes of wall time,
+and its trim runs averaged 24.4 s at slow with a longest of 31 s.
 
 The largest costs are the trim (72 frequency runs), the model bench's 27 transistor runs and
 block runs, and model_mc, which the dummy-capacitor fault runs a second time. Within a frequency

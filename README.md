@@ -76,7 +76,7 @@ word. The runs that made each row are named under the table, and their logs are 
 | Map bench failures, unknown bits after reset | 0, 0 | 0, 0 | | | | RTL in Icarus |
 | Map worst slack at its slow and fast corners, routing and DRC violations | at least 0, 0 | 0.379 ns, 0 | | | | routed layout |
 
-Every figure in the table comes from the CI run of commit 62ee121 (`bash .ci/run` on a clean
+Every figure in the table comes from the CI run of commit e71e0be (`bash .ci/run` on a clean
 clone, see "Run time"), whose bench logs are kept in `results/` (`trim_*`, `step78_tt.txt`,
 `enable_*`, `supply_tt.txt`, `noise_*`, `model_ss_-20C_1.71V.txt`, `core_signoff.txt`). The map's
 records (`results/map_*.txt`) are from earlier runs of the same, unchanged map.
@@ -337,36 +337,36 @@ varactor gates have settled. Every deck asks for ngspice's KLU solver, which giv
 solution as the default one in less time, except the decks with a noise analysis, which ngspice
 does not run under KLU. Each frequency command starts half of the cores as ngspice workers and
 sign-off runs two commands at once, so that eight runs share the eight cores; a run's CPU time
-does not grow with the number at once (see "CI over its CPU budget" in doc/design_notes.rst). The figures below come from the CI run of `bash .ci/run` on a clean clone
-of commit 62ee121 (empty HOME, 8 cores). ngspice reports elapsed analysis time, which equals its
-CPU time while it has a core to itself.
+does not grow with the number at once (see "CI over its CPU budget" in doc/design_notes.rst).
+The figures below come from the CI run of `bash .ci/run` on a clean clone of commit e71e0be
+(empty HOME, 8 cores). ngspice reports elapsed analysis time, which equals its CPU time while it
+has a core to itself.
 
 | Bench | Runs | tt | slow | fast | Taken from |
 |---|---|---|---|---|---|
-| trim | 24 frequency runs a corner | 990 s | 987 s | 987 s | sum of the runs' analysis times |
-| step78 | 4 frequency runs a sample, 5 samples at tt | 815 s | | | the same |
-| noise | 5 frequency runs, three .noise analyses | 197 s | 198 s | 187 s | the bench's own count of its five runs |
-| model | block runs, the model in Icarus, 9 frequency runs | 659 s | 646 s | 564 s | the bench's own count of its runs' CPU |
-| model_mc | block runs and the model's trim, 3 samples a corner | 439 s | 458 s | 426 s | the same, summed over the samples |
-| enable | one 540 ns run with the map in d_cosim | 220 s | 205 s | 199 s | wall time of the run in CI (its folder's times); the bench does not count it |
-| supply | one 90 ns run with the map in d_cosim | 90 s | | | the same |
-| phase_noise (make target, not in CI) | 10 long runs, 2 step runs, a .noise | 1425 s | | | the bench's own count, six runs at once |
+| trim | 24 frequency runs a corner | 573 s | 585 s | 521 s | sum of the runs' analysis times |
+| step78 | 4 frequency runs a sample, 5 samples at tt | 463 s | | | the same |
+| noise | 5 frequency runs, three .noise analyses | 114 s | 118 s | 122 s | the bench's own count of its five runs |
+| model | block runs, the model in Icarus, 9 frequency runs | 306 s | 305 s | 324 s | the bench's own count of its runs' CPU |
+| model_mc | block runs and the model's trim, 3 samples a corner | 205 s | 234 s | 255 s | the same, summed over the samples |
+| enable | one 540 ns run with the map in d_cosim | 124 s | 122 s | 102 s | wall time of the run in CI (its folder's times); the bench does not count it |
+| supply | one 90 ns run with the map in d_cosim | 50 s | | | the same |
+| phase_noise (make target, not in CI) | 10 long runs, 2 step runs, a .noise | 1425 s | | | the bench's own count, six runs at once, in an earlier session |
 | pushing (make target, not in CI) | 2 step runs and a .noise | | 128 s | 114 s | the same, before the KLU solver |
 
-A frequency run of the trim bench averaged 41.3, 41.0 and 41.1 s at typical, slow and fast in
-this CI run, with a longest of 55 s at slow (59 s at fast), within the 60 CPU-s budget of a
-frequency run at slow. The whole CI run took 184.7 CPU-minutes (10917 s user and 168 s system,
-`/usr/bin/time` around `.ci/run`), within the 200 CPU-minutes that a 2-core machine allows in
-CI's two hours, and 64.3 minutes of wall time, twice the aim of 30 minutes. It ended with
+A frequency run of the trim bench averaged 23.9, 24.4 and 21.7 s at typical, slow and fast in
+this CI run, with a longest of 31 s at slow (30 s at typical), against the budget of 60 CPU-s for
+a frequency run at slow. The whole CI run took 101.0 CPU-minutes (5942 s user and 117 s system,
+`/usr/bin/time` around `.ci/run`), against the 200 CPU-minutes that a 2-core machine allows in
+CI's two hours, and 24.0 minutes of wall time, within the aim of 30 minutes. It ended with
 `SIGNOFF PASS` for alykvco (18 of 18 rows, 3 of 3 faults), `SIGNOFF PASS` for alykvco_core, an
-empty `signoff/pending`, and `399 passed, 0 failed`. The CI run of commit 97a33b5, the same
-but with eight runs at once, took 229.1 CPU-minutes and 55.6 minutes; the one of commit 1c422c8,
-before the KLU solver and the trim's sized first step, 265.9 CPU-minutes and 63.0 minutes.
+empty `signoff/pending`, and `400 passed, 0 failed`.
 
-The CPU time of the same runs varies from one CI run to the next on this machine, which other
-work shares. The CI run of commit f39901f, whose benches and decks are those of 62ee121 (it
-changed only the datasheet generator, its tests, records and documents), gave the same figures
-but took 217.3 CPU-minutes (12847 s user and 192 s system) and 75.3 minutes, and its trim runs
-averaged 50.0, 49.7 and 55.1 s at typical, slow and fast, with a longest of 63 s at slow. So
-the budgets of 200 CPU-minutes for CI and 60 CPU-s for a frequency run at slow were met in one
-of the two runs and missed in the other: they are not met with margin.
+The CPU time of the same runs varies from one CI run to the next on this machine, whose speed
+moves with the other work that it shares, by up to a factor of two. The CI runs of commits
+62ee121 and f39901f, whose benches, decks and figures are those above but which started a
+quarter of the cores as workers, took 184.7 and 217.3 CPU-minutes and 64.3 and 75.3 minutes,
+and their trim runs averaged 41.0 and 49.7 s at slow, with a longest of 55 and 63 s; the one of
+commit 97a33b5, with half of the cores as here, 229.1 CPU-minutes and 55.6 minutes. On a day like
+those, the budget of 60 CPU-s for a frequency run at slow has no margin, and about 40 % of each
+frequency run is the DAC's static transistors (see the design notes).

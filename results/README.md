@@ -9,7 +9,7 @@ they probe or load a leaf. core_signoff.txt is sign-off's own extraction of the 
 were made on 2026-12-20 or 2026-12-21, with the circuit of the commit that added or last changed
 the file. The tail and the DAC were redesigned after the tune, turnover, enable-seed, bank,
 crossings and model-records runs, which were not repeated, so those records show the circuit
-before it. The records of the CI run of commit 62ee121 and phase_noise_tt_27C_1.8V.txt ran with
+before it. The records of the CI run of commit e71e0be and phase_noise_tt_27C_1.8V.txt ran with
 ngspice's KLU solver, the others with its default solver; on the same decks the two agree to
 seven digits in frequency (design notes, "CI over its CPU budget"). The trim search's first step
 from one point is now sized by each end band's gain, and from 56/-8 that step is the probe, as
@@ -18,10 +18,10 @@ in trim_from_56_m8_ss_-20C_1.71V.txt.
 | File | Run |
 |---|---|
 | tune_tt_27C_1.8V.txt, tune_ss_-20C_1.71V.txt, tune_ff_85C_1.89V.txt | `make tune` at typical, `make tune CORNER=ss TEMP=-20 VDD=1.71`, `make tune CORNER=ff TEMP=85 VDD=1.89`: every band at Vtune 0.3, 0.55 and 0.8 V with the default word |
-| trim_tt_27C_1.8V.txt, trim_ss_-20C_1.71V.txt, trim_ff_85C_1.89V.txt | the trim bench's log at each corner in the CI run of commit 62ee121 (`signoff run signoff/alykvco.toml`), the same bench that `make trim` runs: the trim search and the trim bench's rows |
+| trim_tt_27C_1.8V.txt, trim_ss_-20C_1.71V.txt, trim_ff_85C_1.89V.txt | the trim bench's log at each corner in the CI run of commit e71e0be (`signoff run signoff/alykvco.toml`), the same bench that `make trim` runs: the trim search and the trim bench's rows |
 | trim_from_56_m8_ss_-20C_1.71V.txt | `make trim CORNER=ss START=56/-8` with two ngspice workers (`TRIM_WORKERS=2`): the trim search from word 56/-8, with the untrimmed rows still at the default word |
 | step78_tt.txt | the step78 bench's log for each of its five mismatch samples in the same CI run |
-| enable_tt.txt, enable_slow.txt, enable_fast.txt | the enable bench's measurements at each corner in the CI run of commit 62ee121 |
+| enable_tt.txt, enable_slow.txt, enable_fast.txt | the enable bench's measurements at each corner in the CI run of commit e71e0be |
 | supply_tt.txt | the supply bench's post-processing log in the same CI run |
 | noise_tt.txt, noise_slow.txt, noise_fast.txt | the noise bench's log at each corner in the same CI run, with its breakdown, the Leeson estimate and the pushing's low-frequency terms |
 | phase_noise_unfiltered_tail_tt_27C_1.8V.txt | `make phase-noise CORNER=tt` on the core with the tail bias as first drawn (no filter): the impulse sensitivity function of six injection points at 12 phases, the pushing of a +/-20 uA tail step, and the phase noise at 1 MHz by source, an estimate by the impulse sensitivity function |
