@@ -359,8 +359,10 @@ this CI run, with a longest of 31 s at slow (30 s at typical), against the budge
 a frequency run at slow. The whole CI run took 101.0 CPU-minutes (5942 s user and 117 s system,
 `/usr/bin/time` around `.ci/run`), against the 200 CPU-minutes that a 2-core machine allows in
 CI's two hours, and 24.0 minutes of wall time, within the aim of 30 minutes. It ended with
-`SIGNOFF PASS` for alykvco (18 of 18 rows, 3 of 3 faults), `SIGNOFF PASS` for alykvco_core, an
-empty `signoff/pending`, and `400 passed, 0 failed`.
+`SIGNOFF PASS` for alykvco (18 of 18 rows, 3 of 3 faults), `SIGNOFF PASS` for alykvco_core,
+`signoff/pending` holding only the project's six rows for the undrawn DAC, buffer and macro and
+the open design-review faults DR15, DR17 and DR19 (no row of the specification), and
+`400 passed, 0 failed`.
 
 The CPU time of the same runs varies from one CI run to the next on this machine, whose speed
 moves with the other work that it shares, by up to a factor of two. The CI runs of commits
