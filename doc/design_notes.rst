@@ -626,8 +626,9 @@ and its trim runs averaged 24.4 s at slow with a longest of 31 s.
 
 The largest costs are the trim (72 frequency runs), the model bench's 27 transistor runs and
 block runs, and model_mc, which the dummy-capacitor fault runs a second time. Within a frequency
-run the DAC is the largest single part: with its 111 transistors swapped for a source at its
-level through 4.2 kOhm and 19 pF (a timing trial on the deck above, not a bench), the run took
+run the DAC is the largest single part: with its 111 transistors swapped for a source at code
+42's ideal level (0.787 V) through 4.2 kOhm and a 19 pF capacitor in place of the reservoir (a
+timing trial on the deck above, not a bench), the run took
 13.5 CPU-s against 22.2, so the DAC's static transistors cost about 40 % of every frequency run.
 They stay in the runs, because the rows read the DAC's own level for each code; a DAC with fewer
 devices is the way to make the runs cheaper.

@@ -360,15 +360,15 @@ a frequency run at slow. The whole CI run took 101.0 CPU-minutes (5942 s user an
 `/usr/bin/time` around `.ci/run`), against the 200 CPU-minutes that a 2-core machine allows in
 CI's two hours, and 24.0 minutes of wall time, within the aim of 30 minutes. It ended with
 `SIGNOFF PASS` for alykvco (18 of 18 rows, 3 of 3 faults), `SIGNOFF PASS` for alykvco_core,
-`signoff/pending` holding only the project's six rows for the undrawn DAC, buffer and macro and
-the open design-review faults DR15, DR17 and DR19 (no row of the specification), and
-`400 passed, 0 failed`.
+`signoff/pending` holding only the undrawn DAC, buffer and macro with their three locked rows
+(dac_monotonic, buffer_startup and macro_startup, which no configuration includes yet) and the
+open design-review faults DR15, DR17 and DR19, and `400 passed, 0 failed`.
 
 The CPU time of the same runs varies from one CI run to the next on this machine, whose speed
 moves with the other work that it shares, by up to a factor of two. The CI runs of commits
 62ee121 and f39901f, whose benches, decks and figures are those above but which started a
 quarter of the cores as workers, took 184.7 and 217.3 CPU-minutes and 64.3 and 75.3 minutes,
 and their trim runs averaged 41.0 and 49.7 s at slow, with a longest of 55 and 63 s; the one of
-commit 97a33b5, with half of the cores as here, 229.1 CPU-minutes and 55.6 minutes. On a day like
-those, the budget of 60 CPU-s for a frequency run at slow has no margin, and about 40 % of each
-frequency run is the DAC's static transistors (see the design notes).
+commit 97a33b5, with half of the cores as here, 229.1 CPU-minutes and 55.6 minutes. On days like
+those the longest frequency run at slow came within 5 CPU-s of its budget of 60 or went over it.
+About 40 % of each frequency run is the DAC's static transistors (see the design notes).
